@@ -1,0 +1,21 @@
+* lo24: the 24.00-24.25 GHz LO hard macro (a level: decks .include it; its blocks are the listed leaves,
+* and ldo.sp, the LDO level, is .included beside it).
+* VDD 3.0-3.6 V reaches only the LDO; everything else runs from VREG, 1.5 V. EN_LDO starts the LDO;
+* EN_VCO steers every RF tail between its pair and a dummy on VREG (constant rail load); B1 B0 pick the
+* band code k = 2 B1 + B0 (k up, frequency down); VTUNE 0-1.2 V tunes both tanks; OUTP/OUTN are AC-coupled
+* inside the buffer, each terminated in 50 ohm to VSS by the user. VREF is 1.20 V from the user.
+* Tank leads: the coils below are the lumped coil alone. The drawn cores will add lead inductance in
+* series (about 0.5 pH/um); once the cores are drawn, the coil values here must be lowered by the leads
+* computed from the drawn geometry (second review, case 1; pending until the layout exists).
+.subckt lo24 VDD VSS VREF EN_LDO EN_VCO B1 B0 VTUNE OUTP OUTN
+xldo VDD VSS VREF EN_LDO VREG ldo
+xbias VREG VSS EN_VCO NB VB VBI VVAR ENV ENVB bias
+* VCO: 8 GHz tank on a 0.6 nH coil (Q 15 at 8 GHz), centre tap on VREG
+xvco CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR vco_core
+xlv CP CN VREG coil l=0.6n q=15 f0=8e9
+* ILFT: 24 GHz tank on a 150 pH coil (Q 15 at 24 GHz), injected from CP/CN
+xilft TP TN CP CN VREG VSS NB VB VBI ENV ENVB B0 B1 VTUNE VVAR ilft_core
+xli TP TN VREG coil l=150p q=15 f0=24e9
+* output buffer into the user's 50 ohm loads
+xbuf TP TN OUTP OUTN VREG VSS NB VB ENV ENVB outbuf
+.ends lo24

@@ -1,0 +1,5 @@
+"""pytest set-up: the bench helpers live in benches/, beside the decks that use them."""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
