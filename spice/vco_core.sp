@@ -1,0 +1,91 @@
+* vco_core: 8 GHz LC VCO core of lo24 (IHP SG13G2). npn13G2 cross-coupled pair with AC-coupled bases,
+* steered lv NMOS tail with trickle, fixed cmim, 2-bit switched cmim, AC-coupled sg13_lv NMOS varactors.
+* CP/CN are the collectors and the tank. The coil is outside: the bench or lo24.sp places
+*   xl CP CN VREG coil l=0.6n q=15 f0=8e9
+* (0.6 nH, the low end of the 0.6-1 nH budget: L(df) goes as F w L / (Q Vd^2), so the smallest L gives
+* the least phase noise at a given swing. Loaded Q is about 13 (the coil's 15 dominates), small-signal
+* Rp about 400 ohm, so 1.76 mA of tail gives Vd 0.55-0.75 V over the codes: the tail is set by the swing.)
+* cmim is 1.5 fF/um^2 + 0.04 fF/um of edge; differential values below are across CP-CN.
+* Tank mix, C = 1/(w^2 L) = 575 fF at code 0 and 683 fF at code 3 (VTUNE 0.6 V, 8.57 / 7.86 GHz):
+* fixed cmim 439 fF (76 % / 64 %); three switched units 108 fF on (16 % at code 3); varactor branch
+* 40-116 fF small-signal (7-18 %), 72 fF of it moving under the swing; off-switch residue about 8 %;
+* pair, base network and wiring (with the bench's injection-pair load) about 8 %.
+* The parameter ntail (tail units of 100 uA) is the one size a bench may scale (the phase-noise bench scales
+* the tail to unity open-loop gain); all other sizes are fixed.
+.subckt vco_core CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR ntail=19
+
+* ---- cross-coupled pair: one npn13G2 Nx=8 a side (8 emitter units: rb = 28.9 (4/8)^0.95 = 15 ohm for
+* the noise factor, design review R1.3/R3.3; 0.22 mA a unit while on at the 1.76 mA tail, far under ICMAX)
+xqp CP BP E VSS npn13G2 Nx=8
+xqn CN BN E VSS npn13G2 Nx=8
+
+* ---- base network (the phase-noise bench breaks the loop here; keep this form):
+*   tank node CN feeds the base BP of xqp through xcc_p;  tank node CP feeds the base BN of xqn through xcc_n.
+*   Each base sits at VB through its own rppd xrb_p / xrb_n.
+* xcc 6.6 x 6.6 um = 66 fF against about 80 fF of large-signal base capacitance: coupling a = 0.45, so
+* the base drives with a*Vd = 0.25-0.34 V (10-13 VT, hard switching) and peak forward
+* Vbc = VB - VREG + (1 + a) Vd/2 = 0.29 V at Vd 0.75 V (limit 0.4 V; Vs (1 + a) = 0.54 V).
+* (a = 0.35 started 1.5 ns slower with a small-signal loop gain near 1.9; a = 0.5 put Vbc at 0.36 V.)
+xcc_p CN BP cap_cmim w=6.6u l=6.6u
+xcc_n CP BN cap_cmim w=6.6u l=6.6u
+* rppd 0.5 x 6 um = 3.2 kOhm: seen from the tank through a = 0.45 it is 3.2k/a^2 = 16 kOhm a side,
+* 32 kOhm differential against Rp about 400 ohm: 1.3 % loading (budget 10 %).
+xrb_p BP VB VSS rppd w=0.5u l=6u
+xrb_n BN VB VSS rppd w=0.5u l=6u
+
+* ---- steered tail (interface): tail of ntail TU (gate NB) -> steering switch (SU density, l=0.5u)
+* with gate ENV to the common emitter E (the tail's cascode), and one with gate ENVB to VREG (the dummy).
+* 19 TU = 1.76 mA while oscillating (93 uA a unit at the tail's Vds of 0.235 V): the swing Vd =
+* 0.55-0.75 V over the codes (at most 0.8 V, R1.3).
+xmt T NB VSS VSS sg13_lv_nmos w={ntail*20u} l=1u ng={ntail*4}
+xmse E ENV T VSS sg13_lv_nmos w={ntail*20u} l=0.5u ng={ntail*4}
+xmsd VREG ENVB T VSS sg13_lv_nmos w={ntail*20u} l=0.5u ng={ntail*4}
+* trickle, unsteered: 40 uA = 20 uA per HBT (w=4u l=1u per 20 uA). No HBT sits at zero current, and
+* with EN low the loop gain is a*gm*Rp/2 = 0.45 * 0.77 mS * 400 / 2 = 0.07 (under 0.2).
+xmtr E NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+
+* ---- fixed cmim across the tank: 17.05 x 17.05 um = 439 fF differential
+xcf CP CN cap_cmim w=17.05u l=17.05u
+
+* ---- switched cmim, k = 2 B1 + B0 units (k up, frequency down): a unit is 102 fF a side in series
+* (51 fF differential) with an lv NMOS floating switch; switch off, its junction and overlap capacitance
+* leave about 15 fF, so one unit steps the tank by about 36 fF, 2.7-3 % in frequency.
+* Switch 52 um / 0.13 um: Ron about 13 ohm at Vgs 1.2 V, unit Q on = 1/(w 51f 13) = 30.
+* The floating nodes sit at VSS through 31 kOhm rppd (R C = 3 ns; 160x the unit's reactance).
+* Off, they swing about +-0.3 V around VSS, which costs about 2.5 % of Rp at code 0.
+* Junction areas and perimeters as the kit's finger geometry gives them (z1 0.34 um, z2 0.38 um).
+xc0p CP S0P cap_cmim w=8.2u l=8.2u
+xc0n CN S0N cap_cmim w=8.2u l=8.2u
+xms0 S0P B0 S0N VSS sg13_lv_nmos w=52u l=0.13u ng=24 ad=9.88p as=10.53p pd=61.1u ps=66.1u
+xr0p S0P VSS VSS rppd w=0.5u l=60u
+xr0n S0N VSS VSS rppd w=0.5u l=60u
+* two units: twice the cap area (11.6 um square) and twice the switch
+xc1p CP S1P cap_cmim w=11.6u l=11.6u
+xc1n CN S1N cap_cmim w=11.6u l=11.6u
+xms1 S1P B1 S1N VSS sg13_lv_nmos w=104u l=0.13u ng=48 ad=19.76p as=20.41p pd=122.2u ps=127.2u
+xr1p S1P VSS VSS rppd w=0.5u l=60u
+xr1n S1N VSS VSS rppd w=0.5u l=60u
+
+* ---- AC-coupled inversion-mode MOS varactors (interface): gates GP/GN at VVAR through rppd, the tied
+* source/drain VT at VTUNE through rppd; VTUNE up -> Vgs down -> C down -> frequency up.
+* sg13_lv_nmos 80 um / 0.3 um, 40 fingers: 87 fF (Vgs -0.45 V) to 290 fF (Vgs 0.75 V) a side; L = 0.3 um
+* keeps Cmax/Cmin at 3.3 while the channel's distributed resistance leaves Q about 25 at 8 GHz
+* (the kit's quasi-static PSP shows no channel loss; its rfmode=1 card charges a fixed ~50 ohm gate
+* resistance whatever the finger count, so it is not used). Coupling cmim 28 x 28 um = 1.18 pF a side,
+* 4x the varactor: each code tunes 5.1-6.1 % over VTUNE 0-1.2 V. With VVAR = 0.75 V the change sits at
+* VTUNE 0-0.6 V (the NMOS threshold); a higher VVAR moves it up.
+xcvp CP GP cap_cmim w=28u l=28u
+xcvn CN GN cap_cmim w=28u l=28u
+xmvp VT GP VT VSS sg13_lv_nmos w=80u l=0.3u ng=40 ad=15.2p as=15.8p pd=95.2u ps=99.8u
+xmvn VT GN VT VSS sg13_lv_nmos w=80u l=0.3u ng=40 ad=15.2p as=15.8p pd=95.2u ps=99.8u
+* isolation: 21 kOhm each, over 100x the gate branch's reactance; tank loading under 1 %
+xrgp GP VVAR VSS rppd w=0.5u l=40u
+xrgn GN VVAR VSS rppd w=0.5u l=40u
+xrvt VT VTUNE VSS rppd w=0.5u l=40u
+
+* ---- first-cut wiring (removed once the core is drawn and extracted)
+cw_cp CP VSS 5f
+cw_cn CN VSS 5f
+cw_bp BP VSS 5f
+cw_bn BN VSS 5f
+.ends vco_core
