@@ -1,0 +1,207 @@
+"""pn: the phase-noise estimate at 1 MHz offset, 24.125 GHz (Leeson at the VCO, plus 20 log 3).
+
+1. Trim search (benches/lo24lib.py) and VTUNE for 24.125 GHz by interpolation.
+2. The open loop at that code and VTUNE, on an ideal 1.5 V rail with the bias block: copy A of vco_core
+   with the loop broken at its pair's bases (the coupling capacitors xcc_p and xcc_n driven from an ideal
+   differential source around VREG instead of the tank); its tank on the coil and loaded as in the macro,
+   by the ILFT core (the injection pair's bases) and by copy B, a second vco_core whose bases hang on copy
+   A's tank: the replica of the bases' load. .ac gives A(f) = v(CPA,CNA)/v(INP,INN), its zero-phase
+   frequency f0, Q = (f0/2)|dphi/df| and, with a unit current across the tank instead, Rp = |Z(f0)|.
+   Both copies' tails (ntail) are scaled together until |A(f0)| = 1; .noise there gives the noise density
+   across the tank at f0, F = Sv / (4kT Rp). The F at the full tail is printed as the upper bound, and the
+   thesis's equation 2.43 factor beside it, from the measured coupling n and tail current.
+3. One macro run of 40 ns: locked, vbc_max_v, and Vd, the fundamental of v(CP,CN) over whole VCO periods in
+   the last 20 ns; Psig = Vd^2/(2 Rp), Rp at the unity-gain tail.
+pn_1m_dbc is printed only when locked and with vbc_max_v at most 0.4 V.
+"""
+import math
+import re
+import sys
+
+import numpy as np
+
+import lo24lib as lib
+import phase_noise as pn
+
+
+def open_loop_cell(netlist):
+    """vco_core_ol: vco_core with xcc_p's tank end (CN) on a new port INN and xcc_n's (CP) on INP."""
+    subs = re.search(r"(?ims)^\.subckt\s+vco_core\s+(.*?)^\.ends[^\n]*", netlist)
+    if not subs:
+        raise lib.BenchError("no .subckt vco_core in the netlist")
+    text = subs.group(0)
+    text, n_p = re.subn(r"(?im)^(xcc_p\s+)cn(\s)", r"\1INN\2", text)
+    text, n_n = re.subn(r"(?im)^(xcc_n\s+)cp(\s)", r"\1INP\2", text)
+    if (n_p, n_n) != (1, 1):
+        raise lib.BenchError("vco_core no longer has xcc_p from CN and xcc_n from CP: the loop can't be broken")
+    text = re.sub(r"(?i)^\.subckt\s+vco_core\s+(cp\s+cn\s+vreg\s+vss\s+nb\s+vb\s+env\s+envb\s+b0\s+b1\s+vtune\s+vvar)",
+                  r".subckt vco_core_ol \1 INP INN", text, count=1)
+    if "vco_core_ol" not in text:
+        raise lib.BenchError("vco_core's ports are not the architecture's")
+    return text
+
+
+def full_tail(netlist):
+    found = re.search(r"(?im)^\.subckt\s+vco_core\b[^\n]*\bntail=([\d.]+)", netlist)
+    if not found:
+        raise lib.BenchError("vco_core has no ntail parameter to scale")
+    return float(found.group(1))
+
+
+def pair_units(netlist):
+    found = re.search(r"(?im)^xqp\s+\S+\s+\S+\s+\S+\s+\S+\s+npn13g2\s+nx=(\d+)", netlist)
+    if not found:
+        raise lib.BenchError("vco_core's xqp is not an npn13G2 with Nx")
+    return int(found.group(1))
+
+
+def ol_deck(here, name, code, vt, ntail, analysis):
+    b1, b0 = lib.code_bits(code)
+    lv, li = lib.coil_params("xlv"), lib.coil_params("xli")
+    return f"""open loop of the VCO, {name}
+.include {here['header']}
+.include {here['netlist']}
+{open_loop_cell(here['netlist'].read_text())}
+vreg vreg 0 1.5
+ven en 0 {{vdig}}
+vb1 b1 0 {{{b1}*vdig}}
+vb0 b0 0 {{{b0}*vdig}}
+vtune vtune 0 {vt:.6f}
+xbias vreg 0 en nb vb vbi vvar env envb bias
+* copy A: the loop broken at its bases, driven differentially around VREG
+xa cpa cna vreg 0 nb vb env envb b0 b1 vtune vvar inp inn vco_core_ol ntail={ntail:.6f}
+xla cpa cna vreg coil {lv}
+vinp inp 0 dc 1.5 ac {{ain/2}}
+vinn inn 0 dc 1.5 ac {{-ain/2}}
+iz cpa cna dc 0 ac {{az}}
+* the injection pair's load on the tank, as in the macro: the ILFT core on its coil, with the buffer
+xilft tp tn cpa cna vreg 0 nb vb vbi env envb b0 b1 vtune vvar ilft_core
+xli tp tn vreg coil {li}
+xbuf tp tn outp outn vreg 0 nb vb env envb outbuf
+rlp outp 0 50
+rln outn 0 50
+* copy B: its bases on copy A's tank, the replica of the bases' load; its own tank on its own coil
+xb cpb cnb vreg 0 nb vb env envb b0 b1 vtune vvar cpa cna vco_core_ol ntail={ntail:.6f}
+xlb cpb cnb vreg coil {lv}
+{analysis}
+.end
+"""
+
+
+AC = """.param ain=1 az=0
+.control
+op
+let itail = @q.xa.xqp.qnpn13g2[ic] + @q.xa.xqp.qnpn13g2[ib] + @q.xa.xqn.qnpn13g2[ic] + @q.xa.xqn.qnpn13g2[ib]
+echo "itail_a = $&itail"
+ac lin 1601 {f1} {f2}
+let a = (v(cpa) - v(cna)) / (v(inp) - v(inn))
+let n = (v(xb.bn) - v(xb.bp)) / (v(cpa) - v(cna))
+wrdata {name}_a.txt a n
+alter iz ac = 1
+alter vinp ac = 0
+alter vinn ac = 0
+ac lin 1601 {f1} {f2}
+let z = v(cpa) - v(cna)
+wrdata {name}_z.txt z
+.endc"""
+
+NOISE = """.param ain=1 az=0
+.control
+noise v(cpa,cna) vinp lin 41 {f1} {f2}
+setplot noise1
+wrdata {name}_noise.txt onoise_spectrum
+.endc"""
+
+
+def complex_columns(path):
+    """wrdata of complex vectors: frequency, real, imaginary for each vector."""
+    data = np.loadtxt(path, ndmin=2)
+    freq = data[:, 0]
+    return freq, [data[:, 1 + 3 * k] + 1j * data[:, 2 + 3 * k] for k in range((data.shape[1]) // 3)]
+
+
+def open_loop(here, code, vt, ntail, f_guess):
+    """(f0, Q, |A(f0)|, Rp, n at f0, tail current) of the open loop with tail ntail."""
+    name = f"ol_{ntail:.3f}".replace(".", "p")
+    f1, f2 = 0.8 * f_guess, 1.2 * f_guess
+    log = lib.run_ngspice(here["dir"], name, ol_deck(here, name, code, vt, ntail, AC.format(f1=f1, f2=f2, name=name)))
+    itail = float(re.search(r"itail_a = (\S+)", log).group(1))
+    freq, (a, n) = complex_columns(here["dir"] / f"{name}_a.txt")
+    _, (z,) = complex_columns(here["dir"] / f"{name}_z.txt")
+    f0, q = pn.loaded_q(freq, np.degrees(np.angle(a)))
+    return f0, q, pn.value_at(freq, np.abs(a), f0), pn.value_at(freq, np.abs(z), f0), pn.value_at(freq, np.abs(n), f0), itail
+
+
+def noise_at(here, code, vt, ntail, f0):
+    name = f"noise_{ntail:.3f}".replace(".", "p")
+    deck = ol_deck(here, name, code, vt, ntail, NOISE.format(f1=0.99 * f0, f2=1.01 * f0, name=name))
+    lib.run_ngspice(here["dir"], name, deck)
+    data = np.loadtxt(here["dir"] / f"{name}_noise.txt", ndmin=2)
+    return pn.value_at(data[:, 0], data[:, 1] ** 2, f0)
+
+
+def body():
+    here = lib.corner()
+    netlist = here["netlist"].read_text()
+    code, points = lib.trim(here)
+    vt = lib.vtune_for(points, lib.MID_GHZ)
+    lib.figure("code", code)
+    lib.figure("vtune_v", vt)
+    f_guess = lib.MID_GHZ / 3 * 1e9
+
+    # full tail: the balanced point, for the upper bound and equation 2.43
+    nt_full = full_tail(netlist)
+    f0, q_full, a_full, rp_full, n_full, i_full = open_loop(here, code, vt, nt_full, f_guess)
+    print(f"pn: full tail {nt_full:g} units ({i_full * 1e3:.3f} mA): f0 {f0 / 1e9:.4f} GHz, |A| {a_full:.3f}, "
+          f"Q {q_full:.2f}, Rp {rp_full:.1f} ohm, n {n_full:.3f}")
+    f_bound = pn.noise_factor(noise_at(here, code, vt, nt_full, f0), rp_full, here["temp"])
+
+    # scale both copies' tails until |A(f0)| = 1 (secant on log |A| against log tail)
+    tails, gains = [nt_full], [a_full]
+    nt = nt_full / a_full
+    for _ in range(8):
+        f0, q, a, rp, n, itail = open_loop(here, code, vt, nt, f_guess)
+        print(f"pn: tail {nt:.3f} units ({itail * 1e3:.3f} mA): f0 {f0 / 1e9:.4f} GHz, |A| {a:.4f}, Q {q:.2f}, Rp {rp:.1f} ohm")
+        if abs(a - 1) < 0.005:
+            break
+        tails.append(nt)
+        gains.append(a)
+        slope = math.log(gains[-1] / gains[-2]) / math.log(tails[-1] / tails[-2])
+        nt = nt * math.exp(-math.log(a) / slope)
+    else:
+        raise lib.BenchError("the open-loop gain did not reach 1 within 8 steps of the tail")
+    sv = noise_at(here, code, vt, nt, f0)
+    f_unity = pn.noise_factor(sv, rp, here["temp"])
+    units = pair_units(netlist)
+    rb = 28.9 * (4 / units) ** 0.95
+    f243 = pn.f_eq243(n_full, i_full, rb, here["temp"])
+
+    got, raw = lib.run_macro(here, "pn", code, vt)
+    t = raw["time"]
+    stop = t[-1]
+    vco = raw["v(xdut.cp)"] - raw["v(xdut.cn)"]
+    t_vco, _ = lib.mean_period(t, vco, stop - lib.WINDOW_NS * 1e-9, stop)
+    start = stop - math.floor(lib.WINDOW_NS * 1e-9 / t_vco) * t_vco
+    vd = abs(lib.harmonic(t, vco, 1 / t_vco, start, stop))
+    p_sig = pn.psig(vd, rp)
+
+    lib.figure("locked", got["locked"])
+    lib.figure("fout_ghz", got["fout_ghz"], 6)
+    lib.figure("vbc_max_v", got["vbc_max_v"])
+    lib.figure("q", q)
+    lib.figure("rp_ohm", rp)
+    lib.figure("tail_unity_ma", itail * 1e3)
+    lib.figure("f_db", pn.db(f_unity))
+    lib.figure("f_eq243_db", pn.db(f243))
+    lib.figure("f_bound_db", pn.db(f_bound))
+    lib.figure("vd_v", vd)
+    lib.figure("psig_mw", p_sig * 1e3)
+    value = pn.estimate(f_unity, p_sig, 1 / t_vco, q, here["temp"], got["locked"], got["vbc_max_v"])
+    if value is None:
+        print("pn: not locked, or forward Vbc over 0.4 V: no estimate", file=sys.stderr)
+        return
+    lib.figure("pn_1m_dbc", value)
+
+
+if __name__ == "__main__":
+    lib.main(body)
