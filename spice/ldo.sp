@@ -1,0 +1,105 @@
+* ldo: the capless LDO of lo24. VDD 3.0-3.6 V in, VREG = 1.25 VREF = 1.50 V out, 10-40 mA.
+* Level (not a leaf): decks .include it; it instantiates ldo_ota by name.
+*
+* Loop: ldo_ota (slow, high gain: DC accuracy) drives the pass gate G; a current buffer (Mcb, common
+* gate) feeds VREG's AC current through Cc into G, so the pass stage alone holds VREG at high frequency
+* (output conductance gm_pass*Cc/C_G) while G stays referred to VDD (supply rejection). A Miller cap from
+* VREG to G would make G a divider between VDD and VREG and give away the rejection above crossover.
+* Cascode (design review R3.1): P2's gate VC hangs a fixed drop below VDD and is filtered by a cap to VDD,
+* so both gates ride VDD and the stack passes only about gds1*gds2/gm2 of the supply. (A gate filtered to
+* VSS would leave P1's gds1*VDD in full: the cascode alone does not reject, its gate reference does.)
+* lb = 1 (loop bench only): P2's drain is left on the inner node vo, which benches/ldo_loop.sp joins to
+* VREG through its probe (xdut.vo); lb = 0 everywhere else.
+.subckt ldo VDD VSS VREF EN VREG lb=0
+* --- error amplifier: feedback to INP (OUT rises with it), soft-started reference to INN ---
+xota VDD VSS fb reff g eno ldo_ota
+* --- pass device and cascode (sg13_hv: VDD - VREG up to 2.1 V) ---
+* P1: 3000u/0.45u, Vsg about 1.0-1.15 V at 20 mA; C_G about 5 pF
+xp1 x g VDD VDD sg13_hv_pmos w=3000u l=0.45u ng=300
+* P2: cascode, body at its source x (no body effect: headroom at VDD 3.0 V)
+.if (lb == 0)
+xp2 VREG vc x x sg13_hv_pmos w=3000u l=0.45u ng=300
+.else
+xp2 vo vc x x sg13_hv_pmos w=3000u l=0.45u ng=300
+.endif
+* cascode gate: VC = VDD - two PMOS diode drops (about 1.9 V, tracking P2's Vsg) over 133 k of rhigh
+* (10 uA), with 9.6 pF of cmim to VDD against P2's Cgd to VREG. VC follows VDD at DC as well; after a VDD
+* ramp the cap's charge leaves through the rhigh in about 1.3 us (a slower VC holds P2 off while the
+* loop winds the pass gate down, and VREG overshoots when P2 lets go).
+xmv1 nv1 nv1 VDD VDD sg13_hv_pmos w=2u l=1u
+xmv2 vc vc nv1 nv1 sg13_hv_pmos w=2u l=1u
+xrvb vc VSS VSS rhigh w=0.5u l=45u
+xcvf vc VDD cap_cmim w=80u l=80u
+* --- feedback divider, rsil: five 200 ohm units (R1 = 1 unit, R2 = 4), 1.5 mA of bleed ---
+xr1 VREG fb VSS rsil w=2u l=56.5u
+xr2a fb r2a VSS rsil w=2u l=56.5u
+xr2b r2a r2b VSS rsil w=2u l=56.5u
+xr2c r2b r2c VSS rsil w=2u l=56.5u
+xr2d r2c VSS VSS rsil w=2u l=56.5u
+* --- VREG decoupling: four 48.6 pF cmim, 194 pF in all ---
+xco1 VREG VSS cap_cmim w=180u l=180u
+xco2 VREG VSS cap_cmim w=180u l=180u
+xco3 VREG VSS cap_cmim w=180u l=180u
+xco4 VREG VSS cap_cmim w=180u l=180u
+* --- current-buffer compensation ---
+* bias reference, supply-independent: I = Vgs(MR1)/RR, about 10 uA, with a start-up; off while the OTA is off
+* (B and the start-up node held at VSS by Q). The CB currents into and out of G are copies of this current,
+* so their small mismatch is an OTA offset that does not move with VDD.
+xmra pr pr VDD VDD sg13_hv_pmos w=8u l=2u
+xmrb b pr VDD VDD sg13_hv_pmos w=8u l=2u
+xmr1 b a VSS VSS sg13_hv_nmos w=8u l=2u
+xmr2 pr b a VSS sg13_hv_nmos w=8u l=2u
+xrr a VSS VSS rppd w=0.5u l=150u
+xcrb b VSS cap_cmim w=10u l=10u
+xmrd b q VSS VSS sg13_hv_nmos w=1u l=0.5u
+xrsu VDD su VSS rhigh w=0.5u l=1000u
+xmsu1 pr su VSS VSS sg13_hv_nmos w=1u l=1u
+xmsu2 su a VSS VSS sg13_hv_nmos w=4u l=1u
+xmsu3 su q VSS VSS sg13_hv_nmos w=1u l=0.5u
+* chain: a copy of I into an hv diode (NB3) over two lv diodes (NB2, NB1)
+xmpc nb3 pr VDD VDD sg13_hv_pmos w=8u l=2u
+xndh nb3 nb3 nb2 VSS sg13_hv_nmos w=2u l=0.5u
+xndm nb2 nb2 nb1 VSS sg13_lv_nmos w=4u l=0.25u
+xndl nb1 nb1 VSS VSS sg13_lv_nmos w=4u l=4u
+xmpdc nb1 q VSS VSS sg13_lv_nmos w=1u l=0.5u
+* current buffer, 16 copies of the chain (about 170 uA): Mcb (lv, weak inversion, gm about 3 mS) is the
+* common-gate stage, source S, under a narrow hv cascode Mch whose drain is G. Only Mch's small drain
+* capacitance to VSS sits on G: capacitance from G to VSS lets G lag VDD and costs supply rejection.
+* MS: the sink, 16 copies of NDL. Cc (4.2 pF) takes VREG's AC current into S.
+* Mcb's pole gm_cb/Cc (about 110 MHz) sets the phase margin at 40 mA; Cc against C_G (about 4.5 pF) sets
+* the pass stage's high-frequency output conductance gm_pass*Cc/C_G, hence the load-step droop.
+xmch g nb3 sc VSS sg13_hv_nmos w=32u l=0.5u ng=16
+xmcb sc nb2 s VSS sg13_lv_nmos w=64u l=0.25u ng=16
+xms s nb1 VSS VSS sg13_lv_nmos w=64u l=4u ng=16
+xcc VREG s cap_cmim w=53u l=53u
+* balance: a 1/16 replica of the CB stack (MNC, MNM, MNP) feeds the PMOS diode MPD, whose 16 copies MPB
+* source the same current into G: the OTA carries no DC load. MPD's Vsg (about 1.1 V) is near MPB's Vsd
+* (the pass device's Vsg), so channel-length modulation cancels too.
+xmnc pbc nb3 dc VSS sg13_hv_nmos w=2u l=0.5u
+xmnm dc nb2 dp VSS sg13_lv_nmos w=4u l=0.25u
+xmnp dp nb1 VSS VSS sg13_lv_nmos w=4u l=4u
+xmpd pbc pbc VDD VDD sg13_hv_pmos w=8u l=2u
+xmpb g pbc VDD VDD sg13_hv_pmos w=128u l=2u ng=16
+* --- enable and start-up logic (VDD level, rhigh loads of 1.4 uA while pulled low) ---
+* POR: VDD sense through rhigh (VDD/3, 2.6 uA); it releases above about 1.8-2.4 V
+xrp1 VDD pt VSS rhigh w=0.5u l=540u
+xrp2 pt VSS VSS rhigh w=0.5u l=270u
+* RST = NAND(EN, POR): holds the soft-start cap at VSS while EN is low or VDD is still low
+xrrs VDD rst VSS rhigh w=0.5u l=800u
+xmr1e rst EN rs1 VSS sg13_hv_nmos w=4u l=0.5u
+xmr2p rs1 pt VSS VSS sg13_hv_nmos w=4u l=0.5u
+* Q = NAND(EN, REFF above an NMOS threshold): the NMOS-input OTA cannot hold the pass device off with both
+* inputs near VSS, so it stays disabled (OUT at VDD) until the soft-started reference is above about
+* 0.6 V; an open VREF (pulled to VSS) therefore leaves VREG at 0. ENO = not Q drives the OTA's enable.
+xrq VDD q VSS rhigh w=0.5u l=800u
+xmq1 q EN q1 VSS sg13_hv_nmos w=4u l=0.5u
+xmq2 q1 reff VSS VSS sg13_hv_nmos w=4u l=1u
+xmqp eno q VDD VDD sg13_hv_pmos w=2u l=0.5u
+xmqn eno q VSS VSS sg13_hv_nmos w=1u l=0.5u
+* --- soft start: VREF through 2 Mohm rhigh into 1.0 pF (tau 2 us); held at VSS while RST is high ---
+xrss VREF reff VSS rhigh w=0.5u l=680u
+xcss reff VSS cap_cmim w=25.8u l=25.8u
+xmrs reff rst VSS VSS sg13_hv_nmos w=1u l=0.5u
+* --- weak pull-down on VREF while enabled (open VREF gives VREG = 0), a fraction of 1 uA ---
+xmpv VREF EN VSS VSS sg13_hv_nmos w=0.5u l=20u
+.ends ldo
