@@ -17,6 +17,5 @@ let psr = -db(v(vreg))
 meas ac psr_10k_db find psr at=10k
 meas ac psr_1m_db find psr at=1meg
 meas ac psr_min_db min psr
-meas ac f_psr_min_hz when psr=psr_min_db
 .endc
 .end

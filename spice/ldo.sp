@@ -42,8 +42,10 @@ xco2 VREG VSS cap_cmim w=180u l=180u
 xco3 VREG VSS cap_cmim w=180u l=180u
 xco4 VREG VSS cap_cmim w=180u l=180u
 * --- current-buffer compensation ---
-* bias reference, supply-independent: I = Vgs(MR1)/RR, about 10 uA, with a start-up; off while the OTA is off
-* (B and the start-up node held at VSS by Q). The CB currents into and out of G are copies of this current,
+* bias reference, supply-independent: I = Vgs(MR1)/RR, about 10 uA, with a start-up; off while RST is high
+* (B and the start-up node held at VSS). It starts with RST, a microsecond before the OTA is enabled (Q):
+* its own start-up yanks G, which the disabled OTA's pull-up absorbs (when it started with the OTA, that
+* kick drove VREG to 1.75 V). The CB currents into and out of G are copies of this current,
 * so their small mismatch is an OTA offset that does not move with VDD.
 xmra pr pr VDD VDD sg13_hv_pmos w=8u l=2u
 xmrb b pr VDD VDD sg13_hv_pmos w=8u l=2u
@@ -51,17 +53,17 @@ xmr1 b a VSS VSS sg13_hv_nmos w=8u l=2u
 xmr2 pr b a VSS sg13_hv_nmos w=8u l=2u
 xrr a VSS VSS rppd w=0.5u l=150u
 xcrb b VSS cap_cmim w=10u l=10u
-xmrd b q VSS VSS sg13_hv_nmos w=1u l=0.5u
+xmrd b rst VSS VSS sg13_hv_nmos w=1u l=0.5u
 xrsu VDD su VSS rhigh w=0.5u l=1000u
 xmsu1 pr su VSS VSS sg13_hv_nmos w=1u l=1u
 xmsu2 su a VSS VSS sg13_hv_nmos w=4u l=1u
-xmsu3 su q VSS VSS sg13_hv_nmos w=1u l=0.5u
+xmsu3 su rst VSS VSS sg13_hv_nmos w=1u l=0.5u
 * chain: a copy of I into an hv diode (NB3) over two lv diodes (NB2, NB1)
 xmpc nb3 pr VDD VDD sg13_hv_pmos w=8u l=2u
 xndh nb3 nb3 nb2 VSS sg13_hv_nmos w=2u l=0.5u
 xndm nb2 nb2 nb1 VSS sg13_lv_nmos w=4u l=0.25u
 xndl nb1 nb1 VSS VSS sg13_lv_nmos w=4u l=4u
-xmpdc nb1 q VSS VSS sg13_lv_nmos w=1u l=0.5u
+xmpdc nb1 rst VSS VSS sg13_lv_nmos w=1u l=0.5u
 * current buffer, 16 copies of the chain (about 170 uA): Mcb (lv, weak inversion, gm about 3 mS) is the
 * common-gate stage, source S, under a narrow hv cascode Mch whose drain is G. Only Mch's small drain
 * capacitance to VSS sits on G: capacitance from G to VSS lets G lag VDD and costs supply rejection.
