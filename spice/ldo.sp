@@ -54,9 +54,11 @@ xmr2 pr b a VSS sg13_hv_nmos w=8u l=2u
 xrr a VSS VSS rppd w=0.5u l=150u
 xcrb b VSS cap_cmim w=10u l=10u
 xmrd b rst VSS VSS sg13_hv_nmos w=1u l=0.5u
+* start-up: SU (3 Mohm pull-up) turns on the weak MSU1 (about 1 uA out of PR) until A rises; MSU2 is wide so
+* it pulls SU down firmly at ss_cold (a strong MSU1 held on left the reference at several times its current)
 xrsu VDD su VSS rhigh w=0.5u l=1000u
-xmsu1 pr su VSS VSS sg13_hv_nmos w=1u l=1u
-xmsu2 su a VSS VSS sg13_hv_nmos w=4u l=1u
+xmsu1 pr su VSS VSS sg13_hv_nmos w=0.5u l=10u
+xmsu2 su a VSS VSS sg13_hv_nmos w=20u l=1u ng=4
 xmsu3 su rst VSS VSS sg13_hv_nmos w=1u l=0.5u
 * chain: a copy of I into an hv diode (NB3) over two lv diodes (NB2, NB1)
 xmpc nb3 pr VDD VDD sg13_hv_pmos w=8u l=2u
@@ -83,9 +85,9 @@ xmnp dp nb1 VSS VSS sg13_lv_nmos w=4u l=4u
 xmpd pbc pbc VDD VDD sg13_hv_pmos w=8u l=2u
 xmpb g pbc VDD VDD sg13_hv_pmos w=128u l=2u ng=16
 * --- enable and start-up logic (VDD level, rhigh loads of 1.4 uA while pulled low) ---
-* POR: VDD sense through rhigh (VDD/3, 2.6 uA); it releases above about 1.8-2.4 V
+* POR: VDD sense through rhigh (0.4 VDD, 2.4 uA); it releases above about 1.6-2.0 V
 xrp1 VDD pt VSS rhigh w=0.5u l=540u
-xrp2 pt VSS VSS rhigh w=0.5u l=270u
+xrp2 pt VSS VSS rhigh w=0.5u l=360u
 * RST = NAND(EN, POR): holds the soft-start cap at VSS while EN is low or VDD is still low
 xrrs VDD rst VSS rhigh w=0.5u l=800u
 xmr1e rst EN rs1 VSS sg13_hv_nmos w=4u l=0.5u
@@ -98,9 +100,9 @@ xmq1 q EN q1 VSS sg13_hv_nmos w=4u l=0.5u
 xmq2 q1 reff VSS VSS sg13_hv_nmos w=4u l=1u
 xmqp eno q VDD VDD sg13_hv_pmos w=2u l=0.5u
 xmqn eno q VSS VSS sg13_hv_nmos w=1u l=0.5u
-* --- soft start: VREF through 2 Mohm rhigh into 1.0 pF (tau 2 us); held at VSS while RST is high ---
+* --- soft start: VREF through 2 Mohm rhigh into 0.65 pF (tau 1.3 us at tt, 1.9 us at ss_cold); held at VSS while RST is high ---
 xrss VREF reff VSS rhigh w=0.5u l=680u
-xcss reff VSS cap_cmim w=25.8u l=25.8u
+xcss reff VSS cap_cmim w=20.8u l=20.8u
 xmrs reff rst VSS VSS sg13_hv_nmos w=1u l=0.5u
 * --- weak pull-down on VREF while enabled (open VREF gives VREG = 0), a fraction of 1 uA ---
 xmpv VREF EN VSS VSS sg13_hv_nmos w=0.5u l=20u
