@@ -100,10 +100,11 @@ xmq1 q EN q1 VSS sg13_hv_nmos w=4u l=0.5u
 xmq2 q1 reff VSS VSS sg13_hv_nmos w=4u l=1u
 xmqp eno q VDD VDD sg13_hv_pmos w=2u l=0.5u
 xmqn eno q VSS VSS sg13_hv_nmos w=1u l=0.5u
-* --- soft start: VREF through 2 Mohm rhigh into 0.65 pF (tau 1.3 us at tt, 1.9 us at ss_cold); held at VSS while RST is high ---
-xrss VREF reff VSS rhigh w=0.5u l=680u
-xcss reff VSS cap_cmim w=20.8u l=20.8u
+* --- soft start: VREF through 3 Mohm rhigh into 0.43 pF and the OTA input (tau about 1.3 us at tt, 1.9 us at
+* ss_cold); 3 Mohm keeps VREF under 1 uA while the reset holds REFF (0.6 uA at ff_hot); held at VSS while RST is high ---
+xrss VREF reff VSS rhigh w=0.5u l=1020u
+xcss reff VSS cap_cmim w=17u l=17u
 xmrs reff rst VSS VSS sg13_hv_nmos w=1u l=0.5u
 * --- weak pull-down on VREF while enabled (open VREF gives VREG = 0), a fraction of 1 uA ---
-xmpv VREF EN VSS VSS sg13_hv_nmos w=0.5u l=20u
+xmpv VREF EN VSS VSS sg13_hv_nmos w=0.5u l=40u
 .ends ldo
