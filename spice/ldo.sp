@@ -100,10 +100,15 @@ xmq1 q EN q1 VSS sg13_hv_nmos w=4u l=0.5u
 xmq2 q1 reff VSS VSS sg13_hv_nmos w=4u l=1u
 xmqp eno q VDD VDD sg13_hv_pmos w=2u l=0.5u
 xmqn eno q VSS VSS sg13_hv_nmos w=1u l=0.5u
-* --- soft start: VREF through 3 Mohm rhigh into 0.43 pF and the OTA input (tau about 1.3 us at tt, 1.9 us at
-* ss_cold); 3 Mohm keeps VREF under 1 uA while the reset holds REFF (0.6 uA at ff_hot); held at VSS while RST is high ---
-xrss VREF reff VSS rhigh w=0.5u l=1020u
-xcss reff VSS cap_cmim w=17u l=17u
+* --- soft start: VREF through a series switch and 1 Mohm rhigh into 1.5 pF (tau about 1.5 us at tt, 2 us
+* at ss_cold). While RST is high the switch opens (VREF draws nothing) and REFF is held at VSS. REFF is
+* a high-impedance node that G (riding VDD) reaches through the OTA input's Cgd: its cap must stay large
+* (with 0.43 pF the rejection at 1 MHz fell by 4 dB).
+xmrip rstb rst VDD VDD sg13_hv_pmos w=2u l=0.5u
+xmrin rstb rst VSS VSS sg13_hv_nmos w=1u l=0.5u
+xmss VREF rstb vrs VSS sg13_hv_nmos w=2u l=0.5u
+xrss vrs reff VSS rhigh w=0.5u l=340u
+xcss reff VSS cap_cmim w=31.6u l=31.6u
 xmrs reff rst VSS VSS sg13_hv_nmos w=1u l=0.5u
 * --- weak pull-down on VREF while enabled (open VREF gives VREG = 0), a fraction of 1 uA ---
 xmpv VREF EN VSS VSS sg13_hv_nmos w=0.5u l=40u
