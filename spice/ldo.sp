@@ -22,7 +22,7 @@ xp2 VREG vc x x sg13_hv_pmos w=3000u l=0.45u ng=300
 .else
 xp2 vo vc x x sg13_hv_pmos w=3000u l=0.45u ng=300
 .endif
-* cascode gate: VC = VDD - two PMOS diode drops (about 1.9 V, tracking P2's Vsg) over 133 k of rhigh
+* cascode gate: VC = VDD - two PMOS diode drops (about 2.2 V at tt, tracking P2's Vsg) over 133 k of rhigh
 * (10 uA), with 9.6 pF of cmim to VDD against P2's Cgd to VREG. VC follows VDD at DC as well; after a VDD
 * ramp the cap's charge leaves through the rhigh in about 1.3 us (a slower VC holds P2 off while the
 * loop winds the pass gate down, and VREG overshoots when P2 lets go).
