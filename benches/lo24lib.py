@@ -310,6 +310,7 @@ def run_macro(here, name, code, vtune, vin=None, stop_ns=40):
 
 
 FAST_NS = 10  # length of a trim-search run
+FAST_TMAX_PS = 1.0  # its maximum step: the VCO's frequency at 1 ps is within 0.01 % of 0.5 ps (vco bench)
 
 
 def fast_deck(here, name, code, vtune):
@@ -350,7 +351,7 @@ ini2 tp2 tn2 dc 0 trrandom(2 10p 0 1.4u 0)
 .save v(cp) v(cn) v(tp2) v(tn2)
 .options klu
 .control
-tran 0.5p {FAST_NS}n 0 0.5p
+tran {FAST_TMAX_PS}p {FAST_NS}n 0 {FAST_TMAX_PS}p
 write {name}.raw
 .endc
 .end
