@@ -11,8 +11,9 @@ ilft_lock: ILFT core on its coil, driven from an ideal 8 GHz source, with the ou
 *   0  free-running: CP = CN = 1.5 V DC, injection tail on            -> f_free_ghz
 *   1  drive at f_free/3, nominal swing                               -> r_inj, pout_dbm, spur8_dbc
 *   2  same at -20 % swing, 3 same at +20 % swing                     -> r_inj_m20, r_inj_p20
-*   4  drive stepped above f_free/3: 2.5 %, 5 %, 7.5 %, 10 % to the first unlock, then two bisections
-*      (resolution 0.625 %); the search stops at 10 % (a figure of 10 reads "at least 10")
+*   4  drive stepped above f_free/3: 2.5 %, then 5 % if that locks; at the first unlock one bisection
+*      (resolution 1.25 %); the search stops at 5 % (a figure of 5 reads "at least 5": the budget is
+*      2.5 %, and a wider search cost 15 minutes a corner)
 *   5  the same below                                                 -> lock_hi_pct, lock_lo_pct
 *      (distances from f_free, positive, in % of f_free: the highest / lowest 3 f_drive that locks)
 *   6, 7  -20 % swing at +2.5 % and -2.5 %                            -> lock25_m20 (1 if both lock)
@@ -375,7 +376,7 @@ while $st < 9
         if lkv = 1
           let okv = offv
           let offv = offv + 2.5
-          if offv > 10
+          if offv > 5
             let nbv = 9
           end
         else
@@ -392,7 +393,7 @@ while $st < 9
         let nbv = nbv + 1
         let offv = (okv + badv)/2
       end
-      if nbv >= 3
+      if nbv >= 2
         if stv = 4
           set lockhi = "$&okv"
         else

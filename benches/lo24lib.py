@@ -48,8 +48,10 @@ def corner():
 
 
 # ----------------------------------------------------------------------------------------------- ngspice
+# Lines that void a run. "Warning: singular matrix" during gmin stepping is not among them: the operating
+# point goes on to converge or the run fails with one of these.
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                   r"could not find a valid modelname|unable to open|no such command|singular matrix", re.I | re.M)
+                   r"could not find a valid modelname|unable to open|no such command", re.I | re.M)
 
 
 def run_ngspice(folder, name, deck, minutes=30):
@@ -113,19 +115,23 @@ def rising_crossings(t, x, level=0.0):
     return t[i] - x[i] * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
 
 
-def mean_period(t, x, start, stop):
-    """Mean period of x from its rising crossings inside [start, stop]: (last - first) / (count - 1)."""
+def mean_period(t, x, start, stop, multiple=1):
+    """Mean period of x from its rising crossings inside [start, stop]: (last - first) / cycles, with the
+    cycles counted down to a multiple of MULTIPLE. The output's crossings move in a pattern that repeats
+    every VCO period (its 8 GHz spur): counting whole VCO periods (MULTIPLE = 3) puts both ends at the same
+    point of the pattern, which a plain count does not (about 20 ppm of bias at -23 dBc)."""
     c = rising_crossings(t, x)
     c = c[(c >= start) & (c <= stop)]
-    if len(c) < 3:
+    cycles = (len(c) - 1) // multiple * multiple
+    if cycles < 2:
         raise BenchError(f"only {len(c)} rising crossings between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    return (c[-1] - c[0]) / (len(c) - 1), len(c) - 1
+    return (c[cycles] - c[0]) / cycles, cycles
 
 
 def lock(t, out, vco, stop=None, window=WINDOW_NS * 1e-9):
     """The lock test over the last WINDOW of a run: (locked, ppm, T_out, T_vco), ppm = 3 T_out/T_vco - 1."""
     stop = t[-1] if stop is None else stop
-    t_out, _ = mean_period(t, out, stop - window, stop)
+    t_out, _ = mean_period(t, out, stop - window, stop, multiple=3)
     t_vco, _ = mean_period(t, vco, stop - window, stop)
     ppm = (3 * t_out / t_vco - 1) * 1e6
     return abs(ppm) <= LOCK_PPM, ppm, t_out, t_vco
@@ -313,14 +319,23 @@ FAST_NS = 10  # length of a trim-search run
 FAST_TMAX_PS = 1.0  # its maximum step: the VCO's frequency at 1 ps is within 0.01 % of 0.5 ps (vco bench)
 
 
-def fast_deck(here, name, code, vtune):
-    """A trim-search run on an ideal 1.5 V rail, FAST_NS long: (a) the VCO on its coil with the injection
-    pair's load, i.e. the ILFT core on its coil and the buffer into 50 ohm, as in the macro, and (b) a
-    second ILFT core on its coil with its injection pair's bases held at VREG (undriven), for the ILFT's
-    free-running frequency. Each has its own bias block; the tails are in the pairs from the operating
-    point on, and oscillation grows from seeded tank noise (as in the macro deck)."""
+def fast_deck(here, name, code, vtune, free_ilft):
+    """A trim-search run on an ideal 1.5 V rail with the bias block, FAST_NS long: (a) the VCO on its coil
+    with the injection pair's load, i.e. the ILFT core on its coil, as in the macro; and, with FREE_ILFT,
+    (b) a second ILFT core on its coil with its injection pair's coupling capacitors held at VREG
+    (undriven) and the buffer into 50 ohm on its tank, for the ILFT's free-running frequency. The buffer
+    is left off (a): its 29 fF input reaches the VCO only through the ILFT. The tails are in the pairs from
+    the operating point on, and oscillation grows from seeded tank noise, as in the macro deck."""
     b1, b0 = code_bits(code)
     lv, li = coil_params("xlv"), coil_params("xli")
+    free = f"""* (b) the free-running ILFT: injection tail on, its coupling capacitors' VCO side held at VREG
+xilft2 tp2 tn2 vreg vreg vreg 0 nb vb vbi env envb b0 b1 vtune vvar ilft_core
+xli2 tp2 tn2 vreg coil {li}
+xbuf2 tp2 tn2 outp2 outn2 vreg 0 nb vb env envb outbuf
+rlp2 outp2 0 50
+rln2 outn2 0 50
+ini2 tp2 tn2 dc 0 trrandom(2 10p 0 1.4u 0)
+.save v(cp) v(cn) v(tp2) v(tn2)""" if free_ilft else ".save v(cp) v(cn)"
     return f"""trim-search run {name}: code {code}, VTUNE {vtune:.4f} V, ideal 1.5 V rail
 .include {here['header']}
 .include {here['netlist']}
@@ -329,26 +344,15 @@ ven en 0 {{vdig}}
 vb1 b1 0 {{{b1}*vdig}}
 vb0 b0 0 {{{b0}*vdig}}
 vtune vtune 0 {vtune:.6f}
-* (a) the VCO with the ILFT and buffer as its load
 xbias vreg 0 en nb vb vbi vvar env envb bias
+* (a) the VCO with the ILFT core as its load
 xvco cp cn vreg 0 nb vb env envb b0 b1 vtune vvar vco_core
 xlv cp cn vreg coil {lv}
 xilft tp tn cp cn vreg 0 nb vb vbi env envb b0 b1 vtune vvar ilft_core
 xli tp tn vreg coil {li}
-xbuf tp tn outp outn vreg 0 nb vb env envb outbuf
-rlp outp 0 50
-rln outn 0 50
 inv cp cn dc 0 trrandom(2 10p 0 1.4u 0)
 ini tp tn dc 0 trrandom(2 10p 0 1.4u 0)
-* (b) the free-running ILFT: injection tail on, its coupling capacitors' VCO side held at VREG
-xbias2 vreg 0 en nb2 vb2 vbi2 vvar2 env2 envb2 bias
-xilft2 tp2 tn2 vreg vreg vreg 0 nb2 vb2 vbi2 env2 envb2 b0 b1 vtune vvar2 ilft_core
-xli2 tp2 tn2 vreg coil {li}
-xbuf2 tp2 tn2 outp2 outn2 vreg 0 nb2 vb2 env2 envb2 outbuf
-rlp2 outp2 0 50
-rln2 outn2 0 50
-ini2 tp2 tn2 dc 0 trrandom(2 10p 0 1.4u 0)
-.save v(cp) v(cn) v(tp2) v(tn2)
+{free}
 .options klu
 .control
 tran {FAST_TMAX_PS}p {FAST_NS}n 0 {FAST_TMAX_PS}p
@@ -358,39 +362,64 @@ write {name}.raw
 """
 
 
-def run_fast(here, code, vtune):
-    """(VCO frequency, free-running ILFT frequency) in GHz from one trim-search run, each from the mean
-    period over the last 3 ns."""
+def run_fast(here, code, vtune, free_ilft=True):
+    """(VCO frequency, free-running ILFT frequency or None) in GHz from one trim-search run, each from the
+    mean period over the last 3 ns."""
     name = f"fast_k{code}_v{int(round(vtune * 1000)):04d}"
-    run_ngspice(here["dir"], name, fast_deck(here, name, code, vtune))
+    run_ngspice(here["dir"], name, fast_deck(here, name, code, vtune, free_ilft))
     raw = read_raw(here["dir"] / f"{name}.raw")
     t = raw["time"]
     stop = t[-1]
     t_vco, _ = mean_period(t, raw["v(cp)"] - raw["v(cn)"], stop - 3e-9, stop)
+    if not free_ilft:
+        return 1e-9 / t_vco, None
     t_ilft, _ = mean_period(t, raw["v(tp2)"] - raw["v(tn2)"], stop - 3e-9, stop)
     return 1e-9 / t_vco, 1e-9 / t_ilft
 
 
 def trim(here, log=print):
-    """The trim search. Four codes at VTUNE 0.6 V; the code is chosen by VCO coverage and ILFT detuning
-    together (the sum of the VCO's distance from mid-band and the ILFT's detuning from three times the
-    VCO, both as fractions); that code then at VTUNE 0 and 1.2 V. Returns the chosen code and its three
-    points [(vtune, f_vco_ghz, f_ilft_ghz)]."""
-    mid = MID_GHZ / 3
-    points = {}
-    for code in range(4):
-        points[code] = [(0.6, *run_fast(here, code, 0.6))]
+    """The trim search (design review R2.3, R3.5). Four codes at VTUNE 0.6 V, each with the free-running
+    ILFT. The code whose VCO lies nearest mid-band is run at VTUNE 0 and 1.2 V; where its range misses a
+    band edge (f_VCO(0) above 8.000 GHz or f_VCO(1.2) below 8.083 GHz), the neighbour code on that side is
+    run at its ends too. The code is then chosen by VCO coverage and ILFT detuning together: among the
+    codes run at both ends, the one with the largest least margin of the VCO range beyond the band's
+    edges and of the ILFT's detuning within the 1.5 % tracking budget, each as a fraction. The chosen
+    code's VCO is run at VTUNE 0.3 and 0.9 V as well: with three points, linear interpolation missed by
+    170 MHz at the output on the S-shaped curve (band at tt). Returns the chosen code and its points
+    [(vtune, f_vco_ghz, f_ilft_ghz or None)], sorted by VTUNE."""
+    lo, hi, mid = BAND_GHZ[0] / 3, BAND_GHZ[1] / 3, MID_GHZ / 3
+    points = {code: [(0.6, *run_fast(here, code, 0.6))] for code in range(4)}
+
+    def ends(code):
+        if len(points[code]) == 1:
+            for vtune in (0.0, 1.2):
+                points[code].append((vtune, *run_fast(here, code, vtune, free_ilft=False)))
+            points[code].sort()
+        return points[code][0][1], points[code][-1][1]
+
     def score(code):
-        _, f_vco, f_ilft = points[code][0]
-        return abs(f_vco - mid) / mid + abs(f_ilft - 3 * f_vco) / (3 * f_vco)
-    best = min(range(4), key=score)
-    for vtune in (0.0, 1.2):
-        points[best].append((vtune, *run_fast(here, best, vtune)))
+        f_low, f_high = ends(code)
+        cover = min((lo - f_low) / lo, (f_high - hi) / hi)
+        _, f_vco, f_ilft = next(p for p in points[code] if p[0] == 0.6)
+        return min(cover, 0.015 - abs(f_ilft / (3 * f_vco) - 1))
+
+    first = min(range(4), key=lambda code: abs(points[code][0][1] - mid))
+    candidates = [first]
+    f_low, f_high = ends(first)
+    if f_low > lo and first < 3:
+        candidates.append(first + 1)  # k up, frequency down
+    if f_high < hi and first > 0:
+        candidates.append(first - 1)
+    best = max(candidates, key=score)
+    for vtune in (0.3, 0.9):  # the curve is S-shaped: five points for the interpolation
+        points[best].append((vtune, *run_fast(here, best, vtune, free_ilft=False)))
     points[best].sort()
     for code in range(4):
         for vtune, f_vco, f_ilft in points[code]:
-            log(f"trim: code {code} VTUNE {vtune:.1f} V: VCO {f_vco:.4f} GHz, 3 x VCO {3 * f_vco:.4f} GHz, "
-                f"free-running ILFT {f_ilft:.4f} GHz, detuning {100 * (f_ilft / (3 * f_vco) - 1):+.2f} %")
+            ilft = "" if f_ilft is None else (f", free-running ILFT {f_ilft:.4f} GHz, "
+                                              f"detuning {100 * (f_ilft / (3 * f_vco) - 1):+.2f} %")
+            log(f"trim: code {code} VTUNE {vtune:.1f} V: VCO {f_vco:.4f} GHz, 3 x VCO {3 * f_vco:.4f} GHz{ilft}")
+    log(f"trim: code {best} chosen of {candidates} (score {100 * score(best):+.2f} %)")
     return best, points[best]
 
 

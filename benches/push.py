@@ -1,8 +1,9 @@
 """push: output frequency shift for the input supply from 3.0 to 3.6 V.
 
 Trim search, VTUNE for 24.125 GHz by interpolation; the macro at VDD 3.0 V and at 3.6 V, each long enough
-for 1,000 output cycles after a 22 ns start, at the fixed tmax of the deck (0.5 ps). Each output period is
-the mean over the last 1,000 rising crossings of OUTP - OUTN. The run must be locked over the last 20 ns
+for 1,002 output cycles after a 22 ns start, at the fixed tmax of the deck (0.5 ps). Each output period is
+the mean over the last 1,002 rising crossings of OUTP - OUTN: at least 1,000 cycles, and a whole number of
+VCO periods (334), so both ends sit at the same point of the 8 GHz spur's pattern (lo24lib.mean_period). The run must be locked over the last 20 ns
 and over the 20 ns at the start of its window, and VREG must stay within 0.5 mV of its operating point over
 the whole window (design review R1.4, R2.4); otherwise no shift is printed.
 Figures: shift_mhz, f30_ghz, f36_ghz, vreg_dev_mv (the larger of the two runs).
@@ -13,7 +14,7 @@ import numpy as np
 
 import lo24lib as lib
 
-CYCLES = 1000
+CYCLES = 1002
 START_NS = 22
 VREG_DEV_MV = 0.5
 

@@ -28,11 +28,19 @@ xrb1 BP VB VSS rppd w=0.5u l=7.6u
 xrb2 BN VB VSS rppd w=0.5u l=7.6u
 cwb1 BP VSS 5f
 cwb2 BN VSS 5f
-*** Tail: 15 units TU (1.5 mA) -> steering switches (15 units SU each): ENV into the pair, ENVB into VREG.
+*** Tail: 15 units TU (1.5 mA) -> steering switches (15 units SU each): ENV into the pair, ENVB into the
+*** dummy ED1 on VREG.
 *** Class C gives I1 = 1.25 mA a side: with the injection pair's I3 of 1.0 mA, r = 0.8 at nominal drive.
 xmt1 NT1 NB VSS VSS sg13_lv_nmos w=300u l=1u ng=60
 xms1 E1 ENV NT1 VSS sg13_lv_nmos w=300u l=0.5u ng=60
-xmd1 VREG ENVB NT1 VSS sg13_lv_nmos w=300u l=0.5u ng=60
+xmd1 ED1 ENVB NT1 VSS sg13_lv_nmos w=300u l=0.5u ng=60
+*** The dummy is an npn13G2 from VREG with its base on the pair's base bias, the size of one side of the
+*** pair: its emitter sits where the pair's emitters sit (within about 50 mV), so the steering switch sees
+*** the same drain voltage whichever way it steers. With its drain on VREG (1 V higher) the switch's DIBL moved
+*** the tail's common node by 36 mV and the tail current by about 2 % (the rail then stepped by about 0.3 mA
+*** at EN_VCO). A trickle keeps the dummy biased while the pair has the tail.
+xqd1 VREG VB ED1 VSS npn13G2 Nx=4
+xmtd1 ED1 NB VSS VSS sg13_lv_nmos w=4u l=1u
 *** Trickle: 40 uA (20 uA an HBT), always on; loop gain gm Rp / 2 under 0.1 with EN_VCO low.
 xmk1 E1 NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 
@@ -53,7 +61,10 @@ cwi2 BIN VSS 5f
 *** the tail's whatever the drive, so the rail sees no step. The 8 GHz spur at the output grows with it.
 xmti NTI NB VSS VSS sg13_lv_nmos w=700u l=1u ng=140
 xmsi EI ENV NTI VSS sg13_lv_nmos w=700u l=0.5u ng=140
-xmdi VREG ENVB NTI VSS sg13_lv_nmos w=700u l=0.5u ng=140
+xmdi EDI ENVB NTI VSS sg13_lv_nmos w=700u l=0.5u ng=140
+*** its dummy, as the ILFT pair's, on the injection pair's base bias VBI
+xqdi VREG VBI EDI VSS npn13G2 Nx=4
+xmtdi EDI NB VSS VSS sg13_lv_nmos w=4u l=1u
 xmki EI NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 
 *** Tank capacitance (differential shares near mid-band, 290 fF): fixed cmim 184 fF (63 %), device and
@@ -83,7 +94,9 @@ xmv1 VSD VGP VSD VSS sg13_lv_nmos w=12.5u l=0.5u ng=12
 xmv2 VSD VGN VSD VSS sg13_lv_nmos w=12.5u l=0.5u ng=12
 xrv1 VGP VVAR VSS rppd w=0.5u l=38u
 xrv2 VGN VVAR VSS rppd w=0.5u l=38u
-xrvs VSD VTUNE VSS rppd w=0.5u l=38u
+*** VSD's resistor loads no differential signal: 2 kOhm (3.8 um) settles the rectified DC shift fast, as
+*** in the VCO.
+xrvs VSD VTUNE VSS rppd w=0.5u l=3.8u
 *** De-Q: 600 ohm rppd across the tank. Loaded Q about 8 (coil 15): keeps the swing inside +-0.3 V a
 *** side with the injection current on top of the pair's, and widens the lock range.
 xrdq TP TN VSS rppd w=2u l=4.35u

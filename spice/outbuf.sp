@@ -28,6 +28,14 @@ cwc2 C2 VSS 5f
 *** With EN_VCO low the pair has only the trickle: the output is muted.
 xmt NT NB VSS VSS sg13_lv_nmos w=1600u l=1u ng=320
 xms E ENV NT VSS sg13_lv_nmos w=1600u l=0.5u ng=320
-xmd VREG ENVB NT VSS sg13_lv_nmos w=1600u l=0.5u ng=320
+xmd ED ENVB NT VSS sg13_lv_nmos w=1600u l=0.5u ng=320
+*** The dummy is an npn13G2 from VREG with its base on the pair's base bias, the size of one side of the
+*** pair: its emitter sits where the pair's emitters sit (within about 50 mV), so the steering switch sees
+*** the same drain voltage whichever way it steers. With its drain on VREG (1 V higher) the switch's DIBL moved
+*** the tail's common node by 36 mV and the tail current by about 2 % (the rail then stepped by about 0.3 mA
+*** at EN_VCO). A trickle keeps the dummy biased while the pair has the tail.
+*** (8 mA in Nx=4 is 2 mA a unit, under ICMAX.)
+xqd VREG VB ED VSS npn13G2 Nx=4
+xmtd ED NB VSS VSS sg13_lv_nmos w=4u l=1u
 xmk E NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 .ends outbuf

@@ -34,12 +34,19 @@ xrb_p BP VB VSS rppd w=0.5u l=6u
 xrb_n BN VB VSS rppd w=0.5u l=6u
 
 * ---- steered tail (interface): tail of ntail TU (gate NB) -> steering switch (SU density, l=0.5u)
-* with gate ENV to the common emitter E (the tail's cascode), and one with gate ENVB to VREG (the dummy).
+* with gate ENV to the common emitter E (the tail's cascode), and one with gate ENVB to the dummy ED.
 * 19 TU = 1.76 mA while oscillating (93 uA a unit at the tail's Vds of 0.235 V): the swing Vd =
 * 0.55-0.75 V over the codes (at most 0.8 V, R1.3).
 xmt T NB VSS VSS sg13_lv_nmos w={ntail*20u} l=1u ng={ntail*4}
 xmse E ENV T VSS sg13_lv_nmos w={ntail*20u} l=0.5u ng={ntail*4}
-xmsd VREG ENVB T VSS sg13_lv_nmos w={ntail*20u} l=0.5u ng={ntail*4}
+xmsd ED ENVB T VSS sg13_lv_nmos w={ntail*20u} l=0.5u ng={ntail*4}
+* The dummy is an npn13G2 from VREG with its base on the pair's base bias, the size of one side of the
+* pair: its emitter sits where the pair's emitters sit (within about 50 mV), so the steering switch sees
+* the same drain voltage whichever way it steers. With its drain on VREG (1 V higher) the switch's DIBL moved
+* the tail's common node by 36 mV and the tail current by about 2 % (the rail then stepped by about 0.3 mA
+* at EN_VCO). A trickle keeps the dummy biased while the pair has the tail.
+xqd VREG VB ED VSS npn13G2 Nx=8
+xmtd ED NB VSS VSS sg13_lv_nmos w=4u l=1u
 * trickle, unsteered: 40 uA = 20 uA per HBT (w=4u l=1u per 20 uA). No HBT sits at zero current, and
 * with EN low the loop gain is a*gm*Rp/2 = 0.45 * 0.77 mS * 400 / 2 = 0.07 (under 0.2).
 xmtr E NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2
@@ -81,7 +88,12 @@ xmvn VT GN VT VSS sg13_lv_nmos w=80u l=0.3u ng=40 ad=15.2p as=15.8p pd=95.2u ps=
 * isolation: 21 kOhm each, over 100x the gate branch's reactance; tank loading under 1 %
 xrgp GP VVAR VSS rppd w=0.5u l=40u
 xrgn GN VVAR VSS rppd w=0.5u l=40u
-xrvt VT VTUNE VSS rppd w=0.5u l=40u
+* VT is the varactors' common node, a virtual ground of the differential tank, so its resistor does not
+* load the tank: 2.1 kOhm (4 um) settles the DC shift that the swing rectifies onto VT in under 1 ns. With
+* 21 kOhm VT rose 23 mV at start-up and decayed over tens of ns, and the VCO drifted 25 MHz through the
+* measuring windows (lock test off by 10 to 40 ppm; rf run at tt). Its noise also modulates both varactors
+* alike: 10x less resistance is 10 dB less FM noise from it.
+xrvt VT VTUNE VSS rppd w=0.5u l=4u
 
 * ---- first-cut wiring (removed once the core is drawn and extracted)
 cw_cp CP VSS 5f

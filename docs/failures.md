@@ -1,0 +1,79 @@
+# Design failures of lo24
+
+Each design failure met while building the macro: what failed, its cause, its fix. Runs are
+`signoff sim signoff/lo24.toml BENCH --corner CORNER` on the block's own bench unless named otherwise.
+Attempts at a missed limit of the specification are recorded at the end (what changed, the figure, the run).
+
+## First cut (issue 3)
+
+### LDO (ldo, ldo_ota; benches ldo_start, ldo_step, ldo_loop, psr)
+1. Current-buffer mirror fingers of unequal widths gave a 190 mV offset. Cause: the mirror ratio was set by
+   fingers of different widths. Fix: equal finger widths.
+2. The current buffer's bias, fed from VDD through a resistor, moved the DC balance at the pass gate with
+   VDD (psr_10k 45 dB). Fix: a supply-independent Vgs/R reference and a replica balance branch.
+3. The cascode gate VC from a resistor divider filtered to VDD: a VDD ramp cut the cascode off, the OTA wound
+   the pass gate down, and VREG overshot to 2.1 V (ldo_start, 1 us ramp). Fix: VC two PMOS diode drops under
+   VDD with a 1.3 us time constant, and the soft start held by the power-on reset.
+4. With VREF open the NMOS-input OTA could not hold the pass device off (VREG 0.54 V). Cause: both inputs
+   near VSS leave the OTA's output undefined. Fix: the OTA is enabled only once the soft-started reference
+   passes an NMOS threshold.
+5. The current-buffer reference, starting together with the OTA, kicked the pass gate and VREG to 1.75 V.
+   Fix: it starts first, on the reset's release.
+6. A strong start-up device held that reference at several times its current at ss_cold (VREG 1.537 V,
+   1.57 V peak at ff_cold). Fix: a weak start-up device and a wide turn-off device.
+7. A wide hv buffer device put drain capacitance from the pass gate to VSS (psr_min 19 dB). Cause: the gate
+   must ride VDD above the loop's crossover. Fix: an lv device under a narrow hv cascode (25 dB).
+8. The soft-start capacitor picked up the pass gate through the OTA input's Cgd (psr_1m 37 dB). Fix: a series
+   switch, 1 Mohm and 1.5 pF.
+9. The operating point of the LDO benches did not converge at 40 mA. Fix: nodesets on VREG, the feedback,
+   the pass gate, the cascode node and its gate (also in the macro deck).
+
+### Bias
+10. The VB follower with a large capacitor on VB had -11 deg of phase margin and rang. Fix: compensation at
+    its internal node, a small capacitor on VB.
+11. A PMOS pass switch from VCAS was too weak, and ENV cut the tails. Fix: NMOS pass switches.
+12. One VCAS follower of 25 uA fed both steering levels: the rising level's gates (about 9 pF) pulled VCAS
+    down and it recovered with C/gm of 27 ns, so the 195-unit tail array fell from 18.8 to 13.4 mA for
+    about 10 ns at each EN_VCO edge (bias bench, tt). Fix: one follower for each level, each sinking one TU
+    (100 uA) at the replica's current density, so the level still at VCAS holds the tails' common node
+    while the other rises (make before break). Residue: a 0.7 mA dip for about 8 ns while ENV settles
+    (bias bench, tt, after the fix).
+
+### VCO (vco_core; bench vco)
+13. A first tail of 36 TU (3.4 mA) gave Vd 1.15 V and forward Vbc 0.50 V. Cause: the loaded Q is 13 to 15
+    (the coil dominates; the kit's MOS capacitors show no loss), not the budget's 8. Fix: tail set by the
+    swing, I = pi Vd/(2 Rp): 19 TU, 1.76 mA.
+14. Base coupling a = 0.35 gave a start-up loop gain near 1.9 and starts of 4 to 6 ns; a = 0.5 raised Vbc to
+    0.36 V. Fix: a = 0.45 with 19 TU.
+15. The start-up noise was first sized 33 times too large (Rp/ts in place of Rp ts). Fix: 4.5 uA held 1 ps in
+    the vco bench (1.4 uA held 10 ps in the macro: the same density).
+16. The varactor with the kit's rfmode=1 card showed Q about 4 from a fixed gate resistance of about 50 ohm
+    whatever the finger count. Fix: the standard card and L = 0.3 um (channel Q estimated at about 25; the
+    standard card shows no channel loss, so the tank's Q is optimistic).
+17. The bench's ideal injection load (two capacitors in series) left a floating node and a singular
+    operating point. Fix: 5 kohm to ground.
+
+### ILFT and buffer (ilft_core, outbuf; bench ilft_lock)
+18. The injection pair's third harmonic collapsed (I3 0.32 mA, r 0.2) with 50 fF base coupling. Cause: the
+    steering switch puts several hundred fF on the common emitter, so the pair ran class B/C, not square
+    wave, and half-sine pulses carry little third harmonic. Fix: 290 fF coupling, so the pulses are narrow
+    class C, and VBI 1.15 V to keep Vbc in limits. This departs from the plan's hard-switched pair (design
+    review R1.2): the third harmonic now depends on the drive (r 0.65 / 0.80 / 0.94 at -20 % / nominal /
+    +20 %), which the lock range tolerates (docs/review.md).
+19. With a 3 mA ILFT tail the tank swung +-0.41 V a side and r was 0.36. Cause: the class-C pair's fundamental
+    is 1.4 times the square-wave estimate. Fix: ILFT tail 1.5 mA, injection tail 3.5 mA, 600 ohm rppd across
+    the tank (loaded Q about 8).
+20. The tank first came out at 26.6 GHz. Cause: parasitics underestimated (44 fF differential). Fix:
+    capacitors sized from an .ac sweep of the tank.
+21. Band switches of 8 um had about 90 ohm on and cost about 1 mS of tank loss each. Fix: 24 and 48 um.
+22. The lock test on zero crossings was biased by the 8 GHz spur, which shifts crossings in a three-period
+    pattern. Fix: ilft_lock compares the output's phase at 3 f_drive over windows of whole drive periods.
+    (The macro's lock test uses mean periods over the last 20 ns, where the pattern cancels over whole
+    VCO periods.)
+
+### Macro and benches
+23. The macro's operating point failed (timestep too small at the first point) with the LDO's start-up
+    logic. Fix: the LDO benches' nodesets in the macro deck.
+24. A macro run cost about 3 times the RF blocks alone (10 s a ns at tmax 0.5 ps against 3.3): the LDO's
+    46 MOS devices are evaluated at every step. Not a failure of the circuit; it is why the trim search runs
+    at tmax 1 ps and leaves the buffer out of the VCO's run (README, time budget).
