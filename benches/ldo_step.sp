@@ -15,7 +15,8 @@ IL vreg 0 21m
 IS vreg 0 pwl(0 0 2u 0 2.001u {istep})
 * operating-point guesses (the op of this level does not always converge from zero)
 .nodeset v(vreg)=1.5 v(xdut.fb)=1.2 v(xdut.reff)=1.2 v(xdut.g)={vdd-1.1} v(xdut.x)={vdd-1.1} v(xdut.vc)={vdd-2.2}
-.option method=gear
+* reltol 1e-4: the operating point failed at ss_cold with the default 1e-3
+.option method=gear reltol=1e-4
 .control
 foreach case 1 2
   if $case = 1

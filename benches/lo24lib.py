@@ -353,7 +353,7 @@ xli tp tn vreg coil {li}
 inv cp cn dc 0 trrandom(2 10p 0 1.4u 0)
 ini tp tn dc 0 trrandom(2 10p 0 1.4u 0)
 {free}
-.options klu
+.options klu gmin=1e-10
 .control
 tran {FAST_TMAX_PS}p {FAST_NS}n 0 {FAST_TMAX_PS}p
 write {name}.raw

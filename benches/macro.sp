@@ -16,7 +16,7 @@ lo24 macro: the whole macro from EN_VCO, with the rail at its operating point
 .include spice/ldo.sp
 .include spice/lo24.sp
 .include benches/macro_saves.inc
-.param b1v=1 b0v=0 vtv=0.54 vin={vdd}
+.param b1v=1 b0v=0 vtv=0.573 vin={vdd}
 vdd vdd 0 {vin}
 vref vref 0 1.2
 ven_ldo en_ldo 0 {vdig}
@@ -29,9 +29,12 @@ rlp outp 0 50
 rln outn 0 50
 inv xdut.cp xdut.cn dc 0 trrandom(2 10p 0 1.4u 0)
 ini xdut.tp xdut.tn dc 0 trrandom(2 10p 0 1.4u 0)
-.nodeset v(xdut.vreg)=1.5 v(xdut.xldo.fb)=1.2 v(xdut.xldo.reff)=1.2 v(xdut.xldo.g)={vdd-1.1} v(xdut.xldo.x)={vdd-1.1} v(xdut.xldo.vc)={vdd-2.2}
+* the LDO benches' operating-point guesses, at the deck's own input (push runs 3.0 and 3.6 V at every corner)
+.nodeset v(xdut.vreg)=1.5 v(xdut.xldo.fb)=1.2 v(xdut.xldo.reff)=1.2 v(xdut.xldo.g)={vin-1.1} v(xdut.xldo.x)={vin-1.1} v(xdut.xldo.vc)={vin-2.2}
 .save v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.tp) v(xdut.tn) v(xdut.vreg) i(vdd)
-.options klu
+* gmin 1e-10 S (default 1e-12): the operating point failed at ff_hot with the default (timestep too small in
+* the transient op); 1e-10 S across a junction is 0.15 nA at 1.5 V, nothing beside the mA the macro draws
+.options klu gmin=1e-10
 .control
 tran 0.5p 60n 0 0.5p
 write macro.raw

@@ -11,6 +11,8 @@ xbias vreg 0 en nb vb vbi vvar env envb bias
 IL vreg 0 21m
 * operating-point guesses (the op of this level does not always converge from zero)
 .nodeset v(vreg)=1.5 v(xdut.fb)=1.2 v(xdut.reff)=1.2 v(xdut.g)={vdd-1.1} v(xdut.x)={vdd-1.1} v(xdut.vc)={vdd-2.2}
+* gear: the operating point fell back on the transient op at ss_cold, which failed with trapezoidal steps
+.options method=gear
 .control
 ac dec 50 10 100meg
 let psr = -db(v(vreg))
