@@ -307,10 +307,37 @@ def macro_deck(here, name, code, vtune, vin, stop_ns):
     return f"{title}\n.include {here['header']}\n.include {here['netlist']}\n{rest}"
 
 
+# ngspice's operating point of the whole macro (the LDO's start-up logic, HBTs at trickle current) fails at
+# some corner, code and input with any one set of options, and converges with another (sign-off runs of
+# issue 3: gmin 1e-10 S failed at ss_hot where the default converged, and the default failed at ff_hot
+# where gmin 1e-10 S converged). A run whose operating point fails is run again with the next set; the
+# circuit and the transient are the same, and the log says which set was used.
+OP_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.I)
+OP_RETRIES = ("klu", "klu reltol=1e-4")
+
+
+def run_converging(folder, name, deck, minutes=30):
+    """run_ngspice, with the deck's .options line replaced by the OP_RETRIES in turn while its operating
+    point fails; any other failure is final."""
+    options = re.search(r"(?m)^\.options (.*)$", deck)
+    sets = [options.group(1)] + list(OP_RETRIES) if options else [None]
+    for attempt, chosen in enumerate(sets):
+        text = deck if chosen is None else re.sub(r"(?m)^\.options .*$", f".options {chosen}", deck, count=1)
+        try:
+            return run_ngspice(folder, name, text, minutes)
+        except BenchError:
+            log = (Path(folder) / f"{name}.log").read_text()
+            if attempt == len(sets) - 1 or not OP_FAILED.search(log):
+                raise
+            (Path(folder) / f"{name}.op_failed_{attempt}.log").write_text(log)
+            print(f"{name}: the operating point failed with options '{chosen}'; "
+                  f"running again with options '{sets[attempt + 1]}'")
+
+
 def run_macro(here, name, code, vtune, vin=None, stop_ns=40):
     """One macro run; returns (figures, raw)."""
     vin = here["vdd"] if vin is None else vin
-    run_ngspice(here["dir"], name, macro_deck(here, name, code, vtune, vin, stop_ns))
+    run_converging(here["dir"], name, macro_deck(here, name, code, vtune, vin, stop_ns))
     raw = read_raw(here["dir"] / f"{name}.raw")
     return macro_figures(raw, macro_hbts(here["netlist"].read_text()), vin), raw
 
@@ -366,7 +393,7 @@ def run_fast(here, code, vtune, free_ilft=True):
     """(VCO frequency, free-running ILFT frequency or None) in GHz from one trim-search run, each from the
     mean period over the last 3 ns."""
     name = f"fast_k{code}_v{int(round(vtune * 1000)):04d}"
-    run_ngspice(here["dir"], name, fast_deck(here, name, code, vtune, free_ilft))
+    run_converging(here["dir"], name, fast_deck(here, name, code, vtune, free_ilft))
     raw = read_raw(here["dir"] / f"{name}.raw")
     t = raw["time"]
     stop = t[-1]

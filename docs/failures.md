@@ -76,4 +76,41 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     logic. Fix: the LDO benches' nodesets in the macro deck.
 24. A macro run cost about 3 times the RF blocks alone (10 s a ns at tmax 0.5 ps against 3.3): the LDO's
     46 MOS devices are evaluated at every step. Not a failure of the circuit; it is why the trim search runs
-    at tmax 1 ps and leaves the buffer out of the VCO's run (README, time budget).
+    at tmax 1 ps and leaves the buffer out of the VCO's run (signoff/pending: ci_time).
+25. The trim search chose code 3, which cannot reach 24.00 GHz (its VCO tops out at 7.95 GHz). Cause: with
+    VVAR = 0.75 V nine tenths of each code's tuning sat below VTUNE 0.6 V, so the code's frequency at 0.6 V
+    said little of its range. Fix: VVAR = 0.9 V (bias), and the search runs the nearest code's ends and, where
+    a band edge is missed, its neighbour's, before it chooses (benches/lo24lib.py, trim).
+26. VTUNE interpolated for 23.99 GHz gave 23.82 GHz (band, tt). Cause: linear interpolation through three
+    points of an S-shaped curve. Fix: the chosen code is also run at VTUNE 0.3 and 0.9 V (five points).
+27. The macro read "not locked" (35 ppm) while the ILFT followed the VCO. Two causes: (a) the output's 8 GHz
+    spur moves its zero crossings in a pattern that repeats every VCO period, and a crossing count that is
+    not a whole number of VCO periods biased the mean period by about 20 ppm; fix: the output's cycles are
+    counted in threes (lo24lib.mean_period; push counts 1,002 cycles). (b) The VCO drifted 25 MHz through the
+    window: the varactors' common node VT, behind 21 kohm, took the swing's rectified DC shift (23 mV) and
+    let it go over tens of ns; fix: 2 kohm on the common nodes of both tanks (they carry no differential
+    signal), after which the VCO settles within about 4 ns of start-up (rf run at tt).
+28. The macro's operating point failed at ff_hot, psr's at ss_cold and ldo_step's at ss_cold (timestep too
+    small in the transient op; sign-off run 1). Fix: gmin 1e-10 S in the macro and trim runs, gear in psr,
+    reltol 1e-4 in ldo_step. At ss_cold ldo_step's op then comes from the transient op and has not settled
+    (VREG 1.480 V at 2 us), which is still open (signoff/pending: en_recover).
+29. push failed at VDD 3.6 V at ss_hot and 3.0 V at ff_cold: the macro deck's nodesets used the corner's vdd,
+    not the deck's own input. Fix: nodesets from the deck's input.
+
+## Attempts at missed limits
+
+### rail_window (VREG within 0.5 mV over the window) and load_step (50 uA budget), second review case 3
+- Start (first integration, macro at tt, 30 ns, scratch run): iload_step_ua 956, vreg_dev_mv 29.
+- Attempt 1: one VCAS follower for each steering level, 100 uA each (failure 12). Macro at tt, 30 ns
+  (`signoff sim signoff/lo24.toml macro --corner tt`, tran 30 ns): iload_step_ua 573, vreg_dev_mv 11.7.
+- Attempt 2: dummy HBTs at the pairs' emitter level in every steered tail. Macro at tt, 60 ns (same
+  command): iload_step_ua 82.4, vreg_dev_mv 1.06. Sign-off run of issue 3: 81.6 uA and 1.05 mV at tt,
+  113 uA and 1.22 mV at ff_hot. Still missed; pending. Next: a VB/VBI driver that settles in a few ns
+  (VB moves about 15 mV after EN_VCO), and the tails deeper in saturation.
+
+### pout (at least -12 dBm), missed at ss_hot only
+- No attempt in this issue: -13.2 dBm at ss_hot in the sign-off run of issue 3 (-9.6 dBm at tt). Pending.
+
+### en_recover (VREG back within 0.5 mV in 20 ns after the budgeted step), missed at ss_cold only
+- No attempt at the circuit in this issue: 19.0 ns at tt; at ss_cold the bench's operating point is not
+  settled (failure 28), so the figure (3702 ns) is the LDO's start-up still running. Pending.
