@@ -104,13 +104,16 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
 - Attempt 1: one VCAS follower for each steering level, 100 uA each (failure 12). Macro at tt, 30 ns
   (`signoff sim signoff/lo24.toml macro --corner tt`, tran 30 ns): iload_step_ua 573, vreg_dev_mv 11.7.
 - Attempt 2: dummy HBTs at the pairs' emitter level in every steered tail. Macro at tt, 60 ns (same
-  command): iload_step_ua 82.4, vreg_dev_mv 1.06. Sign-off run of issue 3: 81.6 uA and 1.05 mV at tt,
-  113 uA and 1.22 mV at ff_hot. Still missed; pending. Next: a VB/VBI driver that settles in a few ns
+  command): iload_step_ua 82.4, vreg_dev_mv 1.06. CI run of 2026-12-21 (clean clone of ed11633): 82.2 uA and
+  1.06 mV at tt, 113 uA and 1.22 mV at ff_hot; rail_window missed at every corner, load_step met at ss_hot
+  only (38.0 uA). Still missed; pending. Next: a VB/VBI driver that settles in a few ns
   (VB moves about 15 mV after EN_VCO), and the tails deeper in saturation.
 
 ### pout (at least -12 dBm), missed at ss_hot only
-- No attempt in this issue: -13.2 dBm at ss_hot in the sign-off run of issue 3 (-9.6 dBm at tt). Pending.
+- No attempt in this issue: -13.17 dBm at ss_hot in the CI run of 2026-12-21 (-9.65 dBm at tt). Pending.
 
-### en_recover (VREG back within 0.5 mV in 20 ns after the budgeted step), missed at ss_cold only
-- No attempt at the circuit in this issue: 19.0 ns at tt; at ss_cold the bench's operating point is not
-  settled (failure 28), so the figure (3702 ns) is the LDO's start-up still running. Pending.
+### en_recover (VREG back within 0.5 mV in 20 ns after the budgeted step), missed at three corners
+- No attempt at the circuit in this issue. CI run of 2026-12-21: 19.0 ns at tt and 14.1 ns at ff_cold (met);
+  28.2 ns at ss_hot and 24.1 ns at ff_hot (missed; not analysed yet); at ss_cold the bench's operating
+  point is not settled (failure 28), so the figure (3702 ns) is the LDO's start-up still running. An
+  earlier note here said ss_cold was the only miss: it was wrong. Pending.
