@@ -9,11 +9,11 @@ CONFIG := signoff/lo24.toml
 # LDO start-up from enable on its own bench, then the whole macro for 60 ns from EN_VCO at tt, with the
 # rail at its operating point, printing its figures.
 # The job succeeds when the macro run locks; its other figures are printed and judged by make check (some
-# of its rows are still open, so signoff sim's own exit status is not the job's).
+# of its rows are still open, so signoff sim's own exit status is not the job's: the pipe's status is tee's).
 typ:
 	$(SIGNOFF) sim $(CONFIG) ldo_start --corner tt --out build/typ/ldo_start
 	mkdir -p build/typ
-	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/typ/macro | tee build/typ/macro.log || true
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/typ/macro | tee build/typ/macro.log
 	grep -q '^macro tt: locked=1,' build/typ/macro.log
 
 test:

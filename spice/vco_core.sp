@@ -80,8 +80,9 @@ xr1n S1N VSS VSS rppd w=0.5u l=60u
 * (the kit's quasi-static PSP shows no channel loss; its rfmode=1 card charges a fixed ~50 ohm gate
 * resistance whatever the finger count, so it is not used). Coupling cmim 28 x 28 um = 1.18 pF a side,
 * 4x the varactor: each code tunes 5.1-6.1 % over VTUNE 0-1.2 V. VVAR is 0.9 V (bias): at 0.75 V the change
-* sat at VTUNE 0-0.6 V (the NMOS threshold); 0.9 V moves it to about 0.2-0.8 V (trim at tt: 7.73 / 8.08 /
-* 8.18 GHz at VTUNE 0 / 0.6 / 1.2 V for code 2, band bench).
+* sat at VTUNE 0-0.6 V (the NMOS threshold); 0.9 V moves most of it to VTUNE 0.3-0.9 V (band's trim runs
+* at tt, CI run of 2026-12-21, code 2: 7.730 / 7.786 / 8.067 / 8.173 / 8.182 GHz at VTUNE 0 / 0.3 / 0.6 /
+* 0.9 / 1.2 V).
 xcvp CP GP cap_cmim w=28u l=28u
 xcvn CN GN cap_cmim w=28u l=28u
 xmvp VT GP VT VSS sg13_lv_nmos w=80u l=0.3u ng=40 ad=15.2p as=15.8p pd=95.2u ps=99.8u

@@ -96,6 +96,14 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     (VREG 1.480 V at 2 us), which is still open (signoff/pending: en_recover).
 29. push failed at VDD 3.6 V at ss_hot and 3.0 V at ff_cold: the macro deck's nodesets used the corner's vdd,
     not the deck's own input. Fix: nodesets from the deck's input.
+30. After failure 28's fix, a command bench's macro or trim run failed its operating point at ss_hot with
+    gmin 1e-10 S, where the default options converged, while the default failed at ff_hot (as the comment
+    in benches/lo24lib.py records from the previous stop's sign-off runs; their logs were not kept). Cause: the macro's DC solution is fragile (the LDO's
+    start-up logic, HBTs at trickle current), so no one set of solver options converges at every corner,
+    code and input. Fix: lo24lib.run_converging runs again with the next set ("klu", then "klu reltol=1e-4")
+    only when the operating point failed, and says so in the bench's log; the circuit and the transient are
+    unchanged. This is a fix at the simulator, not at the cause: the cause goes with the LDO start-up
+    network that has one DC solution (signoff/pending: en_recover).
 
 ## Attempts at missed limits
 
