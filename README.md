@@ -64,7 +64,8 @@ load_step (38 to 113 uA; only ss_hot meets 50), en_recover (missed at ss_hot, ss
 rail_window (0.68 to 1.22 mV at every corner), and model_freq (the model is not built). In the same run
 `.ci/run` (almost all of it `make check`) took 67.8 minutes of wall time and 510 core-minutes, over the
 plan's 200 (signoff/pending: ci_time); one macro run at tt (60 ns, tmax 0.5 ps) took 10.0 minutes alone
-(`make typ` on a clean clone of the same commit).
+(`make typ` on a clean clone of the same commit). A second clean-clone `.ci/run`, on commit b10a493 (comments and
+docs changed since ed11633), gave the same table, SIGNOFF OPEN, in 66.9 minutes and 498 core-minutes.
 
 ## Two commands
 

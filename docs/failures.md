@@ -103,7 +103,11 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     code and input. Fix: lo24lib.run_converging runs again with the next set ("klu", then "klu reltol=1e-4")
     only when the operating point failed, and says so in the bench's log; the circuit and the transient are
     unchanged. This is a fix at the simulator, not at the cause: the cause goes with the LDO start-up
-    network that has one DC solution (signoff/pending: en_recover).
+    network that has one DC solution (signoff/pending: en_recover). Seen again in the clean-clone CI run of
+    commit b10a493 (2026-12-21, 02:02 to 03:09 UTC): 8 macro runs of the command benches (pn and out at
+    ss_hot and ss_cold; push at ss_hot 3.0 V, at ss_cold 3.0 and 3.6 V, at tt 3.6 V) failed the operating
+    point with "klu gmin=1e-10" (timestep too small, at the VCO's HBT xqp) and converged with "klu"; the
+    plain macro deck converged at every corner with "klu gmin=1e-10".
 
 ## Attempts at missed limits
 
