@@ -4,7 +4,11 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/lo24.toml
 
-.PHONY: typ test check clean
+.PHONY: typ test check corners clean
+
+# make core: the drawn VCO and ILFT cores (layout/core.mk)
+include layout/core.mk
+.DEFAULT_GOAL := typ
 
 # LDO start-up from enable on its own bench, then the whole macro for 60 ns from EN_VCO at tt, with the
 # rail at its operating point, printing its figures.
@@ -19,10 +23,35 @@ typ:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The tests, then every row at every corner. signoff exits 1 on SIGNOFF FAIL and 2 on ERROR, and 0 on
-# PASS or OPEN (all that failed is on signoff/pending), so make fails exactly on FAIL or ERROR.
-check: test
+# The tests; the drawn cores (make core: DRC, LVS, extraction) and their own sign-off (DRC, LVS, extraction
+# and a row on each core alone); then every row of the macro at every corner. signoff exits 1 on SIGNOFF
+# FAIL and 2 on ERROR, and 0 on PASS or OPEN (all that failed is on signoff/pending), so make fails exactly
+# on FAIL or ERROR.
+check: test core
+	$(SIGNOFF) run signoff/vco_core.toml
+	$(SIGNOFF) run signoff/ilft_core.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# ldo_start, the macro (each corner's own trimmed code and VTUNE) and the band-code step at every corner, then
+# the LDO over 20 seeded mismatch samples at tt, in one table (build/corners/table.md). Runs side by side
+# under make -j. signoff sim's status is not the target's, since a row may be open (signoff/pending): the
+# table's script fails on any run that printed no figure.
+CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+CORNER_RUNS := $(foreach b,ldo_start macro relock,$(foreach c,$(CORNERS),build/corners/$(b)/$(c)/done))
+
+corners: $(CORNER_RUNS) build/corners/ldo_dc/tt/done
+	$(PYTHON) benches/corners.py build/corners > build/corners/table.md
+	cat build/corners/table.md
+
+build/corners/ldo_dc/tt/done:
+	rm -rf $(@D) && mkdir -p $(@D)
+	-$(SIGNOFF) sim $(CONFIG) ldo_dc --corner tt --samples 20 --out $(@D) > $(@D)/sim.log 2>&1
+	touch $@
+
+build/corners/%/done:
+	rm -rf $(@D) && mkdir -p $(@D)
+	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --out $(@D) > $(@D)/sim.log 2>&1
+	touch $@
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 """band: does one band code's locked output cover 24.00 to 24.25 GHz, and by how much?
 
-Trim search (benches/lo24lib.py) for the code; then the locked macro at that code's VTUNE 0 and 1.2 V, 40 ns
+Trim search (benches/lo24lib.py) for the code; then the locked macro at that code's VTUNE 0 and 1.2 V, 30 ns
 each. An end that is not locked gets one run at the VTUNE interpolated for 10 MHz beyond that band edge.
 Figures: code, flo_ghz and fhi_ghz (locked output at the low and high end), cover_mhz: the least locked
 margin beyond either edge (the row band_cover). Where an end has no locked run, cover_mhz is not printed:
@@ -32,7 +32,7 @@ def end(here, code, points, vtune, edge_ghz, sign, name):
 
 def body():
     here = lib.corner()
-    code, points = lib.trim(here)
+    code, points = lib.trim(here, interpolate=False)
     lib.figure("code", code)
     f_lo, m_lo = end(here, code, points, 0.0, lib.BAND_GHZ[0], -1, "low")
     f_hi, m_hi = end(here, code, points, 1.2, lib.BAND_GHZ[1], +1, "high")

@@ -1,13 +1,16 @@
 ilft_lock: ILFT core on its coil, driven from an ideal 8 GHz source, with the output buffer and its loads
 * ilft_core on its 150 pH coil with outbuf and 50 ohm loads (the tank sees its real load), on an ideal 1.5 V
-* rail with ideal bias. CP/CN: ideal differential 8 GHz drive around VREG at the VCO swing ADRV a side.
+* rail with the bias block (NB, VB, VBI, VVAR and the steering levels from EN, as in the macro; design
+* review R4.4). CP/CN: ideal differential 8 GHz drive around VREG at ANOM a side, the corner's own VCO
+* swing: benches/ilft_lock.py measures it on the VCO at code 1, VTUNE 0.6 V and sets anom below before it
+* runs this deck (0.283 V is tt's swing in the macro, for a run of this deck alone).
 * Oscillation starts from seeded trrandom current noise across the ILFT tank (about 4kT/Rp), never a kick.
 * Band code 1 (B0 high), VTUNE 0.6 V, for the transients.
 *
 * .ac first (cheap): tank resonance, the zero of Im(Y) across TP-TN with the tails on, at every code and
 * VTUNE 0, 0.6, 1.2 V -> f_tank_c0_ghz .. f_tank_c3_ghz (VTUNE 0.6 V), code_step_pct (mean step),
 * tune_c0_pct and tune_c3_pct (VTUNE 0 to 1.2 V, as % of the frequency at 0.6 V).
-* Transient runs (each 12 ns, tmax 0.5 ps; measuring window 6-12 ns, whole drive periods):
+* Transient runs (each 12 ns, tmax 1 ps, T_out/41; measuring window 6-12 ns, whole drive periods):
 *   0  free-running: CP = CN = 1.5 V DC, injection tail on            -> f_free_ghz
 *   1  drive at f_free/3, nominal swing                               -> r_inj, pout_dbm, spur8_dbc
 *   2  same at -20 % swing, 3 same at +20 % swing                     -> r_inj_m20, r_inj_p20
@@ -19,7 +22,7 @@ ilft_lock: ILFT core on its coil, driven from an ideal 8 GHz source, with the ou
 *   6, 7  -20 % swing at +2.5 % and -2.5 %                            -> lock25_m20 (1 if both lock)
 *      pout25_min_dbm: least output power of the runs at +-2.5 % (nominal and -20 % swing)
 *      spur8_dbc, spur8_m20_dbc: differential output at f_drive over that at 3 f_drive, centre runs
-*   8  EN_VCO low (ENV = 0, ENVB = 0.65 V), nominal drive at f_free/3 -> mute_dbm
+*   8  EN_VCO low (the bias block's EN low), nominal drive at f_free/3  -> mute_dbm
 * Locked: the phase of the output's component at 3 f_drive, taken over three windows of 8 drive periods
 * (at 6 ns, 8 ns and at the end), moves by at most 10 ppm of 3 f_drive x the time between any two of them,
 * i.e. the output period equals a third of the drive period within 10 ppm over the last 6 ns.
@@ -32,7 +35,7 @@ ilft_lock: ILFT core on its coil, driven from an ideal 8 GHz source, with the ou
 * cin_cp_ff, rin_cp_ohm: the injection pair's load on the VCO tank, CP to ground at f_drive (parallel C and
 * R of the pin's large-signal admittance, CN driven antiphase), centre run at nominal drive.
 
-.param adrv=0.38 fdrv=8.3e9 envon=0.65 envoff=0 b0sel=1 b1sel=0 vtv=0.6
+.param adrv=0.283 fdrv=8.3e9 envon=1 b0sel=1 b1sel=0 vtv=0.6
 
 xl TP TN VREG coil l=150p q=15 f0=24e9
 xilft TP TN CP CN VREG 0 NB VB VBI ENV ENVB B0 B1 VTUNE VVAR ilft_core
@@ -41,14 +44,8 @@ ro1 OUTP 0 50
 ro2 OUTN 0 50
 
 vreg VREG 0 1.5
-iref VREG NB 100u
-xtu NB NB 0 0 sg13_lv_nmos w=20u l=1u ng=4
-vb VB 0 1.25
-* VBI 1.15 V: the injection bases swing about 0.33 V; at 1.25 V their forward Vbc passes 0.4 V at +20 % drive.
-vbi VBI 0 1.15
-vvar VVAR 0 0.75
-venv ENV 0 {envon}
-venvb ENVB 0 {envoff}
+xbias VREG 0 EN NB VB VBI VVAR ENV ENVB bias
+ven EN 0 {envon*vdig}
 vb0 B0 0 {vdig*b0sel}
 vb1 B1 0 {vdig*b1sel}
 vtune VTUNE 0 {vtv}
@@ -63,7 +60,7 @@ iac TP TN dc 0 ac 1
 .control
 set noaskquit
 * State is kept in variables (vectors belong to the plot of one run, which is destroyed after it).
-set anom = 0.38
+set anom = 0.283
 set tsim = 12e-9
 set twin = 6e-9
 set st = 0
@@ -152,11 +149,9 @@ while $st < 9
     let ampv = 0.8*$anom
     let fdv = $ffree*0.975/3
   end
-  let envv = 0.65
-  let envbv = 0
+  let envv = 1
   if stv = 8
     let envv = 0
-    let envbv = 0.65
   end
   * the drive frequency on a 1 MHz grid, so the deck runs exactly the value used below
   let fdv = nint(fdv/1e6)*1e6
@@ -165,14 +160,13 @@ while $st < 9
   alterparam adrv = $&ampv
   alterparam fdrv = $&fdv
   alterparam envon = $&envv
-  alterparam envoff = $&envbv
   reset
   save v(tp) v(tn) v(outp) v(outn) v(xilft.bp) v(xilft.bn) v(xilft.e1) v(xilft.bip) v(xilft.bin) v(xilft.ei)
   save v(xbuf.bp) v(xbuf.bn) v(xbuf.c1) v(xbuf.c2) v(xbuf.e)
   save @q.xilft.xq1.qnpn13g2[ic] @q.xilft.xq2.qnpn13g2[ic] @q.xilft.xq3.qnpn13g2[ic] @q.xilft.xq4.qnpn13g2[ic]
   save @q.xbuf.xq1.qnpn13g2[ic] @q.xbuf.xq2.qnpn13g2[ic]
   save v(cp) i(vcp)
-  tran 0.5p $tsim 0 0.5p
+  tran 1p $tsim 0 1p
 
   * ---- everything below lives in the plot of this run
   let stv = $st

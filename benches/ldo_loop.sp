@@ -2,7 +2,9 @@ ldo_loop: loop gain of the lo24 LDO by Middlebrook double injection at 10 mA and
 * The probe sits in P2's drain (ldo lb=1 leaves the cascode's drain on xdut.vo): vi in series (+ at VREG),
 * ii into VREG. Tv = -v(vo)/v(vreg) with vi on; Ti = i(vi)/(1 - i(vi)) with ii on (i(vi) is the current
 * that the probe returns into vo); T = (Tv Ti - 1)/(Tv + Ti + 2), exact for the single loop through P2.
-* Load: an ideal current sink; EN_LDO high; VREF 1.2 V.
+* Load: a current sink of ILOAD at the rail that falls to zero with VREG (its conductance at 1.5 V is nil, so
+* to .ac it is ideal; an ideal sink can drive VREG below VSS while the operating point is searched);
+* EN_LDO high; VREF 1.2 V.
 .include spice/ldo.sp
 .param iload=10m
 VDD vdd 0 {vdd}
@@ -11,9 +13,7 @@ VEN en 0 {vdig}
 xdut vdd 0 vref en vreg ldo lb=1
 Vi vreg xdut.vo dc 0 ac 1
 Ii 0 vreg dc 0 ac 0
-IL vreg 0 {iload}
-* operating-point guesses (the op of this level does not always converge from zero)
-.nodeset v(vreg)=1.5 v(xdut.vo)=1.5 v(xdut.fb)=1.2 v(xdut.reff)=1.2 v(xdut.g)={vdd-1.1} v(xdut.x)={vdd-1.1} v(xdut.vc)={vdd-2.2}
+Bload vreg 0 I = {iload}*(1-exp(-max(v(vreg),0)/0.05))
 .control
 foreach il 10m 40m
   alterparam iload = $il

@@ -1,7 +1,10 @@
 ldo_start: start-up cases of the lo24 LDO budget
 * Each case is one run: 1 EN_LDO step at 5 us with VDD up; 2 and 3 VDD ramps of 1 us and 10 us from 0 to the
 * corner's vdd with EN_LDO and EN_VCO high; 4 VREF arriving at 5 us (0.1 us edge) with VDD and EN_LDO up;
-* 5 VREF open (through 1e15 ohm) and an EN_LDO step at 5 us. EN_VCO is high throughout.
+* 5 VREF open and an EN_LDO step at 5 us: the open pin is left on a 10 Mohm leakage path to 1.2 V (up to
+* 120 nA), which only the on-chip pull-down holds down (through 1e15 ohm, or 100 Mohm, the pin stayed low on
+* the soft start's time constant alone, so the case could not tell whether the pull-down was there; without
+* it, 10 Mohm gives VREG 1.2-1.3 V). EN_VCO is high throughout.
 * Load on VREG: the bias block itself, and a sink for the macro's constant load, 21 mA at 1.5 V (it falls
 * to zero with VREG, as the tails would). t_start_us counts from the case's event (EN step, ramp start,
 * VREF arrival) to the last time VREG enters the +-1 % band of its final value (at 40 us).
@@ -47,7 +50,7 @@ foreach case 1 2 3 4 5
     set name = vref_open
     alterparam tref = 0
     alterparam ten = 5u
-    alterparam rref = 1e15
+    alterparam rref = 10meg
   end
   reset
   tran 2n 40u

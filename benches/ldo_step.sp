@@ -1,9 +1,9 @@
 ldo_step: load steps on the lo24 LDO
-* Standing load: the bias block and an ideal 21 mA sink. Case 1: 0 to 3 mA in 1 ns at 2 us (droop_mv: largest
-* drop below the pre-step level; settle_us: from the step to the last time VREG leaves +-1 mV of its level
-* at 6 us). Case 2: 50 uA in 1 ns at 2 us, the budgeted change of the macro's load from EN_VCO low to locked
-* (en_droop_mv: largest deviation from the pre-step level; en_settle_ns: from the step to the last time
-* VREG leaves +-0.5 mV of its level at 6 us).
+* Standing load: the bias block and a 21 mA sink that falls to zero with VREG (as ldo_start's). Case 1: 0 to
+* 3 mA in 1 ns at 2 us (droop_mv: largest drop below the pre-step level; settle_us: from the step to the last
+* time VREG leaves +-1 mV of its level at 6 us). Case 2: 50 uA in 1 ns at 2 us, the budgeted change of the
+* macro's load from EN_VCO low to locked (en_droop_mv: largest deviation from the pre-step level;
+* en_settle_ns: from the step to the last time VREG leaves +-0.5 mV of its level at 6 us).
 .include spice/ldo.sp
 .param istep=3m
 VDD vdd 0 {vdd}
@@ -11,12 +11,11 @@ VREF vref 0 1.2
 VEN en 0 {vdig}
 xdut vdd 0 vref en vreg ldo
 xbias vreg 0 en nb vb vbi vvar env envb bias
-IL vreg 0 21m
+* the standing sink: 21 mA at the rail, zero at 0 V. With an ideal sink the operating point's search drove
+* VREG far below VSS and failed at ss_cold; now it converges from zero at every corner, with no nodesets
+Bload vreg 0 I = 21m*(1-exp(-max(v(vreg),0)/0.05))
 IS vreg 0 pwl(0 0 2u 0 2.001u {istep})
-* operating-point guesses (the op of this level does not always converge from zero)
-.nodeset v(vreg)=1.5 v(xdut.fb)=1.2 v(xdut.reff)=1.2 v(xdut.g)={vdd-1.1} v(xdut.x)={vdd-1.1} v(xdut.vc)={vdd-2.2}
-* reltol 1e-4: the operating point failed at ss_cold with the default 1e-3
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 foreach case 1 2
   if $case = 1

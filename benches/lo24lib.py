@@ -293,13 +293,22 @@ def code_bits(code):
     return code // 2, code % 2  # k = 2 B1 + B0
 
 
+# The macro runs' fixed maximum step. At 1 ps the trapezoidal rule's frequency warping, (w h)^2 / 12 at the
+# VCO, puts the output 0.017 % (4.2 MHz) under the 0.5 ps run of the same circuit, which itself sits 0.005 %
+# under the continuous circuit; lock ppm, pout and the spurs agree within 0.1 ppm, 0.1 dB and 1 dB (the out
+# bench's run at tt at both steps, docs/failures.md). The 1 ps run takes 0.6 of the time.
+MACRO_TMAX_PS = 1
+MACRO_NS = 30  # a command bench's macro run: lock window 10 to 30 ns (docs/failures.md: 30 against 40 ns)
+
+
 def macro_deck(here, name, code, vtune, vin, stop_ns):
     """The macro deck benches/macro.sp for a command bench: the run's header and netlist included, its
     own code, VTUNE, input supply and stop time, and its raw file named NAME.raw."""
     deck = MACRO_DECK.read_text()
     b1, b0 = code_bits(code)
     deck, count = re.subn(r"(?m)^\.param b1v=.*$", f".param b1v={b1} b0v={b0} vtv={vtune:.6f} vin={vin}", deck)
-    deck, count2 = re.subn(r"(?m)^tran 0\.5p \S+ 0 0\.5p$", f"tran 0.5p {stop_ns}n 0 0.5p", deck)
+    step = f"{MACRO_TMAX_PS}p"
+    deck, count2 = re.subn(r"(?m)^tran (\S+) \S+ 0 \1$", f"tran {step} {stop_ns}n 0 {step}", deck)
     deck, count3 = re.subn(r"(?m)^write macro\.raw$", f"write {name}.raw", deck)
     if (count, count2, count3) != (1, 1, 1):
         raise BenchError("benches/macro.sp no longer has the .param, tran and write lines that the command benches set")
@@ -307,13 +316,13 @@ def macro_deck(here, name, code, vtune, vin, stop_ns):
     return f"{title}\n.include {here['header']}\n.include {here['netlist']}\n{rest}"
 
 
-# ngspice's operating point of the whole macro (the LDO's start-up logic, HBTs at trickle current) fails at
-# some corner, code and input with any one set of options, and converges with another (sign-off runs of
-# issue 3: gmin 1e-10 S failed at ss_hot where the default converged, and the default failed at ff_hot
-# where gmin 1e-10 S converged). A run whose operating point fails is run again with the next set; the
-# circuit and the transient are the same, and the log says which set was used.
+# ngspice's operating point of the whole macro: with the LDO's one-solution reference and no nodesets it
+# converged at every corner, input and code with plain "klu" (40 of 40; docs/failures.md, 33), where the
+# first cut needed other options at some (failure 30). The gmin stepping still has to carry the OTA's enable
+# comparator from "off" to "regulating", so a run whose operating point fails is run once more with each
+# set below; the circuit and the transient are the same, and the log says which set was used.
 OP_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.I)
-OP_RETRIES = ("klu", "klu reltol=1e-4")
+OP_RETRIES = ("klu reltol=1e-4", "klu gmin=1e-10")
 
 
 def run_converging(folder, name, deck, minutes=30):
@@ -334,7 +343,7 @@ def run_converging(folder, name, deck, minutes=30):
                   f"running again with options '{sets[attempt + 1]}'")
 
 
-def run_macro(here, name, code, vtune, vin=None, stop_ns=40):
+def run_macro(here, name, code, vtune, vin=None, stop_ns=MACRO_NS):
     """One macro run; returns (figures, raw)."""
     vin = here["vdd"] if vin is None else vin
     run_converging(here["dir"], name, macro_deck(here, name, code, vtune, vin, stop_ns))
@@ -342,17 +351,23 @@ def run_macro(here, name, code, vtune, vin=None, stop_ns=40):
     return macro_figures(raw, macro_hbts(here["netlist"].read_text()), vin), raw
 
 
-FAST_NS = 10  # length of a trim-search run
-FAST_TMAX_PS = 1.0  # its maximum step: the VCO's frequency at 1 ps is within 0.01 % of 0.5 ps (vco bench)
+FAST_NS = 6  # length of a trim-search run, kicked (below)
+FAST_WINDOW_NS = 2.5  # its frequencies: mean periods over the last 2.5 ns (20 VCO periods)
+FAST_TMAX_PS = 1.0  # its maximum step: the VCO's frequency at 1 ps is within 0.02 % of 0.5 ps (vco bench)
 
 
-def fast_deck(here, name, code, vtune, free_ilft):
+def fast_deck(here, name, code, vtune, free_ilft, vreg=1.5):
     """A trim-search run on an ideal 1.5 V rail with the bias block, FAST_NS long: (a) the VCO on its coil
     with the injection pair's load, i.e. the ILFT core on its coil, as in the macro; and, with FREE_ILFT,
     (b) a second ILFT core on its coil with its injection pair's coupling capacitors held at VREG
     (undriven) and the buffer into 50 ohm on its tank, for the ILFT's free-running frequency. The buffer
     is left off (a): its 29 fF input reaches the VCO only through the ILFT. The tails are in the pairs from
-    the operating point on, and oscillation grows from seeded tank noise, as in the macro deck."""
+    the operating point on. A trim run only measures frequencies, so each tank is kicked at the start (a 2 mA
+    current pulse of 20 ps across the VCO tank, 10 ps across the free ILFT's, about 60 mV), on top of the
+    seeded tank noise: oscillation is then full within about 3 ns, where it grew from noise alone in 5 to 6
+    ns. 6 kicked ns against 10 from noise: the VCO within 0.007 % and the free ILFT within 0.01 % at tt, codes
+    1 and 2 (docs/failures.md, 31), well inside the trim's use (code choice, VTUNE for 24.125 GHz within about
+    30 MHz)."""
     b1, b0 = code_bits(code)
     lv, li = coil_params("xlv"), coil_params("xli")
     free = f"""* (b) the free-running ILFT: injection tail on, its coupling capacitors' VCO side held at VREG
@@ -362,11 +377,12 @@ xbuf2 tp2 tn2 outp2 outn2 vreg 0 nb vb env envb outbuf
 rlp2 outp2 0 50
 rln2 outn2 0 50
 ini2 tp2 tn2 dc 0 trrandom(2 10p 0 1.4u 0)
+ik2 tp2 tn2 pulse(0 2m 0 1p 1p 10p 1)
 .save v(cp) v(cn) v(tp2) v(tn2)""" if free_ilft else ".save v(cp) v(cn)"
-    return f"""trim-search run {name}: code {code}, VTUNE {vtune:.4f} V, ideal 1.5 V rail
+    return f"""trim-search run {name}: code {code}, VTUNE {vtune:.4f} V, ideal {vreg} V rail
 .include {here['header']}
 .include {here['netlist']}
-vreg vreg 0 1.5
+vreg vreg 0 {vreg}
 ven en 0 {{vdig}}
 vb1 b1 0 {{{b1}*vdig}}
 vb0 b0 0 {{{b0}*vdig}}
@@ -378,6 +394,7 @@ xlv cp cn vreg coil {lv}
 xilft tp tn cp cn vreg 0 nb vb vbi env envb b0 b1 vtune vvar ilft_core
 xli tp tn vreg coil {li}
 inv cp cn dc 0 trrandom(2 10p 0 1.4u 0)
+ikv cp cn pulse(0 2m 0 1p 1p 20p 1)
 ini tp tn dc 0 trrandom(2 10p 0 1.4u 0)
 {free}
 .options klu gmin=1e-10
@@ -389,35 +406,64 @@ write {name}.raw
 """
 
 
-def run_fast(here, code, vtune, free_ilft=True):
+def run_fast(here, code, vtune, free_ilft=True, vreg=1.5):
     """(VCO frequency, free-running ILFT frequency or None) in GHz from one trim-search run, each from the
-    mean period over the last 3 ns."""
-    name = f"fast_k{code}_v{int(round(vtune * 1000)):04d}"
-    run_converging(here["dir"], name, fast_deck(here, name, code, vtune, free_ilft))
+    mean period over the last FAST_WINDOW_NS."""
+    name = f"fast_k{code}_v{int(round(vtune * 1000)):04d}" + ("" if vreg == 1.5 else f"_r{int(round(vreg * 1000))}")
+    run_converging(here["dir"], name, fast_deck(here, name, code, vtune, free_ilft, vreg))
     raw = read_raw(here["dir"] / f"{name}.raw")
     t = raw["time"]
     stop = t[-1]
-    t_vco, _ = mean_period(t, raw["v(cp)"] - raw["v(cn)"], stop - 3e-9, stop)
+    window = FAST_WINDOW_NS * 1e-9
+    t_vco, _ = mean_period(t, raw["v(cp)"] - raw["v(cn)"], stop - window, stop)
     if not free_ilft:
         return 1e-9 / t_vco, None
-    t_ilft, _ = mean_period(t, raw["v(tp2)"] - raw["v(tn2)"], stop - 3e-9, stop)
+    t_ilft, _ = mean_period(t, raw["v(tp2)"] - raw["v(tn2)"], stop - window, stop)
     return 1e-9 / t_vco, 1e-9 / t_ilft
 
 
-def trim(here, log=print):
-    """The trim search (design review R2.3, R3.5). Four codes at VTUNE 0.6 V, each with the free-running
-    ILFT. The code whose VCO lies nearest mid-band is run at VTUNE 0 and 1.2 V; where its range misses a
-    band edge (f_VCO(0) above 8.000 GHz or f_VCO(1.2) below 8.083 GHz), the neighbour code on that side is
-    run at its ends too. The code is then chosen by VCO coverage and ILFT detuning together: among the
-    codes run at both ends, the one with the largest least margin of the VCO range beyond the band's
-    edges and of the ILFT's detuning within the 1.5 % tracking budget, each as a fraction. The chosen
-    code's VCO is run at VTUNE 0.3 and 0.9 V as well: with three points, linear interpolation missed by
-    170 MHz at the output on the S-shaped curve (band at tt). Returns the chosen code and its points
-    [(vtune, f_vco_ghz, f_ilft_ghz or None)], sorted by VTUNE."""
+SWING_NS = 10  # a swing run: the amplitude needs longer than the frequency to settle after the kick
+
+
+def vco_swing(here, code, vtune):
+    """The VCO's swing a side (V, peak of the fundamental of CP - CN over 2) and its frequency (GHz), from one
+    kicked run of SWING_NS on the ideal rail with the bias block and the ILFT core as its load (fast_deck),
+    over its last 3 ns."""
+    name = f"swing_k{code}_v{int(round(vtune * 1000)):04d}"
+    deck = fast_deck(here, name, code, vtune, False).replace(
+        f"tran {FAST_TMAX_PS}p {FAST_NS}n 0 {FAST_TMAX_PS}p", f"tran {FAST_TMAX_PS}p {SWING_NS}n 0 {FAST_TMAX_PS}p")
+    run_converging(here["dir"], name, deck)
+    raw = read_raw(here["dir"] / f"{name}.raw")
+    t, vd = raw["time"], raw["v(cp)"] - raw["v(cn)"]
+    stop = t[-1]
+    period, _ = mean_period(t, vd, stop - 3e-9, stop)
+    start = stop - math.floor(3e-9 / period) * period
+    return abs(harmonic(t, vd, 1 / period, start, stop)) / 2, 1e-9 / period
+
+
+def trim(here, log=print, interpolate=True):
+    """The trim search (design review R2.3, R3.5). Codes 1 and 2 at VTUNE 0.6 V, each with the free-running
+    ILFT; codes 0 and 3 are predicted from them by the step between them (k up, frequency down), and the
+    code whose VCO lies nearest mid-band, measured or predicted, is run (at 0.6 V with the free ILFT if it
+    was predicted) and at VTUNE 0 and 1.2 V. Where its range misses a band edge (f_VCO(0) above 8.000 GHz
+    or f_VCO(1.2) below 8.083 GHz), the neighbour code on that side is run at 0.6 V and at its ends too.
+    The code is then chosen by VCO coverage and ILFT detuning together: among the codes run at both ends,
+    the one with the largest least margin of the VCO range beyond the band's edges and of the ILFT's
+    detuning within the 1.5 % tracking budget, each as a fraction. With INTERPOLATE the chosen code's VCO
+    is run at VTUNE 0.3 and 0.9 V as well: with three points, linear interpolation missed by 170 MHz at the
+    output on the S-shaped curve (band at tt); a bench that only needs the code (band) leaves them out.
+    Returns the chosen code and its points [(vtune, f_vco_ghz, f_ilft_ghz or None)], sorted by VTUNE."""
     lo, hi, mid = BAND_GHZ[0] / 3, BAND_GHZ[1] / 3, MID_GHZ / 3
-    points = {code: [(0.6, *run_fast(here, code, 0.6))] for code in range(4)}
+    points = {code: [] for code in range(4)}
+
+    def centre(code):
+        if not any(p[0] == 0.6 for p in points[code]):
+            points[code].append((0.6, *run_fast(here, code, 0.6)))
+            points[code].sort()
+        return next(p for p in points[code] if p[0] == 0.6)
 
     def ends(code):
+        centre(code)
         if len(points[code]) == 1:
             for vtune in (0.0, 1.2):
                 points[code].append((vtune, *run_fast(here, code, vtune, free_ilft=False)))
@@ -427,10 +473,12 @@ def trim(here, log=print):
     def score(code):
         f_low, f_high = ends(code)
         cover = min((lo - f_low) / lo, (f_high - hi) / hi)
-        _, f_vco, f_ilft = next(p for p in points[code] if p[0] == 0.6)
+        _, f_vco, f_ilft = centre(code)
         return min(cover, 0.015 - abs(f_ilft / (3 * f_vco) - 1))
 
-    first = min(range(4), key=lambda code: abs(points[code][0][1] - mid))
+    f1, f2 = centre(1)[1], centre(2)[1]
+    guess = {0: f1 + (f1 - f2), 1: f1, 2: f2, 3: f2 - (f1 - f2)}
+    first = min(range(4), key=lambda code: abs(guess[code] - mid))
     candidates = [first]
     f_low, f_high = ends(first)
     if f_low > lo and first < 3:
@@ -438,9 +486,12 @@ def trim(here, log=print):
     if f_high < hi and first > 0:
         candidates.append(first - 1)
     best = max(candidates, key=score)
-    for vtune in (0.3, 0.9):  # the curve is S-shaped: five points for the interpolation
-        points[best].append((vtune, *run_fast(here, best, vtune, free_ilft=False)))
-    points[best].sort()
+    if interpolate:
+        for vtune in (0.3, 0.9):  # the curve is S-shaped: five points for the interpolation
+            points[best].append((vtune, *run_fast(here, best, vtune, free_ilft=False)))
+        points[best].sort()
+    log(f"trim: codes 0 to 3 predicted at VTUNE 0.6 V: " + ", ".join(f"{3 * guess[c]:.3f}" for c in range(4))
+        + " GHz at the output")
     for code in range(4):
         for vtune, f_vco, f_ilft in points[code]:
             ilft = "" if f_ilft is None else (f", free-running ILFT {f_ilft:.4f} GHz, "

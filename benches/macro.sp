@@ -1,18 +1,20 @@
 lo24 macro: the whole macro from EN_VCO, with the rail at its operating point
-* The macro lo24 with its LDO, at the corner's input supply, EN_LDO high and EN_VCO low at the operating
+* The run that every command bench makes of the macro (macro, band, pn, out, push, swing, through
+* benches/lo24lib.py macro_deck, which sets the code, VTUNE, input, stop time and raw file's name and
+* includes the run's header and netlist): lo24 with its LDO, EN_LDO high and EN_VCO low at the operating
 * point; EN_VCO rises at 0.1 ns. Oscillation grows from seeded trrandom current noise across each tank,
 * never from a kick or a built-in asymmetry. Each output is terminated in 50 ohm to VSS.
-* Code and VTUNE (b1v, b0v, vtv) are set for mid-band at tt: the band code and VTUNE that the trim search
-* of benches/lo24lib.py chose at tt (see the pn bench's code and vtune_v figures). The command benches
-* (band, pn, out, push) run this same deck with their own code, VTUNE, input and stop time.
+* The values of b1v, b0v and vtv below are tt's trimmed code and VTUNE (code 2, 0.573 V), so that the deck
+* also runs alone with ngspice for a look at the waveforms.
 * Tank noise: Gaussian current held ts = 10 ps has the one-sided density 2 sigma^2 ts; sigma = 1.4 uA gives
 * 4e-23 A^2/Hz, the 4kT/Rp of a 400 ohm tank (the VCO's Rp at tt), across each tank. The seed is the run's.
-* tmax 0.5 ps is T_out/83. Figures (benches/macro_post.py, from the run's raw file):
+* Fixed maximum step 1 ps, T_out/41 (lo24lib.MACRO_TMAX_PS: its frequency error against 0.5 ps is stated
+* there). Figures (lo24lib.macro_figures, from the run's raw file):
 *   locked, lock_ppm, fout_ghz   over the last 20 ns: |3 T_out/T_VCO - 1| <= 10 ppm
 *   pin_mw                       input power from VDD over the last 20 ns
 *   vce_on_max_v, vbc_max_v      over every npn13G2 of the macro, from 1 ns after EN_VCO to the end
 *   vreg_dev_mv                  largest |VREG - VREG(op)| over the last 20 ns
-*   vreg_*ns_v, iload_step_ua    VREG at 0, 20, 40, 60 ns; |mean I(VDD) over the last 20 ns - I(VDD) at op|
+*   vreg_*ns_v, iload_step_ua    VREG every 20 ns; |mean I(VDD) over the last 20 ns - I(VDD) at op|
 .include spice/ldo.sp
 .include spice/lo24.sp
 .include benches/macro_saves.inc
@@ -29,14 +31,12 @@ rlp outp 0 50
 rln outn 0 50
 inv xdut.cp xdut.cn dc 0 trrandom(2 10p 0 1.4u 0)
 ini xdut.tp xdut.tn dc 0 trrandom(2 10p 0 1.4u 0)
-* the LDO benches' operating-point guesses, at the deck's own input (push runs 3.0 and 3.6 V at every corner)
-.nodeset v(xdut.vreg)=1.5 v(xdut.xldo.fb)=1.2 v(xdut.xldo.reff)=1.2 v(xdut.xldo.g)={vin-1.1} v(xdut.xldo.x)={vin-1.1} v(xdut.xldo.vc)={vin-2.2}
 .save v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.tp) v(xdut.tn) v(xdut.vreg) i(vdd)
-* gmin 1e-10 S (default 1e-12): the operating point failed at ff_hot with the default (timestep too small in
-* the transient op); 1e-10 S across a junction is 0.15 nA at 1.5 V, nothing beside the mA the macro draws
-.options klu gmin=1e-10
+* plain options: the LDO's operating point has one DC solution, and the whole macro's converged at every
+* corner, both inputs and every code without nodesets (docs/failures.md, 33)
+.options klu
 .control
-tran 0.5p 60n 0 0.5p
+tran 1p 60n 0 1p
 write macro.raw
 .endc
 .end

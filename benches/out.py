@@ -1,6 +1,6 @@
 """out: output power and spurs of the locked macro at 24.125 GHz.
 
-Trim search, VTUNE for 24.125 GHz by interpolation, one macro run of 40 ns. Over the whole VCO periods in
+Trim search, VTUNE for 24.125 GHz by interpolation, one macro run of 30 ns. Over the whole VCO periods in
 the last 20 ns: pout_dbm is the fundamental of OUTP into its 50 ohm load, |V1|^2 / (2 x 50 ohm);
 spur8_dbc and spur16_dbc are the differential output OUTP - OUTN at f_VCO and 2 f_VCO against its
 component at 3 f_VCO. No figure is printed unless the run is locked.

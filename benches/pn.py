@@ -10,9 +10,13 @@
    Both copies' tails (ntail) are scaled together until |A(f0)| = 1; .noise there gives the noise density
    across the tank at f0, F = Sv / (4kT Rp). The F at the full tail is printed as the upper bound, and the
    thesis's equation 2.43 factor beside it, from the measured coupling n and tail current.
-3. One macro run of 40 ns: locked, vbc_max_v, and Vd, the fundamental of v(CP,CN) over whole VCO periods in
+3. One macro run of 30 ns: locked, vbc_max_v, and Vd, the fundamental of v(CP,CN) over whole VCO periods in
    the last 20 ns; Psig = Vd^2/(2 Rp), Rp at the unity-gain tail.
-pn_1m_dbc is printed only when locked and with vbc_max_v at most 0.4 V.
+4. The FM term of the tuning network's resistor noise (benches/fm_noise.py, design review R4.1): fm_1m_dbc
+   and its parts, at the same code and VTUNE.
+pn_1m_dbc (the specification's estimate: Leeson at the VCO plus 20 log 3) and pn_total_1m_dbc (that plus
+the FM term, the project's rows) are printed only when locked and with vbc_max_v at most 0.4 V. The noise
+run at unity gain also gives each source's share of the noise across the tank at f0 (share_*_pct, R3.3).
 """
 import math
 import re
@@ -20,6 +24,7 @@ import sys
 
 import numpy as np
 
+import fm_noise
 import lo24lib as lib
 import phase_noise as pn
 
@@ -107,10 +112,15 @@ wrdata {name}_z.txt z
 
 NOISE = """.param ain=1 az=0
 .control
-noise v(cpa,cna) vinp lin 41 {f1} {f2}
+noise v(cpa,cna) vinp lin 41 {f1} {f2} 1
 setplot noise1
 wrdata {name}_noise.txt onoise_spectrum
+setplot noise2
+print all
 .endc"""
+# pts_per_summary 1 makes the noise2 plot hold each device's integrated output noise over f1..f2 (about
+# f0 +-1 %), onoise_total_<device>, whose shares are the shares of the density at f0 (design review R3.3).
+CONTRIBUTION = re.compile(r"(?m)^onoise_total_(\S+) = (\S+)\s*$")
 
 
 def complex_columns(path):
@@ -133,11 +143,24 @@ def open_loop(here, code, vt, ntail, f_guess):
 
 
 def noise_at(here, code, vt, ntail, f0):
+    """(Sv at f0, {source: share of the output noise}) of the open loop with tail ntail. A source is one
+    instance of copy A (the VCO under test: xa.xqp, xa.xmt, ...), or a whole block around it (xilft, xb,
+    xbias, the coils): each device's noise summed into the first instance name under xa, or its top one."""
     name = f"noise_{ntail:.3f}".replace(".", "p")
     deck = ol_deck(here, name, code, vt, ntail, NOISE.format(f1=0.99 * f0, f2=1.01 * f0, name=name))
-    lib.run_ngspice(here["dir"], name, deck)
+    log = lib.run_ngspice(here["dir"], name, deck)
     data = np.loadtxt(here["dir"] / f"{name}_noise.txt", ndmin=2)
-    return pn.value_at(data[:, 0], data[:, 1] ** 2, f0)
+    found = dict(CONTRIBUTION.findall(log))
+    if not found:
+        raise lib.BenchError(f"{name}: the noise run printed no contribution of a device")
+    devices = [k for k in found if any(m.startswith(k + "_") for m in found)]
+    groups = {}
+    for device in devices:
+        path = [w for w in device.split(".") if w.startswith("x")]
+        key = ".".join(path[:2]) if path[:1] == ["xa"] else (path[0] if path else device)
+        groups[key] = groups.get(key, 0.0) + float(found[device])
+    total = sum(groups.values())
+    return pn.value_at(data[:, 0], data[:, 1] ** 2, f0), {k: v / total for k, v in groups.items()}
 
 
 def body():
@@ -154,7 +177,7 @@ def body():
     f0, q_full, a_full, rp_full, n_full, i_full = open_loop(here, code, vt, nt_full, f_guess)
     print(f"pn: full tail {nt_full:g} units ({i_full * 1e3:.3f} mA): f0 {f0 / 1e9:.4f} GHz, |A| {a_full:.3f}, "
           f"Q {q_full:.2f}, Rp {rp_full:.1f} ohm, n {n_full:.3f}")
-    f_bound = pn.noise_factor(noise_at(here, code, vt, nt_full, f0), rp_full, here["temp"])
+    f_bound = pn.noise_factor(noise_at(here, code, vt, nt_full, f0)[0], rp_full, here["temp"])
 
     # scale both copies' tails until |A(f0)| = 1 (secant on log |A| against log tail)
     tails, gains = [nt_full], [a_full]
@@ -170,7 +193,7 @@ def body():
         nt = nt * math.exp(-math.log(a) / slope)
     else:
         raise lib.BenchError("the open-loop gain did not reach 1 within 8 steps of the tail")
-    sv = noise_at(here, code, vt, nt, f0)
+    sv, shares = noise_at(here, code, vt, nt, f0)
     f_unity = pn.noise_factor(sv, rp, here["temp"])
     units = pair_units(netlist)
     rb = 28.9 * (4 / units) ** 0.95
@@ -196,11 +219,20 @@ def body():
     lib.figure("f_bound_db", pn.db(f_bound))
     lib.figure("vd_v", vd)
     lib.figure("psig_mw", p_sig * 1e3)
+    for source, share in sorted(shares.items(), key=lambda item: -item[1]):
+        print(f"pn: noise share at f0, unity gain: {source} {100 * share:.1f} %")
+        if share >= 0.01:
+            lib.figure(f"share_{source.replace('.', '_')}_pct", 100 * share, 3)
+    fm_dbc, fm_parts = fm_noise.fm_term(here, code, vt)
+    lib.figure("fm_1m_dbc", fm_dbc)
+    for part in ("gates", "vvar", "vt"):
+        lib.figure(f"fm_{part}_1m_dbc", fm_parts[part])
     value = pn.estimate(f_unity, p_sig, 1 / t_vco, q, here["temp"], got["locked"], got["vbc_max_v"])
     if value is None:
         print("pn: not locked, or forward Vbc over 0.4 V: no estimate", file=sys.stderr)
         return
     lib.figure("pn_1m_dbc", value)
+    lib.figure("pn_total_1m_dbc", 10 * math.log10(10 ** (value / 10) + 10 ** (fm_dbc / 10)))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 vco: vco_core on its coil, ideal 1.5 V rail, start from seeded tank noise (lo24)
-* vco_core on a 0.6 nH Q 15 coil with an ideal 1.5 V VREG, NB from an ideal 100 uA into a diode-connected
-* TU, VB 1.25 V, VVAR 0.75 V. The op and .ac are at EN low (ENV 0, ENVB 0.65 V); ENV steps to 0.65 V
-* (ENVB to 0) at 0.3 ns. Oscillation grows from seeded trrandom current noise across the tank, never from
+* vco_core on a 0.6 nH Q 15 coil with an ideal 1.5 V VREG and the bias block (NB, VB, VVAR and the steering
+* levels ENV/ENVB from EN, as in the macro), loaded by the ILFT core on its coil as in the macro (its
+* injection pair's 290 fF couplings and bases; design review R4.4). The op and .ac are at EN low; EN rises
+* at 0.3 ns. Oscillation grows from seeded trrandom current noise across the tank, never from
 * a kick or an asymmetry. Main case: code {code}, VTUNE {vt}, 10 ns at tmax 0.5 ps; then every code at
 * VTUNE 0, 0.6 and 1.2 V, 10 ns at tmax 1 ps (frequency within 0.01 % of 0.5 ps), for the tuning table.
 * Figures (windows: the last 3 ns of each run):
@@ -19,33 +20,20 @@ vco: vco_core on its coil, ideal 1.5 V rail, start from seeded tank noise (lo24)
 *  ic_off_ua     mean collector current of the pair's HBTs at the EN-low op (trickle)
 *  loopgain_on   the same at the EN-high op (small-signal start-up loop gain)
 *  rp_ohm, q_tank  tank Rp = Z(1-A) and loaded Q = f0/BW3dB (1-A) at the EN-low op (small signal)
-.param lcoil=0.6n code=2 vt=0.6 vvar=0.75
+.param lcoil=0.6n code=2 vt=0.6
 xl CP CN VREG coil l={lcoil} q=15 f0=8e9
 xdut CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR vco_core
 vvss VSS 0 0
 vvreg VREG 0 1.5
-* NB: ideal 100 uA from its own source (not counted in VREG) into a diode-connected tail unit
-vnbs NBS 0 1.5
-inb NBS NB 100u
-xmref NB NB VSS VSS sg13_lv_nmos w=20u l=1u ng=4
-vvb VB 0 1.25
-vvvar VVAR 0 {vvar}
+xbias VREG VSS EN NB VB VBI VVAR ENV ENVB bias
 vvt VTUNE 0 {vt}
 * EN steps at 0.3 ns (the .control block restores this step after its EN-high op)
-venv ENV 0 pwl(0 0 0.3n 0 0.32n 0.65)
-venvb ENVB 0 pwl(0 0.65 0.3n 0.65 0.32n 0)
+ven EN 0 pwl(0 0 0.3n 0 0.32n 1.2)
 vb0 B0 0 {vdig*(code-2*floor(code/2))}
 vb1 B1 0 {vdig*floor(code/2)}
-* Load of the ILFT's injection-pair base on each tank side: 45 fF cmim coupling into 80 fF to ground
-* (base and wiring of an npn13G2 pair at its bias) with 5 kOhm (its base bias resistor), and 5 fF of wiring.
-cinjp CP INJP 45f
-cinjpg INJP 0 80f
-rinjp INJP 0 5k
-cinjn CN INJN 45f
-cinjng INJN 0 80f
-rinjn INJN 0 5k
-cwlp CP 0 5f
-cwln CN 0 5f
+* The VCO's load in the macro: the ILFT core on its 150 pH coil (its injection pair's bases on CP/CN).
+xilft TP TN CP CN VREG VSS NB VB VBI ENV ENVB B0 B1 VTUNE VVAR ilft_core
+xli TP TN VREG coil l=150p q=15 f0=24e9
 * Seeded tank noise: differential current across the tank, Gaussian, held ts = 1 ps. A held sequence has
 * the one-sided density 2 sigma^2 ts; set to the tank's own 4kT/Rp (Rp 400 ohm, the bench's rp_ohm):
 * sigma = sqrt(2kT/(Rp ts)) = 4.5 uA.
@@ -103,8 +91,7 @@ let const.r_rp_ohm = zr*(1-const.r_loopgain_off)
 let const.r_q_tank = fz/(fhi-flo)*(1-const.r_loopgain_off)
 let const.r_f_ss_ghz = fz/1e9
 * ---- EN high op: small-signal start-up loop gain
-alter @venv[pwl] = [ 0 0.65 1n 0.65 ]
-alter @venvb[pwl] = [ 0 0 1n 0 ]
+alter @ven[pwl] = [ 0 1.2 1n 1.2 ]
 op
 let gmp = (@q.xdut.xqp.qnpn13g2[gm] + @q.xdut.xqn.qnpn13g2[gm])/2
 let const.r_gmon = gmp
@@ -125,8 +112,7 @@ meas ac fhi when zdm=z3 fall=1
 let xg = (zb/zc)*const.r_gmon*zr/2
 let const.r_loopgain_on = xg/(1+xg)
 * back to the EN step at 0.3 ns
-alter @venv[pwl] = [ 0 0 0.3n 0 0.32n 0.65 ]
-alter @venvb[pwl] = [ 0 0.65 0.3n 0.65 0.32n 0 ]
+alter @ven[pwl] = [ 0 0 0.3n 0 0.32n 1.2 ]
 * ---- main case
 save cp cn xdut.e xdut.bp xdut.bn @q.xdut.xqp.qnpn13g2[ic] @q.xdut.xqn.qnpn13g2[ic] @n.xdut.xmt.nsg13_lv_nmos[ids]
 tran 0.5p 10n 0 0.5p

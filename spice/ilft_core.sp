@@ -26,23 +26,23 @@ xcc1 TN BP cap_cmim w=8.2u l=8.2u
 xcc2 TP BN cap_cmim w=8.2u l=8.2u
 xrb1 BP VB VSS rppd w=0.5u l=7.6u
 xrb2 BN VB VSS rppd w=0.5u l=7.6u
-cwb1 BP VSS 5f
-cwb2 BN VSS 5f
 *** Tail: 15 units TU (1.5 mA) -> steering switches (15 units SU each): ENV into the pair, ENVB into the
-*** dummy ED1 on VREG.
+*** dummy ED1 on VREG. TU 60 um / 1 um and SU 60 um / 0.5 um a unit: both 50 mV or more over Vdsat at
+*** every corner at the pair's DC emitter level (0.35 V at ss_cold; design review R4.3, benches/tails.sp).
 *** Class C gives I1 = 1.25 mA a side: with the injection pair's I3 of 1.0 mA, r = 0.8 at nominal drive.
-xmt1 NT1 NB VSS VSS sg13_lv_nmos w=300u l=1u ng=60
-xms1 E1 ENV NT1 VSS sg13_lv_nmos w=300u l=0.5u ng=60
-xmd1 ED1 ENVB NT1 VSS sg13_lv_nmos w=300u l=0.5u ng=60
-*** The dummy is an npn13G2 from VREG with its base on the pair's base bias, the size of one side of the
-*** pair: its emitter sits where the pair's emitters sit (within about 50 mV), so the steering switch sees
-*** the same drain voltage whichever way it steers. With its drain on VREG (1 V higher) the switch's DIBL moved
-*** the tail's common node by 36 mV and the tail current by about 2 % (the rail then stepped by about 0.3 mA
-*** at EN_VCO). A trickle keeps the dummy biased while the pair has the tail.
-xqd1 VREG VB ED1 VSS npn13G2 Nx=4
-xmtd1 ED1 NB VSS VSS sg13_lv_nmos w=4u l=1u
+xmt1 NT1 NB VSS VSS sg13_lv_nmos w=900u l=1u ng=180
+xms1 E1 ENV NT1 VSS sg13_lv_nmos w=900u l=0.5u ng=180
+xmd1 ED1 ENVB NT1 VSS sg13_lv_nmos w=900u l=0.5u ng=180
+*** The dummy is an npn13G2 from VREG with its base on the pair's base bias: its emitter sits near the pair's
+*** emitters, so the steering switch sees about the same drain voltage whichever way it steers. With its
+*** drain on VREG (1 V higher) the switch's DIBL moved the tail's common node by 36 mV and the tail current
+*** by about 2 % (the rail then stepped by about 0.3 mA at EN_VCO). Nx=8, twice one side of the pair: it
+*** carries the whole tail, and at Nx=4 its emitter sat low enough to leave the switch into it only 24 mV
+*** over Vdsat at ff_hot (benches/tails.sp). A trickle keeps the dummy biased while the pair has the tail.
+xqd1 VREG VB ED1 VSS npn13G2 Nx=8
+xmtd1 ED1 NB VSS VSS sg13_lv_nmos w=12u l=1u ng=2
 *** Trickle: 40 uA (20 uA an HBT), always on; loop gain gm Rp / 2 under 0.1 with EN_VCO low.
-xmk1 E1 NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+xmk1 E1 NB VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 
 *** Injection pair: Nx=4 (class-C peaks under 10 mA, 2.5 mA a unit). Collectors on the tank, bases from
 *** the VCO tank.
@@ -55,17 +55,25 @@ xci1 CP BIP cap_cmim w=14u l=14u
 xci2 CN BIN cap_cmim w=14u l=14u
 xri1 BIP VBI VSS rppd w=0.5u l=7.6u
 xri2 BIN VBI VSS rppd w=0.5u l=7.6u
-cwi1 BIP VSS 5f
-cwi2 BIN VSS 5f
 *** Tail: 35 units TU (3.5 mA), steered like every RF tail, plus 40 uA of trickle. Its average current is
 *** the tail's whatever the drive, so the rail sees no step. The 8 GHz spur at the output grows with it.
-xmti NTI NB VSS VSS sg13_lv_nmos w=700u l=1u ng=140
-xmsi EI ENV NTI VSS sg13_lv_nmos w=700u l=0.5u ng=140
-xmdi EDI ENVB NTI VSS sg13_lv_nmos w=700u l=0.5u ng=140
-*** its dummy, as the ILFT pair's, on the injection pair's base bias VBI
-xqdi VREG VBI EDI VSS npn13G2 Nx=4
-xmtdi EDI NB VSS VSS sg13_lv_nmos w=4u l=1u
-xmki EI NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+*** EI sits low, at VBI - Vbe: 0.27 V at ss_cold and 0.34 V at tt with no drive, and the drive lifts it by
+*** about 0.1 V (class C, rectified at the base peaks; 0.37 V at ss_cold, 0.47 V at tt while driven). Tail
+*** and switch each keep 50 mV over Vdsat at the driven level (benches/tails.sp); with no drive (the few ns
+*** before the VCO's swing has grown) the switch sits at the edge of triode, which costs nothing: the pair
+*** injects nothing then. Without the switch as cascode the tail's current followed EI's rise (about 10 %,
+*** 0.3 mA: the rail's load followed the drive).
+xmti NTI NB VSS VSS sg13_lv_nmos w=2100u l=1u ng=420
+xmsi EI ENV NTI VSS sg13_lv_nmos w=2100u l=0.5u ng=420
+xmdi EDI ENVB NTI VSS sg13_lv_nmos w=2100u l=0.5u ng=420
+*** Its dummy: Nx=10 (the kit's largest) with its base on VB (0.07 V over VBI), so that EDI sits near the
+*** driven pair's EI rather than at the undriven one's, and the switch
+*** steering into it stays saturated; the tail then draws the same current in the dummy (EN_VCO low) as
+*** in the locked pair. (On VBI, as in the first cut, EDI would sit about 70 mV lower: the switch at its
+*** saturation edge.)
+xqdi VREG VB EDI VSS npn13G2 Nx=10
+xmtdi EDI NB VSS VSS sg13_lv_nmos w=12u l=1u ng=2
+xmki EI NB VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 
 *** Tank capacitance (differential shares near mid-band, 290 fF): fixed cmim 184 fF (63 %), device and
 *** wiring parasitics about 44 fF (15 %), varactor 9 to 30 fF, band units 18 fF off plus about 14 fF a
@@ -100,7 +108,4 @@ xrvs VSD VTUNE VSS rppd w=0.5u l=3.8u
 *** De-Q: 600 ohm rppd across the tank. Loaded Q about 8 (coil 15): keeps the swing inside +-0.3 V a
 *** side with the injection current on top of the pair's, and widens the lock range.
 xrdq TP TN VSS rppd w=2u l=4.35u
-*** Wiring of the tank nodes (first cut).
-cwtp TP VSS 5f
-cwtn TN VSS 5f
 .ends ilft_core

@@ -7,7 +7,8 @@
 * VREG to G would make G a divider between VDD and VREG and give away the rejection above crossover.
 * Cascode (design review R3.1): P2's gate VC hangs a fixed drop below VDD and is filtered by a cap to VDD,
 * so both gates ride VDD and the stack passes only about gds1*gds2/gm2 of the supply. (A gate filtered to
-* VSS would leave P1's gds1*VDD in full: the cascode alone does not reject, its gate reference does.)
+* VSS leaves P1's gds1*VDD in: the cascode alone does not reject, its gate reference does; planted as a
+* test bug, it took psr_min from 19-25 dB to 14-15 dB.)
 * lb = 1 (loop bench only): P2's drain is left on the inner node vo, which benches/ldo_loop.sp joins to
 * VREG through its probe (xdut.vo); lb = 0 everywhere else.
 .subckt ldo VDD VSS VREF EN VREG lb=0
@@ -42,48 +43,47 @@ xco2 VREG VSS cap_cmim w=180u l=180u
 xco3 VREG VSS cap_cmim w=180u l=180u
 xco4 VREG VSS cap_cmim w=180u l=180u
 * --- current-buffer compensation ---
-* bias reference, supply-independent: I = Vgs(MR1)/RR, about 10 uA, with a start-up; off while RST is high
-* (B and the start-up node held at VSS). It starts with RST, a microsecond before the OTA is enabled (Q):
-* its own start-up yanks G, which the disabled OTA's pull-up absorbs (when it started with the OTA, that
-* kick drove VREG to 1.75 V). The CB currents into and out of G are copies of this current,
-* so their small mismatch is an OTA offset that does not move with VDD.
+* bias reference: I = (VREF - Vgs(MRF))/RR, 8.7-13.8 uA over the corners, off while RST is high (the switch
+* MRSW, gate RSTB). It starts with RST, a microsecond before the OTA is enabled (Q): the CB's start yanks G,
+* which the disabled OTA's pull-up absorbs (when it started with the OTA, that kick drove VREG to 1.75 V).
+* One DC solution: a follower from VREF over a resistor has no loop. The first cut's Vgs/R reference had a
+* second, zero-current solution that only its start-up network excluded; with an ideal current in its place,
+* the macro's operating point, which stalled in the solver's gmin steps at some corners (failure 30),
+* converged in all ten cases tried. VREF is the bench's clean input,
+* so I does not move with VDD (a resistor from VDD did: psr_min fell to 11 dB at 2 MHz). MRF adds
+* only a gate to VREF's load. The CB currents into and out of G are copies of I (replica balance below), so
+* their small mismatch is an OTA offset that does not move with VDD.
 xmra pr pr VDD VDD sg13_hv_pmos w=8u l=2u
-xmrb b pr VDD VDD sg13_hv_pmos w=8u l=2u
-xmr1 b a VSS VSS sg13_hv_nmos w=8u l=2u
-xmr2 pr b a VSS sg13_hv_nmos w=8u l=2u
-xrr a VSS VSS rppd w=0.5u l=150u
-xcrb b VSS cap_cmim w=10u l=10u
-xmrd b rst VSS VSS sg13_hv_nmos w=1u l=0.5u
-* start-up: SU (3 Mohm pull-up) turns on the weak MSU1 (about 1 uA out of PR) until A rises; MSU2 is wide so
-* it pulls SU down firmly at ss_cold (a strong MSU1 held on left the reference at several times its current)
-xrsu VDD su VSS rhigh w=0.5u l=1000u
-xmsu1 pr su VSS VSS sg13_hv_nmos w=0.5u l=10u
-xmsu2 su a VSS VSS sg13_hv_nmos w=20u l=1u ng=4
-xmsu3 su rst VSS VSS sg13_hv_nmos w=1u l=0.5u
+xmrf pr VREF ra VSS sg13_hv_nmos w=8u l=2u
+xrr ra rr VSS rppd w=0.5u l=50u
+xmrsw rr rstb VSS VSS sg13_hv_nmos w=2u l=0.5u
 * chain: a copy of I into an hv diode (NB3) over two lv diodes (NB2, NB1)
 xmpc nb3 pr VDD VDD sg13_hv_pmos w=8u l=2u
 xndh nb3 nb3 nb2 VSS sg13_hv_nmos w=2u l=0.5u
 xndm nb2 nb2 nb1 VSS sg13_lv_nmos w=4u l=0.25u
 xndl nb1 nb1 VSS VSS sg13_lv_nmos w=4u l=4u
 xmpdc nb1 rst VSS VSS sg13_lv_nmos w=1u l=0.5u
-* current buffer, 16 copies of the chain (about 170 uA): Mcb (lv, weak inversion, gm about 3 mS) is the
+* current buffer, 40 copies of the chain (350-550 uA): Mcb (lv, weak inversion, gm 6-10 mS) is the
 * common-gate stage, source S, under a narrow hv cascode Mch whose drain is G. Only Mch's small drain
 * capacitance to VSS sits on G: capacitance from G to VSS lets G lag VDD and costs supply rejection.
-* MS: the sink, 16 copies of NDL. Cc (4.2 pF) takes VREG's AC current into S.
-* Mcb's pole gm_cb/Cc (about 110 MHz) sets the phase margin at 40 mA; Cc against C_G (about 4.5 pF) sets
-* the pass stage's high-frequency output conductance gm_pass*Cc/C_G, hence the load-step droop.
-xmch g nb3 sc VSS sg13_hv_nmos w=32u l=0.5u ng=16
-xmcb sc nb2 s VSS sg13_lv_nmos w=64u l=0.25u ng=16
-xms s nb1 VSS VSS sg13_lv_nmos w=64u l=4u ng=16
+* MS: the sink, 40 copies of NDL. Cc (4.2 pF) takes VREG's AC current into S.
+* Mcb's pole gm_cb/Cc (about 300 MHz at tt) sets the phase margin at 40 mA: with 16 copies (110 MHz) it left
+* no room for the faster OTA that en_recover needs. Cc against C_G (about 4.5 pF) sets the pass stage's
+* high-frequency output conductance gm_pass*Cc/C_G, hence the load-step droop.
+xmch g nb3 sc VSS sg13_hv_nmos w=80u l=0.5u ng=40
+xmcb sc nb2 s VSS sg13_lv_nmos w=160u l=0.25u ng=40
+xms s nb1 VSS VSS sg13_lv_nmos w=160u l=4u ng=40
 xcc VREG s cap_cmim w=53u l=53u
-* balance: a 1/16 replica of the CB stack (MNC, MNM, MNP) feeds the PMOS diode MPD, whose 16 copies MPB
-* source the same current into G: the OTA carries no DC load. MPD's Vsg (about 1.1 V) is near MPB's Vsd
-* (the pass device's Vsg), so channel-length modulation cancels too.
-xmnc pbc nb3 dc VSS sg13_hv_nmos w=2u l=0.5u
-xmnm dc nb2 dp VSS sg13_lv_nmos w=4u l=0.25u
-xmnp dp nb1 VSS VSS sg13_lv_nmos w=4u l=4u
-xmpd pbc pbc VDD VDD sg13_hv_pmos w=8u l=2u
-xmpb g pbc VDD VDD sg13_hv_pmos w=128u l=2u ng=16
+* balance: a 1/10 replica of the CB stack (MNC, MNM, MNP: four copies of the chain) feeds the PMOS diode MPD,
+* and MPB, ten times MPD, sources the same current into G: the OTA carries no DC load. MPD's Vsg (about 1.1 V)
+* is near MPB's Vsd (the pass device's Vsg), so channel-length modulation cancels too. Four copies, not one:
+* the replica's mismatch against the 40-copy sink is the largest part of VREG's offset (OTA gm 0.6 mS: 1 uA
+* of imbalance is 2 mV of VREG); one copy gave sigma 10.6 mV over 20 seeded samples at tt, four 6.1 mV.
+xmnc pbc nb3 dc VSS sg13_hv_nmos w=8u l=0.5u ng=4
+xmnm dc nb2 dp VSS sg13_lv_nmos w=16u l=0.25u ng=4
+xmnp dp nb1 VSS VSS sg13_lv_nmos w=16u l=4u ng=4
+xmpd pbc pbc VDD VDD sg13_hv_pmos w=32u l=2u ng=4
+xmpb g pbc VDD VDD sg13_hv_pmos w=320u l=2u ng=40
 * --- enable and start-up logic (VDD level, rhigh loads of 1.4 uA while pulled low) ---
 * POR: VDD sense through rhigh (0.4 VDD, 2.4 uA); it releases above about 1.6-2.0 V
 xrp1 VDD pt VSS rhigh w=0.5u l=540u

@@ -1,5 +1,5 @@
 * outbuf: 50 ohm output buffer of lo24 (first cut, schematic).
-* AC-coupled npn13G2 differential pair driven from the ILFT tank TP/TN, steered lv NMOS tail of 8 mA,
+* AC-coupled npn13G2 differential pair driven from the ILFT tank TP/TN, lv NMOS tail of 8 mA,
 * 75 ohm rppd collector loads to VREG, cmim DC blocks to OUTP/OUTN (each 50 ohm to VSS at the bench).
 * Budget: fundamental about 5 mA a side into 75 || 50 ohm = 30 ohm, about -6 dBm into one load. Measured
 * on ilft_lock at tt: -8.5 dBm (the ILFT tank swings about +-0.21 V a side and the 29 fF coupling passes
@@ -24,18 +24,10 @@ xco1 C1 OUTN cap_cmim w=25.8u l=25.8u
 xco2 C2 OUTP cap_cmim w=25.8u l=25.8u
 cwc1 C1 VSS 5f
 cwc2 C2 VSS 5f
-*** Tail: 80 units TU (8 mA) -> steering switches of 80 units SU; trickle 40 uA (20 uA an HBT).
-*** With EN_VCO low the pair has only the trickle: the output is muted.
-xmt NT NB VSS VSS sg13_lv_nmos w=1600u l=1u ng=320
-xms E ENV NT VSS sg13_lv_nmos w=1600u l=0.5u ng=320
-xmd ED ENVB NT VSS sg13_lv_nmos w=1600u l=0.5u ng=320
-*** The dummy is an npn13G2 from VREG with its base on the pair's base bias, the size of one side of the
-*** pair: its emitter sits where the pair's emitters sit (within about 50 mV), so the steering switch sees
-*** the same drain voltage whichever way it steers. With its drain on VREG (1 V higher) the switch's DIBL moved
-*** the tail's common node by 36 mV and the tail current by about 2 % (the rail then stepped by about 0.3 mA
-*** at EN_VCO). A trickle keeps the dummy biased while the pair has the tail.
-*** (8 mA in Nx=4 is 2 mA a unit, under ICMAX.)
-xqd VREG VB ED VSS npn13G2 Nx=4
-xmtd ED NB VSS VSS sg13_lv_nmos w=4u l=1u
-xmk E NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+*** Tail: 80 units TU (8 mA, 60 um / 1 um a unit), not steered, straight into the emitters E (design
+*** review R4.3): E sits at 0.27 V at ss_cold, 0.36 V at tt at the DC operating point, too low for a tail
+*** and a series switch each 50 mV over Vdsat. With EN_VCO low the VCO and the ILFT stop, so the buffer
+*** has no input to pass; its current and base current stay the same with EN_VCO high or low.
+*** ENV and ENVB are not used here since then (the ports stay until lo24.sp drops them).
+xmt E NB VSS VSS sg13_lv_nmos w=4800u l=1u ng=960
 .ends outbuf

@@ -33,23 +33,27 @@ xcc_n CP BN cap_cmim w=6.6u l=6.6u
 xrb_p BP VB VSS rppd w=0.5u l=6u
 xrb_n BN VB VSS rppd w=0.5u l=6u
 
-* ---- steered tail (interface): tail of ntail TU (gate NB) -> steering switch (SU density, l=0.5u)
-* with gate ENV to the common emitter E (the tail's cascode), and one with gate ENVB to the dummy ED.
-* 19 TU = 1.76 mA while oscillating (93 uA a unit at the tail's Vds of 0.235 V): the swing Vd =
-* 0.55-0.75 V over the codes (at most 0.8 V, R1.3).
-xmt T NB VSS VSS sg13_lv_nmos w={ntail*20u} l=1u ng={ntail*4}
-xmse E ENV T VSS sg13_lv_nmos w={ntail*20u} l=0.5u ng={ntail*4}
-xmsd ED ENVB T VSS sg13_lv_nmos w={ntail*20u} l=0.5u ng={ntail*4}
+* ---- steered tail (interface): tail of ntail TU (gate NB) -> steering switch (gate ENV) to the common
+* emitter E (the tail's cascode), and one with gate ENVB to the dummy ED.
+* 19 TU = 1.76 mA while oscillating: the swing Vd = 0.55-0.75 V over the codes (at most 0.8 V, R1.3).
+* Headroom (design review R4.3): E sits at 0.39 V (ss_cold) to 0.53 V (ff_hot) at the DC operating point,
+* and tail and switch each need 50 mV over their Vdsat. TU is 60 um / 1 um a 100 uA unit (1.7 uA/um: the
+* kit's PSP gives Vdsat 0.11 V at ss_cold, 0.14 V at tt, 0.18 V at ff_hot; at 20 um it was 0.15 / 0.19 /
+* 0.24 V and the tails sat at the saturation edge); the switch, 60 um / 0.5 um a unit, needs 0.10-0.16 V.
+* VCAS (bias) holds the tail's drain T 65-90 mV over the tail's Vdsat at every corner (benches/tails.sp).
+xmt T NB VSS VSS sg13_lv_nmos w={ntail*60u} l=1u ng={ntail*12}
+xmse E ENV T VSS sg13_lv_nmos w={ntail*60u} l=0.5u ng={ntail*12}
+xmsd ED ENVB T VSS sg13_lv_nmos w={ntail*60u} l=0.5u ng={ntail*12}
 * The dummy is an npn13G2 from VREG with its base on the pair's base bias, the size of one side of the
 * pair: its emitter sits where the pair's emitters sit (within about 50 mV), so the steering switch sees
 * the same drain voltage whichever way it steers. With its drain on VREG (1 V higher) the switch's DIBL moved
 * the tail's common node by 36 mV and the tail current by about 2 % (the rail then stepped by about 0.3 mA
 * at EN_VCO). A trickle keeps the dummy biased while the pair has the tail.
 xqd VREG VB ED VSS npn13G2 Nx=8
-xmtd ED NB VSS VSS sg13_lv_nmos w=4u l=1u
-* trickle, unsteered: 40 uA = 20 uA per HBT (w=4u l=1u per 20 uA). No HBT sits at zero current, and
-* with EN low the loop gain is a*gm*Rp/2 = 0.45 * 0.77 mS * 400 / 2 = 0.07 (under 0.2).
-xmtr E NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+xmtd ED NB VSS VSS sg13_lv_nmos w=12u l=1u ng=2
+* trickle, unsteered: 40 uA = 20 uA per HBT (a fifth of a TU: 12 um / 1 um per 20 uA). No HBT sits at zero
+* current, and with EN low the loop gain is a*gm*Rp/2 = 0.45 * 0.77 mS * 400 / 2 = 0.07 (under 0.2).
+xmtr E NB VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 
 * ---- fixed cmim across the tank: 17.05 x 17.05 um = 439 fF differential
 xcf CP CN cap_cmim w=17.05u l=17.05u
@@ -87,19 +91,18 @@ xcvp CP GP cap_cmim w=28u l=28u
 xcvn CN GN cap_cmim w=28u l=28u
 xmvp VT GP VT VSS sg13_lv_nmos w=80u l=0.3u ng=40 ad=15.2p as=15.8p pd=95.2u ps=99.8u
 xmvn VT GN VT VSS sg13_lv_nmos w=80u l=0.3u ng=40 ad=15.2p as=15.8p pd=95.2u ps=99.8u
-* isolation: 21 kOhm each, over 100x the gate branch's reactance; tank loading under 1 %
-xrgp GP VVAR VSS rppd w=0.5u l=40u
-xrgn GN VVAR VSS rppd w=0.5u l=40u
+* Gate bias: 2 kOhm each (rppd 0.5 x 3.8 um). The resistors' noise moves the gates and so the frequency
+* (FM noise, design review R4.1): at 21 kOhm the gates' share was about -98 dBc/Hz at 24 GHz, 1 MHz (tt,
+* benches/fm_noise.py); below the gate node's pole the noise voltage goes as sqrt(R), so 2 kOhm takes 10 dB
+* off it. The cost is tank loss: seen through the gate's coupling (about 0.85), 2 kOhm a side is about
+* 5.5 kOhm across the tank against Rp about 400 ohm (7 %).
+xrgp GP VVAR VSS rppd w=0.5u l=3.8u
+xrgn GN VVAR VSS rppd w=0.5u l=3.8u
 * VT is the varactors' common node, a virtual ground of the differential tank, so its resistor does not
-* load the tank: 2.1 kOhm (4 um) settles the DC shift that the swing rectifies onto VT in under 1 ns. With
-* 21 kOhm VT rose 23 mV at start-up and decayed over tens of ns, and the VCO drifted 25 MHz through the
-* measuring windows (lock test off by 10 to 40 ppm; rf run at tt). Its noise also modulates both varactors
-* alike: 10x less resistance is 10 dB less FM noise from it.
-xrvt VT VTUNE VSS rppd w=0.5u l=4u
+* load the tank. Its noise modulates both varactors alike (R4.1): 0.3 kOhm (rppd 2 x 2.2 um), 8 dB under the
+* 2.1 kOhm of the first cut. A low resistance also settles the DC shift that the swing rectifies onto VT
+* fast (with 21 kOhm VT rose 23 mV at start-up and decayed over tens of ns, and the VCO drifted 25 MHz
+* through the measuring windows).
+xrvt VT VTUNE VSS rppd w=2u l=2.2u
 
-* ---- first-cut wiring (removed once the core is drawn and extracted)
-cw_cp CP VSS 5f
-cw_cn CN VSS 5f
-cw_bp BP VSS 5f
-cw_bn BN VSS 5f
 .ends vco_core

@@ -109,6 +109,63 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     point with "klu gmin=1e-10" (timestep too small, at the VCO's HBT xqp) and converged with "klu"; the
     plain macro deck converged at every corner with "klu gmin=1e-10".
 
+## Corners and mismatch (issue 7)
+
+### Benches and cost
+31. The sign-off cost 510 core-minutes (CI run of 2026-12-21, clean clone of ed11633), not the 188 that
+    issue 7 assumed: every command bench ran a 10-run trim search of 10 ns and macro runs of 40 to 66 ns at
+    tmax 0.5 ps, and the macro deck ran at every corner. Changes, each with its evidence:
+    - Macro runs at a fixed 1 ps step (lo24lib.MACRO_TMAX_PS). The out bench's run at tt (code 2, VTUNE
+      0.573 V, 40 ns, circuit of commit 80982ac, `signoff sim` through a scratch bench, 2026-12-21): at 0.5
+      and at 1 ps, fout 24.155359 and 24.151147 GHz (-4.2 MHz, -0.017 %), lock -4.21 and -4.30 ppm, pout
+      -9.644 and -9.718 dBm, spur8 -23.22 and -23.05 dBc, spur16 -86.62 and -85.88 dBc, Vd 0.5668 and
+      0.5665 V; 343 and 217 s of run time on a loaded machine. The frequency error is the trapezoidal rule's
+      warping, (w h)^2/12 at the VCO: 0.021 % at 1 ps against 0.005 % at 0.5 ps. Tolerance stated for the 1
+      ps runs: lock 0.1 ppm, output frequency 0.02 % (about 5 MHz, low), pout 0.1 dB, spur8 0.2 dB, spur16 1 dB.
+    - Command benches' macro runs of 30 ns, lock window 10 to 30 ns (lo24lib.MACRO_NS). The same 1 ps run
+      read over 10-30 ns and over 20-40 ns: fout 24.156450 and 24.151147 GHz (5.3 MHz apart: VB's slow
+      settling, design review R4.5), +2.54 and -4.30 ppm (locked both), pout -9.707 and -9.718 dBm, spur8
+      -23.04 and -23.05 dBc, spur16 -86.58 and -85.88 dBc.
+    - Trim runs of 6 ns with a kick (a 2 mA, 20 ps current pulse across each tank, besides the seeded
+      noise), frequencies over the last 2.5 ns, against 10 ns grown from noise over the last 3 ns (same
+      circuit, tt): code 2 at VTUNE 0, 0.6 and 1.2 V 7.7299, 8.0678 and 8.1820 GHz against 7.7298, 8.0673 and
+      8.1819; code 1 at 0.6 V 8.3009 against 8.3004 GHz; free ILFT 24.0867 and 24.7114 against 24.0870 and
+      24.7090 GHz: within 0.007 % (VCO) and 0.01 % (ILFT).
+    - Codes 1 and 2 are run at 0.6 V and codes 0 and 3 predicted from their step; band leaves out the
+      chosen code's VTUNE 0.3 and 0.9 V points (it needs the code, not a VTUNE): band's trim is 4 runs
+      instead of 8, the others' 6. Band at tt then gave code 2 and cover_mhz 275.2 (278.6 at 0.5 ps and 40 ns
+      in the CI run: the 1 ps step's 0.017 % at the high end).
+    - The macro's rows judged in band (soa_vce, soa_vbc, load_step, rail_window) come from push's two runs
+      at each corner's own code and VTUNE (design review R4.2), so the macro bench (now trimmed too) is
+      judged at tt only (typ_lock, input_power) and `make corners` runs it at every corner.
+    The CI run of this issue measures the result (docs/cost.md).
+
+### LDO
+32. ldo_step's and psr's operating point failed at ss_cold (failure 28's workarounds, reltol and gear, only
+    moved it to ngspice's transient op, which had not settled). Cause: the benches' ideal 21 mA sink drove
+    VREG far below VSS during the gmin steps. Fix: a sink that falls to zero with VREG, as in ldo_start;
+    every LDO bench's op now converges from zero with default options and no nodesets at all five corners.
+33. The LDO's Vgs/R reference had a zero-current solution, held off by a start-up network of 9 devices
+    (the macro's operating point needed option retries, failure 30). Fix: a follower from VREF over 50 um of
+    rppd with a reset switch, one DC solution, 8.7 to 13.8 uA over the corners (a resistor from VDD was
+    tried first: psr_min fell to 11.4 dB at 2.3 MHz). The macro deck then converged without its nodesets
+    with plain "klu" at every corner, both inputs and all four codes (40 of 40; with "klu gmin=1e-10" 32 of
+    40; the first-cut LDO 36 of 40), in runs of a 2 ns copy of the deck with the other blocks as they stood
+    at 04:30 to 05:15. Still open: the OTA's enable comparator (NAND of EN and the soft-start node above a
+    threshold) must jump from "off" to "regulating" during gmin stepping; enabling the OTA on the reset
+    alone put VREG at 2.8 to 3.5 V at start-up. lo24lib.run_converging stays until CI shows no retry.
+34. en_recover was missed at ss_hot, ff_hot and ss_cold. Cause: after the step the current buffer catches
+    VREG at once and the OTA removes the rest with Cc/(beta gm), 20 ns or more with the first cut's 0.25
+    mS. Fix: OTA tail 20 to 80 uA and a wider input pair (gm 0.4 to 0.8 mS; about 9 ns at tt), and the
+    current buffer 16 to 40 copies (its pole from 110 to about 300 MHz) to keep the phase margin (57.6 deg
+    or more at every corner).
+35. With the higher OTA current its 8u/2u mirror put VREG 4 mV high at tt (Vsg 1.46 V against Vsd 1.07 V).
+    Fix: 32u/2u.
+36. ldo_start's open-VREF case could not see a missing pull-down: with the pin on 1e15 or 100 Mohm VREG
+    stayed under 0.1 V anyway. Fix: the open pin leaks through 10 Mohm to 1.2 V, so the case fails
+    without the pull-down (fault ldo_vref_pulldown_removed: vreg_open 1.20 to 1.32 V).
+37. VREG's mismatch was dominated by the 1/40 balance replica (sigma 10.6 mV). Fix: four copies, 6.1 mV.
+
 ## Attempts at missed limits
 
 ### rail_window (VREG within 0.5 mV over the window) and load_step (50 uA budget), second review case 3
