@@ -1,50 +1,69 @@
 ilft_core_osc: the drawn ilft_core alone on its coil, free-running, ideal bias, ideal 1.5 V rail (lo24)
-* The block-alone row of signoff/ilft_core.toml: the extracted core (C-only) on the 150 pH Q 15 coil model
-* with an ideal 1.5 V VREG, no injection (CP and CN held at VSS, so the injection pair's bases sit on their
-* bias behind the 294 fF coupling), NB from an ideal 100 uA into one diode-connected tail unit (60 um / 1 um,
-* as bias.sp's), VB 1.25 V, VBI 1.15 V, VVAR 0.9 V, code 2, VTUNE 0.6 V. ENV steps to 0.65 V (ENVB to 0) at
-* 0.3 ns; the oscillation grows from seeded trrandom current noise across the tank (4kT/Rp, Rp about 300 ohm).
-* 4 ns at tmax 1 ps. Figures (window: the last 1.5 ns):
-*  f_free_ghz  1 / mean period of the rising zero crossings of v(TP)-v(TN) (free-running frequency)
-*  vd_v        fundamental of v(TP)-v(TN) over whole periods (peak, differential)
-.param code=2 vt=0.6 vvar=0.9
+* The block's own row, run on the extracted core (C-only) by signoff/ilft_core.toml: can the drawn core
+* oscillate on its own? ilft_core on its 150 pH Q 15 coil, ideal 1.5 V VREG, NB from an ideal 100 uA into
+* one 60 um tail unit, VB 1.25 V, VBI 1.18 V, VVAR 0.9 V, code 2, VTUNE 0.6 V; the injection pair's couplings
+* held at VREG (undriven, its tail on with the rest). A 1 A AC current across TP-TN; the tank's admittance
+* Y = -1/v(TP,TN) at the EN-low operating point (tails in the dummies, the pairs on their trickle) and at
+* the EN-high one. At the zero of Im(Y) with EN high, f_ss_ghz, the small-signal loop gain is
+* A = 1 - Re(Y_on)/Re(Y_off) (Y_on = Y_off (1 - A) for a real A); above 1 the core oscillates on its own.
+* Small-signal: a transient of the extracted core (one MOS a finger) costs tens of minutes.
+* Figures: f_ss_ghz, g_off_ms, g_on_ms, loop_gain.
+.param code=2 vt=0.6 vvar=0.9 envon=0
 xl TP TN VREG coil l=150p q=15 f0=24e9
 xdut TP TN CP CN VREG VSS NB VB VBI ENV ENVB B0 B1 VTUNE VVAR ilft_core
 vvss VSS 0 0
 vvreg VREG 0 1.5
-vcp CP 0 0
-vcn CN 0 0
+vcp CP 0 1.5
+vcn CN 0 1.5
 vnbs NBS 0 1.5
 inb NBS NB 100u
 xmref NB NB VSS VSS sg13_lv_nmos w=60u l=1u ng=12
 vvb VB 0 1.25
-vvbi VBI 0 1.15
+vvbi VBI 0 1.18
 vvvar VVAR 0 {vvar}
 vvt VTUNE 0 {vt}
-venv ENV 0 pwl(0 0 0.3n 0 0.32n 0.65)
-venvb ENVB 0 pwl(0 0.65 0.3n 0.65 0.32n 0)
+* steering levels: ENV at 0.85 V (a VCAS-like level) into the pairs with EN high, else into the dummies
+venv ENV 0 {envon*0.85}
+venvb ENVB 0 {(1-envon)*0.85}
 vb0 B0 0 {vdig*(code-2*floor(code/2))}
 vb1 B1 0 {vdig*floor(code/2)}
-* seeded tank noise: sigma = sqrt(2kT/(Rp ts)) = 5.2 uA held 1 ps (Rp 300 ohm)
-inz TP TN dc 0 trrandom(2 1p 0 5.2u 0)
-.options method=gear reltol=1e-4
+* the source draws 1 A out of TP into TN, so Y = -1/v(TP,TN)
+iac TP TN dc 0 ac 1
 .control
-save tp tn
-tran 1p 4n 0 1p
-let vdf = v(tp)-v(tn)
-let tw1 = 2.5n
-meas tran tc1 when vdf=0 rise=1 td=$&tw1
-meas tran tc2 when vdf=0 rise=2 td=$&tw1
-meas tran tcl when vdf=0 rise=last
-let ncy = floor((tcl-tc1)/(tc2-tc1) + 0.5)
-let tper = (tcl - tc1)/ncy
-let f_free_ghz = 1e-9/tper
-let cw = vdf*cos(2*pi*time/tper)
-let sw = vdf*sin(2*pi*time/tper)
-meas tran xa integ cw from=$&tc1 to=$&tcl
-meas tran xb integ sw from=$&tc1 to=$&tcl
-let vd_v = 2*sqrt(xa^2+xb^2)/(tcl-tc1)
-echo "f_free_ghz = $&f_free_ghz"
-echo "vd_v = $&vd_v"
+* holders in the constants plot for the EN-low run's vectors
+let yoffr = 0
+let fgrid = 0
+ac lin 801 18e9 30e9
+let y = -1/(v(tp)-v(tn))
+let yi = imag(y)
+let yr = real(y)
+let const.yoffr = yr
+let const.fgrid = real(frequency)
+alterparam envon = 1
+reset
+ac lin 801 18e9 30e9
+let y = -1/(v(tp)-v(tn))
+let yi = imag(y)
+let yr = real(y)
+meas ac f0 when yi=0 cross=1
+meas ac gon find yr at=f0
+let n = length(const.fgrid)
+let k = 0
+let goff = 0
+* Re(Y_off) at f0: linear interpolation on the same frequency grid
+while k < n - 1
+  if (const.fgrid[k] le f0) & (const.fgrid[k+1] gt f0)
+    let goff = const.yoffr[k] + (const.yoffr[k+1] - const.yoffr[k])*(f0 - const.fgrid[k])/(const.fgrid[k+1] - const.fgrid[k])
+  end
+  let k = k + 1
+end
+let f_ss_ghz = f0/1e9
+let g_off_ms = goff*1e3
+let g_on_ms = gon*1e3
+let loop_gain = 1 - gon/goff
+echo "f_ss_ghz = $&f_ss_ghz"
+echo "g_off_ms = $&g_off_ms"
+echo "g_on_ms = $&g_on_ms"
+echo "loop_gain = $&loop_gain"
 .endc
 .end

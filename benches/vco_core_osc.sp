@@ -1,13 +1,14 @@
 vco_core_osc: the drawn vco_core alone on its coil, ideal bias, ideal 1.5 V rail (lo24)
-* The block-alone row of signoff/vco_core.toml: the extracted core (C-only) on the 0.6 nH Q 15 coil model with
-* an ideal 1.5 V VREG, NB from an ideal 100 uA into one diode-connected tail unit (60 um / 1 um, as bias.sp's),
-* VB 1.25 V, VVAR 0.9 V, code 2, VTUNE 0.6 V (mid-range). ENV steps to 0.65 V (ENVB to 0) at 0.3 ns; the
-* oscillation grows from seeded trrandom current noise across the tank (the tank's own 4kT/Rp, as vco.sp's).
-* 10 ns at tmax 1 ps (as vco.sp). Figures (window: the last 3 ns):
-*  f_osc_ghz  1 / mean period of the rising zero crossings of v(CP)-v(CN)
-*  vd_v       fundamental of v(CP)-v(CN) over whole periods (peak, differential)
-*  t_start_ns from the EN step to the first time |v(CP)-v(CN)| reaches 90 % of its final peak
-.param code=2 vt=0.6 vvar=0.9
+* The block's own row, run on the extracted core (C-only) by signoff/vco_core.toml: can the drawn core start?
+* vco_core on its 0.6 nH Q 15 coil, ideal 1.5 V VREG, NB from an ideal 100 uA into one 60 um tail unit, VB
+* 1.25 V, VVAR 0.9 V, code 2, VTUNE 0.6 V. A 1 A AC current across CP-CN; the tank's admittance
+* Y = 1/v(CP,CN) at the EN-low operating point (tails in the dummies, the pair on its trickle) and at the
+* EN-high one (the tail in the pair). At the zero of Im(Y) with EN high, f_ss_ghz, the pair's conductance
+* cancels a share of the tank's: the small-signal loop gain is A = 1 - Re(Y_on)/Re(Y_off), both at that
+* frequency (Y_on = Y_off (1 - A) for a real A); above 1 the core starts. A small-signal run, not a
+* transient: the extracted core has one MOS a finger (over 800), and 10 ns of transient cost about 25
+* minutes a corner (docs/failures.md, 51). Figures: f_ss_ghz, g_off_ms, g_on_ms, loop_gain.
+.param code=2 vt=0.6 vvar=0.9 envon=0
 xl CP CN VREG coil l=0.6n q=15 f0=8e9
 xdut CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR vco_core
 vvss VSS 0 0
@@ -18,36 +19,48 @@ xmref NB NB VSS VSS sg13_lv_nmos w=60u l=1u ng=12
 vvb VB 0 1.25
 vvvar VVAR 0 {vvar}
 vvt VTUNE 0 {vt}
-venv ENV 0 pwl(0 0 0.3n 0 0.32n 0.65)
-venvb ENVB 0 pwl(0 0.65 0.3n 0.65 0.32n 0)
+* steering levels: ENV at 0.85 V (a VCAS-like level) into the pair with EN high, else into the dummy
+venv ENV 0 {envon*0.85}
+venvb ENVB 0 {(1-envon)*0.85}
 vb0 B0 0 {vdig*(code-2*floor(code/2))}
 vb1 B1 0 {vdig*floor(code/2)}
-* seeded tank noise: sigma = sqrt(2kT/(Rp ts)) = 4.5 uA held 1 ps (Rp 400 ohm)
-inz CP CN dc 0 trrandom(2 1p 0 4.5u 0)
-.options method=gear reltol=1e-4
+* the source draws 1 A out of CP into CN, so Y = -1/v(CP,CN)
+iac CP CN dc 0 ac 1
 .control
-save cp cn
-tran 1p 10n 0 1p
-let vdf = v(cp)-v(cn)
-let tw1 = 7n
-meas tran tc1 when vdf=0 rise=1 td=$&tw1
-meas tran tc2 when vdf=0 rise=2 td=$&tw1
-meas tran tcl when vdf=0 rise=last
-let ncy = floor((tcl-tc1)/(tc2-tc1) + 0.5)
-let tper = (tcl - tc1)/ncy
-let f_osc_ghz = 1e-9/tper
-let cw = vdf*cos(2*pi*time/tper)
-let sw = vdf*sin(2*pi*time/tper)
-meas tran xa integ cw from=$&tc1 to=$&tcl
-meas tran xb integ sw from=$&tc1 to=$&tcl
-let vd_v = 2*sqrt(xa^2+xb^2)/(tcl-tc1)
-let avdf = abs(vdf)
-meas tran tpk max avdf from=$&tw1 to=10n
-let v90 = 0.9*tpk
-meas tran t90 when avdf=v90 cross=1
-let t_start_ns = (t90 - 0.3n)*1e9
-echo "f_osc_ghz = $&f_osc_ghz"
-echo "vd_v = $&vd_v"
-echo "t_start_ns = $&t_start_ns"
+* holders in the constants plot for the EN-low run's vectors
+let yoffr = 0
+let fgrid = 0
+ac lin 801 6e9 10e9
+let y = -1/(v(cp)-v(cn))
+let yi = imag(y)
+let yr = real(y)
+let const.yoffr = yr
+let const.fgrid = real(frequency)
+alterparam envon = 1
+reset
+ac lin 801 6e9 10e9
+let y = -1/(v(cp)-v(cn))
+let yi = imag(y)
+let yr = real(y)
+meas ac f0 when yi=0 cross=1
+meas ac gon find yr at=f0
+let n = length(const.fgrid)
+let k = 0
+let goff = 0
+* Re(Y_off) at f0: linear interpolation on the same frequency grid
+while k < n - 1
+  if (const.fgrid[k] le f0) & (const.fgrid[k+1] gt f0)
+    let goff = const.yoffr[k] + (const.yoffr[k+1] - const.yoffr[k])*(f0 - const.fgrid[k])/(const.fgrid[k+1] - const.fgrid[k])
+  end
+  let k = k + 1
+end
+let f_ss_ghz = f0/1e9
+let g_off_ms = goff*1e3
+let g_on_ms = gon*1e3
+let loop_gain = 1 - gon/goff
+echo "f_ss_ghz = $&f_ss_ghz"
+echo "g_off_ms = $&g_off_ms"
+echo "g_on_ms = $&g_on_ms"
+echo "loop_gain = $&loop_gain"
 .endc
 .end

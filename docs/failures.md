@@ -166,6 +166,57 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     without the pull-down (fault ldo_vref_pulldown_removed: vreg_open 1.20 to 1.32 V).
 37. VREG's mismatch was dominated by the 1/40 balance replica (sigma 10.6 mV). Fix: four copies, 6.1 mV.
 
+### Bias and RF tails
+38. The RF tails sat at the saturation edge (design review R4.3): 20 um / 1 um units had Vdsat 0.19 V at tt
+    while VCAS held their drains at 0.17 to 0.18 V, so the tail current followed the emitters' rise under
+    the swing (the rail's load followed the RF amplitude). Fix: 60 um / 1 um units (Vdsat 0.11 to 0.18 V
+    over the corners), steering switches 60 um / 0.5 um a unit, and VCAS from a dense switch replica over
+    0.85 kohm so the drains' level rises with temperature as Vdsat does (0.18 V at ss_cold, 0.27 V at
+    ff_hot). The buffer's tail is no longer steered: its emitters at 0.30 to 0.41 V cannot hold a tail and a
+    series switch each 50 mV over Vdsat, and with EN_VCO low nothing drives it. New bench tails (PSP's
+    operating-point variable vsat = Vds - vdss, @n.<instance>.nsg13_lv_nmos[vsat]) and row tail_margin:
+    the first cut read -16 (tt) to -52 mV (ss_cold); the new tails 52 to 70 mV.
+39. The injection pair's tail, unsteered in a first try, followed its emitters' rise under drive (+10 %,
+    about 0.3 mA of rail load). Fix: steered again; its dummy's base moved from VBI to VB (Nx 10), VBI
+    raised to about 1.18 V, the ILFT pair's dummy Nx 4 to 8 (the ff-with-wcs-passives crossing read 45 mV).
+40. VB drifted 12 to 17 mV over tens of ns after EN_VCO (R4.5): its flipped follower's loop was compensated
+    to 7 MHz. Fix: a PMOS source follower (200 uA for VB, 300 uA for VBI, 4.7 pF on each output, 5.4 pF
+    from its gate to VREG), and the steering edges' slow fall cut from about 20 ns to 5 to 9 ns, since the
+    base currents move with it. Row vb_settle and vbi_settle (within 1 mV, at most 5 ns): at most 3.3 and
+    3.6 ns (ss_hot).
+41. VB's tap drifted with process and temperature: an l = 4 um NB copy gave 1.20 V at ss_cold, an l = 1 um
+    copy 1.22 V at ff_hot. Fix: half of the tap current from each, 1.242 to 1.264 V at every corner.
+42. NB, which carries about 100 pF of tail gates, recovered with a 37 ns time constant after the steering
+    edge, and sat about 0.3 mV high through the measuring window: every tail drew about 1 % more when
+    locked. Fix: NB from 600 uA into six tail units; load_step at tt went from 98 to 61 to 54 uA with one,
+    three and six units (macro at tt, `signoff sim`, schematic).
+43. The tuning network's resistor noise frequency-modulated the VCO (R4.1): -94.3 dBc/Hz at 24 GHz and 1
+    MHz at tt with the first cut's network (decks of benches/fm_noise.py run by hand). Fix: gate resistors
+    21 to 2 kohm (about 7 % more tank loss: Rp 362 ohm on the vco bench), VVAR's capacitor 5 to 20 pF (VVAR
+    then follows VREG with 3.8 us, about 30 us to within 1 mV after power-up), VT's resistor 2.1 to 0.3 kohm.
+    fm_noise alone at code 2, VTUNE 0.573 V: -101.0 at tt, -98.25 dBc/Hz at ss_hot.
+
+### Drawn cores
+44. Magic's IHP MOS generator puts Via1 and Metal2 on every source and drain stripe; horizontal Metal2 straps
+    then shorted them (V1.a, M2.b). Fix: the generator's contacts off (viasrc 0 viadrn 0) and the script's
+    own straps.
+45. npn13G2 cells placed with getcell landed by their bounding box, not their origin: C and B shorted and
+    LVS found no npn. Fix: getcell ... child 0 0 parent x y.
+46. rppd extracted as no device: Magic writes no EXTBlock (111/0). Fix: layout/gdsfix.py adds it.
+47. A tank net was open: TopVia1 and TopVia2 stacked on a 2 um box gave no TopVia2 cut. Fix: side by side.
+48. The ILFT varactor's 1.04 um fingers left no room for separate drain and source straps. Fix: one strap
+    (drain and source are one net).
+49. KLayout's DRC deck crashed (exit 11) on ilft_core: run_drc.py defaults to all cores. Fix: --mp=1
+    --density_thr=1.
+50. The schematics changed during the drawing (tails three times wider, dummies Nx 8 and 10), and LVS
+    failed on sizes. Fix: every size is a number in one block at the top of layout/core.tcl.
+51. The extracted cores run 3.6 % (VCO) and 7 % (ILFT) lower than the schematic (wiring and plate
+    capacitance: CP/CN 31 and 34 fF, TP/TN 32 and 34 fF, the VCO's varactor gates 60 fF each), and Magic
+    extracts one MOS a finger (842 in vco_core, 620 in ilft_core), so a run of the extracted VCO took about
+    26 minutes for 10 ns on a loaded machine. Not fixed: the macro's benches still run the schematic
+    (signoff/pending: layout_core): the coils and the tanks must be retrimmed for the extracted cores, and
+    the wide devices drawn with fewer, wider fingers, before the extracted cores enter the macro's runs.
+
 ## Attempts at missed limits
 
 ### rail_window (VREG within 0.5 mV over the window) and load_step (50 uA budget), second review case 3
