@@ -45,12 +45,12 @@ corners: $(CORNER_RUNS) build/corners/ldo_dc/tt/done
 
 build/corners/ldo_dc/tt/done:
 	rm -rf $(@D) && mkdir -p $(@D)
-	-$(SIGNOFF) sim $(CONFIG) ldo_dc --corner tt --samples 20 --out $(@D) > $(@D)/sim.log 2>&1
+	-$(SIGNOFF) sim $(CONFIG) ldo_dc --corner tt --samples 20 --out $(@D)/run > $(@D)/sim.log 2>&1
 	touch $@
 
 build/corners/%/done:
 	rm -rf $(@D) && mkdir -p $(@D)
-	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --out $(@D) > $(@D)/sim.log 2>&1
+	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --out $(@D)/run > $(@D)/sim.log 2>&1
 	touch $@
 
 clean:

@@ -1,7 +1,7 @@
 """The table of `make corners`: the figures of ldo_start, macro and relock at each corner, and the LDO's
 mismatch samples, read from the runs that `make corners` made under build/corners/.
 
-Each run folder is signoff's: build/corners/BENCH/CORNER/spec/BENCH/CORNER[_sample_N]/ with the bench's log
+Each run folder is signoff's: build/corners/BENCH/CORNER/run/spec/BENCH/CORNER[_sample_N]/ with the bench's log
 (run.log of a deck, command.log of a command bench), whose "name = number" lines are the figures. A run
 folder without its log, or a log without figures, is an error: the table never shows a gap as a value.
 Usage: python3 benches/corners.py build/corners > build/corners/table.md
@@ -40,7 +40,7 @@ def main(root):
     print("| Bench | Figure | " + " | ".join(CORNERS) + " |")
     print("|---|---|" + "---|" * len(CORNERS))
     for bench, names in BENCHES.items():
-        per = {c: figures(root / bench / c / "spec" / bench / c) for c in CORNERS}
+        per = {c: figures(root / bench / c / "run" / "spec" / bench / c) for c in CORNERS}
         for name in names:
             cells = []
             for c in CORNERS:
@@ -49,7 +49,7 @@ def main(root):
                 cells.append(f"{per[c][name]:.6g}")
             print(f"| {bench} | {name} | " + " | ".join(cells) + " |")
     bench, name = MISMATCH
-    samples = sorted((root / bench / "tt" / "spec" / bench).glob("tt_sample_*"))
+    samples = sorted((root / bench / "tt" / "run" / "spec" / bench).glob("tt_sample_*"))
     if not samples:
         raise SystemExit(f"corners: no mismatch samples of {bench}")
     values = []

@@ -319,10 +319,12 @@ def macro_deck(here, name, code, vtune, vin, stop_ns):
 # ngspice's operating point of the whole macro: with the LDO's one-solution reference and no nodesets it
 # converged at every corner, input and code with plain "klu" (40 of 40; docs/failures.md, 33), where the
 # first cut needed other options at some (failure 30). The gmin stepping still has to carry the OTA's enable
-# comparator from "off" to "regulating", so a run whose operating point fails is run once more with each
-# set below; the circuit and the transient are the same, and the log says which set was used.
+# comparator from "off" to "regulating", and it failed with "klu", "klu reltol=1e-4" and "klu gmin=1e-10" in
+# a mismatch sample of out and at the crossing ff, bcs, 105 C, 3.0 V (failure 52), where rshunt 1e12 ohm (1.5
+# pA at 1.5 V from every node) converged. A run whose operating point fails is run once more with each set
+# below, in turn; the circuit and the transient are the same, and the log says which set was used.
 OP_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.I)
-OP_RETRIES = ("klu reltol=1e-4", "klu gmin=1e-10")
+OP_RETRIES = ("klu rshunt=1e12", "klu reltol=1e-4", "klu gmin=1e-10", "gmin=1e-10")
 
 
 def run_converging(folder, name, deck, minutes=30):

@@ -217,6 +217,17 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     (signoff/pending: layout_core): the coils and the tanks must be retrimmed for the extracted cores, and
     the wide devices drawn with fewer, wider fingers, before the extracted cores enter the macro's runs.
 
+### Sign-off runs of issue 7
+52. The macro's operating point failed with all three option sets ("klu", "klu reltol=1e-4", "klu gmin=1e-10";
+    timestep too small in the transient op, trouble at the VCO's HBT xqp) in out's mismatch sample 2 at tt
+    (clean-clone run of commit cbab1b4) and in band's low run at the crossing ff, bcs, 105 C, 3.0 V (issue
+    2). Cause: as failure 33, the OTA's enable comparator must jump from "off" to "regulating" during gmin
+    stepping. Fix at the simulator, not at the cause: "klu rshunt=1e12" (1e12 ohm from every node, 1.5 pA at
+    1.5 V) converged both, as did "gmin=1e-10" without KLU for the sample; both sets are added to
+    lo24lib.OP_RETRIES. The cause stays open (signoff/pending: crossing_ff_hot_lv).
+53. tail_margin, vb_settle and vbi_settle could not be judged in that run: their decks run on an ideal 1.5
+    V rail and never use {vdd}, which the corners set. Fix: each row says why in its reason.
+
 ## Attempts at missed limits
 
 ### rail_window (VREG within 0.5 mV over the window) and load_step (50 uA budget), second review case 3
