@@ -19,7 +19,7 @@ BENCHES = {
     "relock": ("code", "code_after", "locked", "lock_ppm", "vce_on_max_v", "vbc_max_v"),
 }
 MISMATCH = ("ldo_dc", "vreg_v")
-FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
 def figures(folder):
@@ -28,8 +28,10 @@ def figures(folder):
         raise SystemExit(f"corners: no log in {folder}")
     found = {}
     for log in logs:
-        found.update({k: float(v) for k, v in FIGURE.findall(log.read_text())})
-    return found
+        for name, value in FIGURE.findall(log.read_text()):
+            found.setdefault(name, []).append(float(value))
+    # a figure printed more than once (ldo_start prints one for each start-up case) shows its greatest
+    return {name: max(values) for name, values in found.items()}
 
 
 def main(root):

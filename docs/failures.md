@@ -228,23 +228,62 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
 53. tail_margin, vb_settle and vbi_settle could not be judged in that run: their decks run on an ideal 1.5
     V rail and never use {vdd}, which the corners set. Fix: each row says why in its reason.
 
+54. The trim's VTUNE for 24.125 GHz put tt's macro runs at 24.264 GHz (out, pn, push and macro at code 2,
+    VTUNE 0.7148 V), 14 MHz above the band, and ss_cold's at 24.192 GHz; ss_hot, ff_hot and ff_cold land
+    within 30 MHz. Cause: code 2 at tt rises from 24.01 to 24.31 GHz at the output between the trim points
+    at VTUNE 0.6 and 0.9 V, and linear interpolation misses the S-curve's shape there. Not fixed
+    (signoff/pending: trim_target): one secant step on a fast run at the interpolated VTUNE would do.
+
 ## Attempts at missed limits
+
+Figures of issue 7 are from the clean-clone run of commit cbab1b4 (2026-12-21, `.ci/run`, its sign-off
+table complete) and the CI run that README.md names, which has the same circuits and benches.
 
 ### rail_window (VREG within 0.5 mV over the window) and load_step (50 uA budget), second review case 3
 - Start (first integration, macro at tt, 30 ns, scratch run): iload_step_ua 956, vreg_dev_mv 29.
 - Attempt 1: one VCAS follower for each steering level, 100 uA each (failure 12). Macro at tt, 30 ns
   (`signoff sim signoff/lo24.toml macro --corner tt`, tran 30 ns): iload_step_ua 573, vreg_dev_mv 11.7.
-- Attempt 2: dummy HBTs at the pairs' emitter level in every steered tail. Macro at tt, 60 ns (same
-  command): iload_step_ua 82.4, vreg_dev_mv 1.06. CI run of 2026-12-21 (clean clone of ed11633): 82.2 uA and
-  1.06 mV at tt, 113 uA and 1.22 mV at ff_hot; rail_window missed at every corner, load_step met at ss_hot
-  only (38.0 uA). Still missed; pending. Next: a VB/VBI driver that settles in a few ns
-  (VB moves about 15 mV after EN_VCO), and the tails deeper in saturation.
+- Attempt 2: dummy HBTs at the pairs' emitter level in every steered tail. CI run of 2026-12-21 (clean
+  clone of ed11633, macro over its last 20 ns): 82.2 uA and 1.06 mV at tt, 113 uA and 1.22 mV at ff_hot;
+  rail_window missed at every corner, load_step met at ss_hot only (38.0 uA).
+- Attempt 3 (issue 7): tails in saturation (failure 38), fast VB and VBI (40), NB from six units (42), a
+  faster LDO loop (34), centre-tap filters for the tanks' 16 GHz current (spice/lo24.sp: VREG's ripple 1.2
+  to 0.6 mV peak to peak, macro at tt, 40 ns, scratch run); the rows now read push's in-band runs (R4.2).
+  load_step: 46.6 uA at tt, 24.8 ss_hot, 45.8 ss_cold (met), 61.9 ff_hot and 121.3 ff_cold (missed).
+  rail_window: 0.90 mV at tt, 0.58 to 1.19 mV (missed at every corner). What is left: the rail dips about
+  4.5 mV while the oscillators start (5 to 8 ns) and recovers into the window from 24 ns; the buffer's
+  unsteered, uncascoded tail follows its emitters under drive (about 25 to 30 uA). Three attempts are
+  recorded; both rows stay open (signoff/pending) until the buffer's redesign (a cascoded tail) and a
+  smaller start-up transient.
 
-### pout (at least -12 dBm), missed at ss_hot only
-- No attempt in this issue: -13.17 dBm at ss_hot in the CI run of 2026-12-21 (-9.65 dBm at tt). Pending.
+### pout (at least -12 dBm)
+- First cut: -13.17 dBm at ss_hot in the CI run of 2026-12-21 (-9.65 at tt).
+- Issue 7, no change aimed at the buffer's gain (its tail lost its steering, R4.3): with the new tails, VB and
+  corner's own swing, pout reads -11.85 dBm at ss_hot, -10.52 at ss_cold, -9.74 at tt, -8.01 at ff_hot and
+  -6.88 at ff_cold: the specification's -12 is met at every corner, issue 7's -10 (row pout_extracted, 2 dB
+  kept for the extracted core) is missed at ss_hot and ss_cold.
+- A buffer-alone run with an ideal 24.125 GHz drive at ss_hot (scratch bench, 2026-12-21): at 0.12 V a side
+  of drive, 29 fF couplings give -13.6 dBm, 45 fF -11.6, 64 fF -10.4; at 0.15 V -11.8, -9.9 and -8.9 dBm.
+  More tail current gave under 1 dB (80 to 110 units) and lowered the emitters. 64 fF lowers the free ILFT
+  by 0.76 % at tt (fast run), which a fixed cmim 10.95 instead of 11.08 um square would restore. Not yet
+  applied: it changes the ILFT's tank and its drawn layout; next with the buffer's cascode (load_step).
 
-### en_recover (VREG back within 0.5 mV in 20 ns after the budgeted step), missed at three corners
-- No attempt at the circuit in this issue. CI run of 2026-12-21: 19.0 ns at tt and 14.1 ns at ff_cold (met);
-  28.2 ns at ss_hot and 24.1 ns at ff_hot (missed; not analysed yet); at ss_cold the bench's operating
-  point is not settled (failure 28), so the figure (3702 ns) is the LDO's start-up still running. An
-  earlier note here said ss_cold was the only miss: it was wrong. Pending.
+### en_recover (VREG back within 0.5 mV in 20 ns after the budgeted step)
+- First cut (CI run of 2026-12-21): missed at ss_hot (28.2 ns), ff_hot (24.1) and ss_cold (3702 ns, an
+  unsettled transient operating point).
+- Issue 7: the LDO's operating point converges from zero at every corner (failures 32, 33) and its OTA
+  loop is faster (34): 8.3 ns at tt, 11.6 at ss_hot, 6.1 at ss_cold, 10.9 at ff_hot, 6.3 at ff_cold. Met.
+
+### supply_shift (at most 2 MHz)
+- First cut: no value at any corner (VREG moved 1.65 to 2.39 mV in push's window).
+- Issue 7: still no value, now for two reasons at every corner: VREG moves 0.58 to 1.19 mV in the windows,
+  and the windows' halves differ by 0.12 to 0.76 MHz (the R4.5 rule, 0.1 MHz). The shift measured is 0.33
+  MHz at tt and 0.86 MHz at ss_hot, and the DC estimate (line regulation x pushing) 0.38 and 0.87 MHz:
+  the row's 2 MHz is not in doubt, but the rule that makes the figure valid is not met. Open with
+  rail_window.
+
+### ci_time (make check at most 200 core-minutes)
+- First cut: 510 core-minutes (CI run of 2026-12-21).
+- Issue 7: failure 31's changes; the CI run's figure is in docs/cost.md. The cores' own rows first ran a
+  10 ns transient of the extracted VCO at three corners, about 25 minutes each on a loaded machine; they
+  now use a small-signal loop gain (seconds).

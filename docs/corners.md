@@ -1,0 +1,95 @@
+# Corners, crossed corners and mismatch
+
+## The five corners
+The specification's corners (signoff/lo24.limits.toml, locked) pair process, passives, HBT and supply:
+tt (3.3 V, 27 C), ss_hot (ss, res/cap/hbt wcs, 3.0 V, 105 C: least gain, most noise, lowest frequency),
+ss_cold (the same at -40 C: least headroom), ff_hot (ff, bcs, 3.6 V, 105 C: most current, avalanche) and
+ff_cold (the same at -40 C: highest frequency). Every row holds at all five unless it names fewer. Each
+command bench trims at its own corner (code and VTUNE for 24.125 GHz), so the macro's rows are judged in
+band at every corner (design review R4.2); the largest swing (code 0, VTUNE 1.2 V) is judged at ff_cold
+(bench swing), and a band-code step at 30 ns at ff_cold (bench relock).
+
+`make corners` runs ldo_start, the macro (each corner's own code and VTUNE, 60 ns) and relock at every
+corner, and the LDO over 20 seeded mismatch samples at tt, and prints one table (build/corners/table.md,
+made by benches/corners.py from the runs; not committed). Its table from a run of 2026-12-21 (07:47 to
+08:19 UTC, on the circuits of commit cbab1b4, beside a sign-off run; `make -j6 corners`), copied:
+
+| Bench | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| ldo_start | vreg_peak_v | 1.49977 | 1.49883 | 1.49882 | 1.50162 | 1.50045 |
+| ldo_start | vreg_open_v | 5.85301e-09 | 3.6011e-08 | 8.62888e-09 | 2.33832e-07 | 2.92494e-09 |
+| ldo_start | t_start_us | 13.1858 | 14.8778 | 19.3559 | 8.58634 | 10.7396 |
+| macro | code | 2 | 0 | 0 | 3 | 3 |
+| macro | vtune_v | 0.7148 | 0.4467 | 0.4094 | 0.575 | 0.5212 |
+| macro | locked | 1 | 1 | 1 | 1 | 1 |
+| macro | lock_ppm | -0.0187716 | -0.310704 | 0.0450781 | 0.0326908 | -0.0058866 |
+| macro | fout_ghz | 24.2647 | 24.103 | 24.1925 | 24.1491 | 24.1548 |
+| macro | pin_mw | 61.38 | 49.63 | 46.06 | 81.17 | 76.63 |
+| macro | vce_on_max_v | 1.18 | 1.137 | 1.261 | 1.116 | 1.283 |
+| macro | vbc_max_v | 0.2134 | 0.1223 | 0.1656 | 0.2841 | 0.308 |
+| macro | vreg_dev_mv | 0.4213 | 0.4911 | 0.4169 | 0.508 | 0.2606 |
+| macro | iload_step_ua | 46.71 | 26.83 | 45.93 | 62.26 | 121.4 |
+| relock | code | 2 | 0 | 0 | 3 | 3 |
+| relock | code_after | 1 | 1 | 1 | 2 | 2 |
+| relock | locked | 1 | 1 | 1 | 1 | 1 |
+| relock | lock_ppm | 3.69831 | 0.336264 | -0.56516 | 3.1539 | 0.964965 |
+| relock | vce_on_max_v | 1.18 | 1.143 | 1.261 | 1.123 | 1.283 |
+| relock | vbc_max_v | 0.2277 | 0.1223 | 0.1656 | 0.2944 | 0.3165 |
+
+ldo_dc.vreg_v over 20 seeded mismatch samples at tt: least 1.48928, greatest 1.51096, mean 1.50035, sigma 0.00627
+
+The macro's vreg_dev_mv here is over its last 20 ns (40 to 60 ns): within 0.5 mV at four corners (0.508
+at ff_hot), where push's windows, which open at 24 ns, read 0.58 to 1.19 mV: the rail is still recovering
+from the oscillators' start when push starts counting (signoff/pending: rail_window). t_start_us, the
+LDO's start-up, is at most 19.4 us (ss_cold, its 10 us ramp case), inside the plan's 20 us.
+
+## Crossed corners (issue 2)
+The locked corners pair slow with cold or hot at 3.0 V and fast with hot or cold at 3.6 V. The ranges of
+the specification also allow the crossings below; each block's shortest bench was run once at each of them,
+outside CI (`signoff sim` through a scratch configuration that adds these corners; signoff accepted them).
+The locked corners stay as they are.
+
+| Crossing | process | res, cap | VDD | temp | Benches run |
+|---|---|---|---|---|---|
+| slow and cold at high supply | ss (hbt wcs) | wcs | 3.6 V | -40 C | LDO: psr, ldo_loop, ldo_step, ldo_start; bias, tails; band |
+| fast and hot at low supply | ff (hbt bcs) | bcs | 3.0 V | 105 C | the same |
+| slow transistors, fast passives | ss | bcs | 3.0 V | -40 and 105 C (LDO), 105 C (band) | LDO: psr, ldo_loop, ldo_step; bias, tails (hbt bcs); band (hbt wcs) |
+| fast transistors, slow passives | ff | wcs | 3.6 V | -40 and 105 C (LDO), -40 C (band) | LDO: psr, ldo_loop, ldo_step; bias, tails (hbt wcs); band (hbt bcs) |
+
+What was found (runs of 2026-12-21, `signoff sim` through scratch configurations; the LDO, bias and tails
+runs on the LDO's and bias block's final circuits, band on commit cbab1b4's):
+- LDO: nothing stops working or misses a row. psr_all 17.7 to 23.0 dB, ldo_pm 55.1 to 66.8 deg, en_recover
+  1 to 12.2 ns, psr_10k at least 52.5 dB, psr_1m at least 34.7 dB at the six crossings; at the two supply
+  crossings ldo_start's vreg_peak 1.4993 and 1.5006 V, vreg_open at most 2.2e-7 V.
+- Bias and tails: tail_margin 61.8, 62.2, 65.0 and 53.3 mV; VB and VBI settle in at most 1.95 ns. The fast
+  transistors with slow passives read 45.4 mV until the ILFT's dummy grew from Nx 4 to 8 (failure 39):
+  mended in the design.
+- band (the macro locked at both ends of the trimmed code): cover 512.6 MHz (slow and cold, 3.6 V), 518.2
+  MHz (slow transistors, fast passives), 510.4 MHz (fast transistors, slow passives). Fast and hot at 3.0 V:
+  the macro's operating point failed with every option set of the time (failure 52); with the rshunt set
+  since added it converges (a 0.05 ns run of the same deck), but band was not run there again. Listed:
+  signoff/pending crossing_ff_hot_lv (the cause, the LDO OTA's enable under gmin stepping, is open).
+The VCO and ILFT cores were judged at these crossings only through band (which runs both, locked, with
+the buffer and the LDO); their own short benches (vco, ilft_lock) were not run at the crossings.
+
+## Mismatch
+signoff runs a row with `samples = N` at tt N more times, each with its own seed (`.option seed=N`) and
+with every model library switched to its mismatch section (signoff's header: `mos_tt_mismatch`,
+`res_typ_mismatch`, `cap_typ_mismatch`, `hbt_typ_mismatch`; the diodes have none). What the kit then
+draws, as read in its ngspice model files under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/:
+- MOS (cornerMOSlv.lib and cornerMOShv.lib include sg13g2_moslv/hv_mismatch.lib and _mod_mismatch.lib):
+  every MOS instance draws delvto = agauss(0, delvto_mm / sqrt(m l w), 1), factuo = agauss(1, factuo_mm /
+  sqrt(m l w), 1) and w, l offsets (dw_mm, dl_mm), one sigma, Pelgrom-scaled by the device's own area;
+  the switch is the subcircuit parameter mm_ok (1 in the mismatch section). lv NMOS 3.9 mV um, lv PMOS
+  2.2 mV um; hv NMOS 7 mV um and 0.5 % of mobility, hv PMOS 4.5 mV um and 0.4 %.
+- npn13G2 (cornerHBT.lib includes sg13g2_hbt_mod_mismatch.lib): each instance draws qarea = agauss(1, 0.1,
+  1), passed as area= to its VBIC element: a 10 % one-sigma emitter-area draw per instance, whatever its Nx.
+- Resistors (r3_cmc, sw_mman = 1): the sheet resistance and the width and length drawn (rppd 1.2 %
+  of sheet resistance, one sigma, area-scaled); cmim: cap_carea_mm = agauss(1, 0.01, 1), area-scaled.
+- ngspice's agauss(nom, avar, sig) is nom + avar/sig x N(0, 1), drawn once per instance from the generator
+  that `.option seed` seeds. So a sample draws every device of the run, not one block: the rows below are
+  stricter than a draw of the OTA alone. Devices written with m share one draw (tools.md): matched devices
+  are separate instances in spice/.
+Rows on mismatch: vreg_offset_lo and vreg_offset_hi (VREG within 1.50 V +- 45 mV over 20 samples of the
+LDO with its load, bench ldo_dc) and spur16_mismatch (out.spur16_dbc at most -25 dBc over 5 samples of the
+whole locked macro, design review R1.5).
