@@ -175,7 +175,7 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     ff_hot). The buffer's tail is no longer steered: its emitters at 0.30 to 0.41 V cannot hold a tail and a
     series switch each 50 mV over Vdsat, and with EN_VCO low nothing drives it. New bench tails (PSP's
     operating-point variable vsat = Vds - vdss, @n.<instance>.nsg13_lv_nmos[vsat]) and row tail_margin:
-    the first cut read -16 (tt) to -52 mV (ss_cold); the new tails 52 to 70 mV.
+    the first cut read -16 (tt) to -52 mV (ss_cold); the new tails 58.1 (ss_hot) to 69.9 mV (tt).
 39. The injection pair's tail, unsteered in a first try, followed its emitters' rise under drive (+10 %,
     about 0.3 mA of rail load). Fix: steered again; its dummy's base moved from VBI to VB (Nx 10), VBI
     raised to about 1.18 V, the ILFT pair's dummy Nx 4 to 8 (the ff-with-wcs-passives crossing read 45 mV).

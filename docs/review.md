@@ -31,7 +31,7 @@ signoff/pending), **not built** (the part does not exist yet; on signoff/pending
 | R3.5 | The simulation budget contradicts CI | Macro runs at 1 ps and 30 ns, kicked 6 ns trim runs, codes predicted from two, band without interpolation points, macro rows from push (failure 31) | docs/cost.md (the CI run) | see docs/cost.md | open: over 200 core-minutes (signoff/pending: ci_time) |
 | R4.1 | The tuning network's resistor noise frequency-modulates the VCO | Gate resistors 21 to 2 kohm, VVAR's capacitor 5 to 20 pF, VT's resistor 2.1 to 0.3 kohm (failure 43); pn prints the FM term (benches/fm_noise.py) and Leeson plus FM | pn: fm_1m_dbc, pn_total_1m_dbc (rows phase_noise_total at most -93 at every corner, phase_noise_total_typ at most -96 at tt) | tt: FM -110.3, Leeson -103.1, total -102.3 dBc/Hz | fixed (total at most -95.5 dBc/Hz, ss_hot: FM -96.7 there) |
 | R4.2 | The macro deck runs tt's band code and VTUNE at every corner | Every command bench trims at its corner; the macro's rail and SOA rows come from push's two in-band runs; bench swing (code 0, VTUNE 1.2 V) at ff_cold | push (rows soa_vce, soa_vbc, load_step, rail_window); swing (rows soa_vce_swing, soa_vbc_swing) | swing at ff_cold: 27.10 GHz, Vd 0.80 V, vce 1.301 V, vbc 0.362 V | fixed (soa_vbc at most 0.308 V in band, 0.362 V at the largest swing) |
-| R4.3 | The tails and steering switches lack headroom | 60 um tail units, wider switches, temperature-tracking VCAS; the buffer's tail unsteered (failure 38) | tails: tail_margin_min_mv (row tail_margin, at least 50 mV); fault tail_narrow | tt: 69.9 mV | fixed (at least 52.2 mV, ss_hot, the injection switch while driven) |
+| R4.3 | The tails and steering switches lack headroom | 60 um tail units, wider switches, temperature-tracking VCAS; the buffer's tail unsteered (failure 38) | tails: tail_margin_min_mv (row tail_margin, at least 50 mV); fault tail_narrow | tt: 69.9 mV | fixed (at least 58.1 mV, ss_hot) |
 | R4.4 | ilft_lock drives and biases the ILFT unlike the macro | ilft_lock.py measures the corner's own VCO swing (code 1, VTUNE 0.6 V) and drives at it and +-20 %, with the bias block and its VVAR; the vco bench runs on the bias block with the ILFT core as its load | ilft_lock (rows lock_range_lo, lock_range_hi, lock_low_drive) | tt: swing 0.29 V a side (0.38 before), r_inj 0.74 (0.56 at -20 %) | fixed (all three rows at every corner; swing 0.217 V at ss_cold to 0.359 V at ff_hot) |
 | R4.5 | The output frequency drifts through the measuring windows; pushing three times the plan | PMOS source followers for VB and VBI, shorter steering edges (failure 40); push void unless its halves agree within 0.1 MHz; push prints line regulation x pushing | bias: vb_settle_ns, vbi_settle_ns (rows at most 5 ns); push: halves_mhz, shift_est_mhz | tt: VB within 1 mV throughout; push halves 0.17 MHz, pushing -0.84 MHz/mV, estimate 0.38 MHz | fixed for VB and VBI (at most 3.6 ns, ss_hot); open for push (halves 0.12 to 0.76 MHz: the rail, R1.4) |
 
