@@ -23,51 +23,59 @@ but the macro's rows still run the schematics. The model, the control logic and 
 
 ## Results
 
-Run named here: `.ci/run` on a clean clone of commit ed11633 in an empty HOME, on this 8-core machine with
-nothing else running, 2026-12-21 00:30 to 01:38 UTC (the CI run of 2026-12-21). Its verdict was **SIGNOFF
-OPEN**, which is not a sign-off: every row that failed is on signoff/pending. The table below is copied
-unchanged from the file that `signoff run signoff/lo24.toml` wrote in that run
-(build/signoff/lo24/spec/table.md; signoff writes it, and it is not committed). Each row holds at all five
-corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless it names fewer; "Where" is the worst corner. Every
-block is still simulated from its schematic: no core is drawn yet, so the rows that the specification
-judges on the extracted core (band_cover, phase_noise, pout) are judged on the schematic only. The ILFT
-lock-range rows read 5 % because ilft_lock's search stops there: 5 reads "at least 5 %".
+Run named here: `.ci/run` on a clean clone of commit 95c8d8e in an empty HOME, 2026-12-21 from 08:02 UTC
+(the CI run of issue 7). `make check` ran the tests, `make core`, the drawn cores' own sign-off (SIGNOFF
+PASS for vco_core and ilft_core) and `signoff run signoff/lo24.toml`, whose spec check ended OPEN (30 of 35
+items passed; every failure is on signoff/pending). Its faults check was still running when this was
+written, so that run's verdict and its time are not recorded here (docs/cost.md is not written yet;
+tools/cost.py writes it). The table is copied unchanged from the file that run wrote
+(build/signoff/lo24/spec/table.md; not committed). Each row holds at all five corners unless it names
+fewer; "Where" is the worst corner. The macro's blocks are simulated from their schematics; the drawn
+cores are judged on their own. ilft_lock's lock-range search stops at 5 %: 5 reads "at least 5 %".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Locked output covers 24.00 to 24.25 GHz with one band code: that code's least locked margin beyond either edge | at least 0 | 21.79 | MHz | ss_cold | 21.79 | 412.3 | met on the schematic |
-| Phase-noise estimate at 1 MHz offset, 24.125 GHz, locked (Leeson at the VCO + 20 log 3) | at most -90 | -101.4 | dBc/Hz | ss_hot | -106.1 | -101.4 | met on the schematic |
-| Stretch: phase-noise estimate at 1 MHz offset, typical | at most -96 | -103.6 | dBc/Hz | tt | -103.6 | -103.6 | met on the schematic (stretch) |
-| Output power at 24.125 GHz into one 50 ohm load | at least -12 | -13.17 | dBm | ss_hot | -13.17 | -6.473 | missed on the schematic |
-| Differential output spur at the VCO frequency (8 GHz) | at most -20 | -22.09 | dBc | ss_hot | -26.24 | -22.09 | met on the schematic |
-| Differential output spur at twice the VCO frequency (16 GHz) | at most -25 | -79.98 | dBc | ss_hot | -103.8 | -79.98 | met on the schematic |
+| Locked output covers 24.00 to 24.25 GHz with one band code: that code's least locked margin beyond either edge | at least 0 | 104.7 | MHz | tt | 104.7 | 562 | met on the schematic |
+| Phase-noise estimate at 1 MHz offset, 24.125 GHz, locked (Leeson at the VCO + 20 log 3) | at most -90 | -101.5 | dBc/Hz | ss_hot | -105.3 | -101.5 | met on the schematic |
+| Stretch: phase-noise estimate at 1 MHz offset, typical | at most -96 | -103.1 | dBc/Hz | tt | -103.1 | -103.1 | met on the schematic (stretch) |
+| Output power at 24.125 GHz into one 50 ohm load | at least -12 | -11.85 | dBm | ss_hot | -11.85 | -6.879 | met on the schematic |
+| Differential output spur at the VCO frequency (8 GHz) | at most -20 | -21.6 | dBc | tt | -22.98 | -21.6 | met on the schematic |
+| Differential output spur at twice the VCO frequency (16 GHz) | at most -25 | -80.57 | dBc | ss_hot | -100.2 | -80.57 | met on the schematic |
 | Output frequency shift for input 3.0 to 3.6 V (mean periods over 1,000 cycles, fixed maximum step) | at most 2 |  | MHz |  |  |  | not measured |
-| LDO rejection at 10 kHz | at least 40 | 56.583 | dB | ss_hot | 56.583 | 61.27 | met on the schematic |
-| LDO rejection, least at any frequency up to 100 MHz | at least 15 | 23.229 | dB | ss_hot | 23.229 | 25.143 | met on the schematic |
-| Stretch: LDO rejection at 1 MHz | at least 30 | 37.268 | dB | ss_hot | 37.268 | 43.195 | met on the schematic (stretch) |
-| Input power at 3.3 V, typical | at most 130 | 54.37 | mW | tt | 54.37 | 54.37 | met on the schematic |
+| LDO rejection at 10 kHz | at least 40 | 51.592 | dB | ss_cold | 51.592 | 57.471 | met on the schematic |
+| LDO rejection, least at any frequency up to 100 MHz | at least 15 | 18.702 | dB | ss_hot | 18.702 | 24.005 | met on the schematic |
+| Stretch: LDO rejection at 1 MHz | at least 30 | 36.009 | dB | ff_hot | 36.009 | 37.453 | met on the schematic (stretch) |
+| Input power at 3.3 V, typical | at most 130 | 61.38 | mW | tt | 61.38 | 61.38 | met on the schematic |
 | Real-number model against the transistors: output frequency at mid-tune (Vtune 0.6 V) | at most 30 |  | MHz |  |  |  | not measured |
 | The whole macro locks at 24 GHz into 50 ohm, 60 ns from EN_VCO, rail at its operating point (1 = locked) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| VREG never above 1.60 V in any start-up case of the LDO budget (npn13G2 breaks down near 1.6 V) | at most 1.6 | 1.5009 | V | ff_hot | 0.0006383 | 1.5009 | met on the schematic |
-| With VREF open, VREG stays under 0.1 V (design review R2.5) | at most 0.1 | 7.0711e-07 | V | ff_hot | 5.2855e-09 | 7.0711e-07 | met on the schematic |
-| LDO loop phase margin at 10 and 40 mA of load | at least 45 | 50.792 | deg | ss_hot | 50.792 | 69.256 | met on the schematic |
-| Every HBT's Vce while its Ic exceeds 10 % of its peak (BVCEO 1.4 V min), from 1 ns after EN_VCO | at most 1.5 | 1.36 | V | ff_cold | 1.168 | 1.36 | met on the schematic |
-| Every HBT's forward base-collector voltage | at most 0.4 | 0.3467 | V | ff_cold | 0.09209 | 0.3467 | met on the schematic |
-| Budget of the rail's load change from EN_VCO low to locked (second review, case 3), as seen at VDD | at most 50 | 113.1 | uA | ff_hot | 37.99 | 113.1 | missed on the schematic |
-| After the budgeted 50 uA step, VREG back within 0.5 mV before the measuring windows open (20 ns) | at most 20 | 3702 | ns | ss_cold | 14.07 | 3702 | missed on the schematic |
-| VREG within 0.5 mV of its operating point over the last 20 ns of the macro run (design review R1.4, R2.4) | at most 0.5 | 1.222 | mV | ff_hot | 0.6794 | 1.222 | missed on the schematic |
+| VREG never above 1.60 V in any start-up case of the LDO budget (npn13G2 breaks down near 1.6 V) | at most 1.6 | 1.5016 | V | ff_hot | 0.00064583 | 1.5016 | met on the schematic |
+| With VREF open, VREG stays under 0.1 V (design review R2.5) | at most 0.1 | 2.3383e-07 | V | ff_hot | 2.9249e-09 | 2.3383e-07 | met on the schematic |
+| LDO loop phase margin at 10 and 40 mA of load | at least 45 | 57.572 | deg | ff_cold | 57.572 | 65.988 | met on the schematic |
+| Every HBT's Vce while its Ic exceeds 10 % of its peak (BVCEO 1.4 V min), from 1 ns after EN_VCO, in band (push's runs at 3.0 and 3.6 V) | at most 1.5 | 1.283 | V | ff_cold | 1.116 | 1.283 | met on the schematic |
+| Every HBT's forward base-collector voltage, in band (push's runs at 3.0 and 3.6 V) | at most 0.4 | 0.308 | V | ff_cold | 0.1224 | 0.308 | met on the schematic |
+| As soa_vce, at the macro's largest swing | at most 1.5 | 1.301 | V | ff_cold | 1.301 | 1.301 | met on the schematic |
+| As soa_vbc, at the macro's largest swing | at most 0.4 | 0.3621 | V | ff_cold | 0.3621 | 0.3621 | met on the schematic |
+| As soa_vce, through a band-code step at 30 ns and the relock | at most 1.5 | 1.283 | V | ff_cold | 1.283 | 1.283 | met on the schematic |
+| Locked again over the last 20 ns, 10 ns after the band-code step (1 = locked) | at least 1 | 1 |  | ff_cold | 1 | 1 | met on the schematic |
+| Output power at least -10 dBm on the schematic at every corner, so that the extracted core keeps 2 dB of the specification's -12 (issue 7) | at least -10 | -11.85 | dBm | ss_hot | -11.85 | -6.879 | missed on the schematic |
+| Budget of the rail's load change from EN_VCO low to locked (second review, case 3), as seen at VDD, in band (push's runs) | at most 50 | 121.3 | uA | ff_cold | 24.82 | 121.3 | missed on the schematic |
+| After the budgeted 50 uA step, VREG back within 0.5 mV before the measuring windows open (20 ns) | at most 20 | 11.625 | ns | ss_hot | 6.1 | 11.625 | met on the schematic |
+| VREG within 0.5 mV of its operating point over push's 1,002-cycle windows at 3.0 and 3.6 V (design review R1.4, R2.4) | at most 0.5 | 1.185 | mV | ff_cold | 0.5764 | 1.185 | missed on the schematic |
+| The 16 GHz spur with seeded mismatch of every device, 5 samples at tt (design review R1.5) | at most -25 | -32.41 | dBc | tt sample 3 | -54.44 | -32.41 | met on the schematic |
 | ILFT lock range below its free-running frequency, nominal VCO drive (frequency plan) | at least 2.5 | 5 | % | tt | 5 | 5 | met on the schematic |
 | ILFT lock range above its free-running frequency, nominal VCO drive (frequency plan) | at least 2.5 | 5 | % | tt | 5 | 5 | met on the schematic |
 | The ILFT still locks at +-2.5 % with the VCO drive 20 % low (design review R1.2, R2.3; 1 = both lock) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Phase noise at 1 MHz, 24.125 GHz, locked: Leeson at the VCO plus the FM term of the tuning network's resistor noise, plus 20 log 3 (design review R4.1: 3 dB inside the specification's -90) | at most -93 | -95.46 | dBc/Hz | ss_hot | -102.3 | -95.46 | met on the schematic |
+| As phase_noise_total, at tt | at most -96 | -102.3 | dBc/Hz | tt | -102.3 | -102.3 | met on the schematic |
+| VREG at least 1.50 V - 45 mV over 20 seeded mismatch samples of the LDO with its load (the plan's budget for the OTA's offset; every device is drawn) | at least 1.455 | 1.4893 | V | tt sample 1 | 1.4893 | 1.511 | met on the schematic |
+| VREG at most 1.50 V + 45 mV over 20 seeded mismatch samples of the LDO with its load (the plan's budget for the OTA's offset; every device is drawn) | at most 1.545 | 1.511 | V | tt sample 8 | 1.4893 | 1.511 | met on the schematic |
+| Least Vds - Vdsat over every RF tail and steering switch: DC with EN_VCO high and low, the injection pair's switch while driven (design review R4.3) | at least 50 | 58.055 | mV | ss_hot | 58.055 | 69.869 | met on the schematic |
+| VB within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.313 | ns | ss_hot | 0 | 3.313 | met on the schematic |
+| VBI within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.563 | ns | ss_hot | 0 | 3.563 | met on the schematic |
 
-Not met in that run (all on signoff/pending, with what is expected to fix them): pout (-13.17 dBm at
-ss_hot), supply_shift (push printed no shift at any corner, because VREG moved 1.6 to 2.4 mV in its window),
-load_step (38 to 113 uA; only ss_hot meets 50), en_recover (missed at ss_hot, ss_cold and ff_hot),
-rail_window (0.68 to 1.22 mV at every corner), and model_freq (the model is not built). In the same run
-`.ci/run` (almost all of it `make check`) took 67.8 minutes of wall time and 510 core-minutes, over the
-plan's 200 (signoff/pending: ci_time); one macro run at tt (60 ns, tmax 0.5 ps) took 10.0 minutes alone
-(`make typ` on a clean clone of the same commit). A second clean-clone `.ci/run`, on commit b10a493 (comments and
-docs changed since ed11633), gave the same table, SIGNOFF OPEN, in 66.9 minutes and 498 core-minutes.
+Not met (all on signoff/pending): rail_window (0.58 to 1.19 mV), load_step (62 uA at ff_hot, 121 at
+ff_cold), supply_shift (no value), pout_extracted (issue 7's -10 dBm: -11.85 at ss_hot; the
+specification's -12 is met) and model_freq (not built).
 
 ## Two commands
 

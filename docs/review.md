@@ -28,7 +28,7 @@ signoff/pending), **not built** (the part does not exist yet; on signoff/pending
 | R3.2 | The rail is not at its operating point during macro runs | As R1.4 | macro: vreg_0ns_v to vreg_60ns_v | tt: 1.501 V at 0, 20, 40 and 60 ns; vreg_dev_mv 0.42 over 40-60 ns | open with R1.4 |
 | R3.3 | F of 6 dB cannot be met; the tail overdrives the swing | Unity-gain F; tail by the swing; 8 emitter units a side | pn: f_db; each noise source's share at f0 (share_*_pct, from the .noise run's per-device totals) | tt: F 3.07 dB; shares: the VCO coil 30.7 %, the pair 42.5 %, band switch xms1 8.8 %, replica copy 4.9 %, ILFT 4.3 % | fixed (F and the shares printed at every corner) |
 | R3.4 | The injection pair exceeds BVCEO; the lock range is overstated | As R1.2, R2.1 and R4.4 | ilft_lock; push, swing, relock: vce_on_max_v | as R1.2, R2.1 | as R1.2, R2.1 |
-| R3.5 | The simulation budget contradicts CI | Macro runs at 1 ps and 30 ns, kicked 6 ns trim runs, codes predicted from two, band without interpolation points, macro rows from push (failure 31) | docs/cost.md (the CI run) | see docs/cost.md | open: over 200 core-minutes (signoff/pending: ci_time) |
+| R3.5 | The simulation budget contradicts CI | Macro runs at 1 ps and 30 ns, kicked 6 ns trim runs, codes predicted from two, band without interpolation points, macro rows from push (failure 31) | docs/cost.md (the CI run) | not recorded yet (docs/cost.md is not written) | open (signoff/pending: ci_time) |
 | R4.1 | The tuning network's resistor noise frequency-modulates the VCO | Gate resistors 21 to 2 kohm, VVAR's capacitor 5 to 20 pF, VT's resistor 2.1 to 0.3 kohm (failure 43); pn prints the FM term (benches/fm_noise.py) and Leeson plus FM | pn: fm_1m_dbc, pn_total_1m_dbc (rows phase_noise_total at most -93 at every corner, phase_noise_total_typ at most -96 at tt) | tt: FM -110.3, Leeson -103.1, total -102.3 dBc/Hz | fixed (total at most -95.5 dBc/Hz, ss_hot: FM -96.7 there) |
 | R4.2 | The macro deck runs tt's band code and VTUNE at every corner | Every command bench trims at its corner; the macro's rail and SOA rows come from push's two in-band runs; bench swing (code 0, VTUNE 1.2 V) at ff_cold | push (rows soa_vce, soa_vbc, load_step, rail_window); swing (rows soa_vce_swing, soa_vbc_swing) | swing at ff_cold: 27.10 GHz, Vd 0.80 V, vce 1.301 V, vbc 0.362 V | fixed (soa_vbc at most 0.308 V in band, 0.362 V at the largest swing) |
 | R4.3 | The tails and steering switches lack headroom | 60 um tail units, wider switches, temperature-tracking VCAS; the buffer's tail unsteered (failure 38) | tails: tail_margin_min_mv (row tail_margin, at least 50 mV); fault tail_narrow | tt: 69.9 mV | fixed (at least 58.1 mV, ss_hot) |
