@@ -138,7 +138,7 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     - The macro's rows judged in band (soa_vce, soa_vbc, load_step, rail_window) come from push's two runs
       at each corner's own code and VTUNE (design review R4.2), so the macro bench (now trimmed too) is
       judged at tt only (typ_lock, input_power) and `make corners` runs it at every corner.
-    The CI run of this issue measures the result (docs/cost.md).
+    The result is not measured yet: the CI run of this issue was stopped in its faults check (README.md).
 
 ### LDO
 32. ldo_step's and psr's operating point failed at ss_cold (failure 28's workarounds, reltol and gear, only
@@ -284,6 +284,6 @@ table complete) and the CI run that README.md names, which has the same circuits
 
 ### ci_time (make check at most 200 core-minutes)
 - First cut: 510 core-minutes (CI run of 2026-12-21).
-- Issue 7: failure 31's changes; the CI run's figure is in docs/cost.md. The cores' own rows first ran a
+- Issue 7: failure 31's changes; not measured yet (the CI run was stopped in its faults check). The cores' own rows first ran a
   10 ns transient of the extracted VCO at three corners, about 25 minutes each on a loaded machine; they
   now use a small-signal loop gain (seconds).
