@@ -37,7 +37,7 @@ check: test core
 # under make -j. signoff sim's status is not the target's, since a row may be open (signoff/pending): the
 # table's script fails on any run that printed no figure.
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
-CORNER_RUNS := $(foreach b,ldo_start macro relock,$(foreach c,$(CORNERS),build/corners/$(b)/$(c)/done))
+CORNER_RUNS := $(foreach b,ldo_start ldo_open macro relock,$(foreach c,$(CORNERS),build/corners/$(b)/$(c)/done))
 
 corners: $(CORNER_RUNS) build/corners/ldo_dc/tt/done
 	$(PYTHON) benches/corners.py build/corners > build/corners/table.md

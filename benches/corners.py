@@ -1,5 +1,5 @@
-"""The table of `make corners`: the figures of ldo_start, macro and relock at each corner, and the LDO's
-mismatch samples, read from the runs that `make corners` made under build/corners/.
+"""The table of `make corners`: the figures of ldo_start, ldo_open, macro and relock at each corner, and the
+LDO's mismatch samples, read from the runs that `make corners` made under build/corners/.
 
 Each run folder is signoff's: build/corners/BENCH/CORNER/run/spec/BENCH/CORNER[_sample_N]/ with the bench's log
 (run.log of a deck, command.log of a command bench), whose "name = number" lines are the figures. A run
@@ -13,7 +13,8 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 BENCHES = {
-    "ldo_start": ("vreg_peak_v", "vreg_open_v", "t_start_us"),
+    "ldo_start": ("vreg_peak_v", "t_start_us"),
+    "ldo_open": ("vreg_open_v",),
     "macro": ("code", "vtune_v", "locked", "lock_ppm", "fout_ghz", "pin_mw", "vce_on_max_v", "vbc_max_v",
               "vreg_dev_mv", "iload_step_ua"),
     "relock": ("code", "code_after", "locked", "lock_ppm", "vce_on_max_v", "vbc_max_v"),
@@ -36,8 +37,8 @@ def figures(folder):
 
 def main(root):
     root = Path(root)
-    print("# make corners: ldo_start, macro (each corner's own trimmed code and VTUNE) and relock at every")
-    print("# corner, and the LDO's output over seeded mismatch samples at tt. Made by benches/corners.py")
+    print("# make corners: ldo_start, ldo_open, macro (each corner's own trimmed code and VTUNE) and relock at")
+    print("# every corner, and the LDO's output over seeded mismatch samples at tt. Made by benches/corners.py")
     print(f"# from the runs under {root}.\n")
     print("| Bench | Figure | " + " | ".join(CORNERS) + " |")
     print("|---|---|" + "---|" * len(CORNERS))

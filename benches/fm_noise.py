@@ -63,8 +63,8 @@ xvco cp cn vreg 0 nb vb env envb b0 b1 vtv vvarv vco_core
 xlv cp cn vreg coil {lv}
 xilft tp tn cp cn vreg 0 nb vb vbi env envb b0 b1 vtune vvar ilft_core
 xli tp tn vreg coil {li}
-inv cp cn dc 0 trrandom(2 10p 0 1.4u 0)
-ini tp tn dc 0 trrandom(2 10p 0 1.4u 0)
+inv cp cn dc 0 trrandom(2 20p 0 0.99u 0)
+ini tp tn dc 0 trrandom(2 20p 0 0.99u 0)
 .save v(cp) v(cn)
 .options klu gmin=1e-10
 .control

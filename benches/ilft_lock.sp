@@ -51,9 +51,10 @@ vb1 B1 0 {vdig*b1sel}
 vtune VTUNE 0 {vtv}
 vcp CP 0 sin(1.5 {adrv} {fdrv})
 vcn CN 0 sin(1.5 {-adrv} {fdrv})
-* Tank noise: Gaussian current, sigma 5 uA held 1 ps (one-sided density 2 sigma^2 dt = 5e-23 A^2/Hz, about
-* 4kT/Rp of the ~340 ohm coil). Seeded by the run's seed.
-inz TP TN dc 0 trrandom(2 1p 0 5u 0)
+* Tank noise: Gaussian current, sigma 1.58 uA held 10 ps (one-sided density 2 sigma^2 dt = 5e-23 A^2/Hz,
+* about 4kT/Rp of the ~340 ohm coil; 0.8 dB down at 24 GHz). Seeded by the run's seed. Held 1 ps, each
+* new value was a breakpoint on the 1 ps step, and the runs took three times as long (docs/failures.md, 55).
+inz TP TN dc 0 trrandom(2 10p 0 1.58u 0)
 * .ac probe of the tank (open in the transient runs)
 iac TP TN dc 0 ac 1
 

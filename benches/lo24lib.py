@@ -366,10 +366,10 @@ def fast_deck(here, name, code, vtune, free_ilft, vreg=1.5):
     is left off (a): its 29 fF input reaches the VCO only through the ILFT. The tails are in the pairs from
     the operating point on. A trim run only measures frequencies, so each tank is kicked at the start (a 2 mA
     current pulse of 20 ps across the VCO tank, 10 ps across the free ILFT's, about 60 mV), on top of the
-    seeded tank noise: oscillation is then full within about 3 ns, where it grew from noise alone in 5 to 6
-    ns. 6 kicked ns against 10 from noise: the VCO within 0.007 % and the free ILFT within 0.01 % at tt, codes
-    1 and 2 (docs/failures.md, 31), well inside the trim's use (code choice, VTUNE for 24.125 GHz within about
-    30 MHz)."""
+    seeded tank noise (held 20 ps, as in benches/macro.sp): oscillation is then full within about 3 ns, where
+    it grew from noise alone in 5 to 6 ns. 6 kicked ns against 10 from noise: the VCO within 0.007 % and the
+    free ILFT within 0.01 % at tt, codes 1 and 2 (docs/failures.md, 31), well inside the trim's use (code
+    choice, VTUNE for 24.125 GHz within about 30 MHz)."""
     b1, b0 = code_bits(code)
     lv, li = coil_params("xlv"), coil_params("xli")
     free = f"""* (b) the free-running ILFT: injection tail on, its coupling capacitors' VCO side held at VREG
@@ -378,7 +378,7 @@ xli2 tp2 tn2 vreg coil {li}
 xbuf2 tp2 tn2 outp2 outn2 vreg 0 nb vb env envb outbuf
 rlp2 outp2 0 50
 rln2 outn2 0 50
-ini2 tp2 tn2 dc 0 trrandom(2 10p 0 1.4u 0)
+ini2 tp2 tn2 dc 0 trrandom(2 20p 0 0.99u 0)
 ik2 tp2 tn2 pulse(0 2m 0 1p 1p 10p 1)
 .save v(cp) v(cn) v(tp2) v(tn2)""" if free_ilft else ".save v(cp) v(cn)"
     return f"""trim-search run {name}: code {code}, VTUNE {vtune:.4f} V, ideal {vreg} V rail
@@ -395,9 +395,9 @@ xvco cp cn vreg 0 nb vb env envb b0 b1 vtune vvar vco_core
 xlv cp cn vreg coil {lv}
 xilft tp tn cp cn vreg 0 nb vb vbi env envb b0 b1 vtune vvar ilft_core
 xli tp tn vreg coil {li}
-inv cp cn dc 0 trrandom(2 10p 0 1.4u 0)
+inv cp cn dc 0 trrandom(2 20p 0 0.99u 0)
 ikv cp cn pulse(0 2m 0 1p 1p 20p 1)
-ini tp tn dc 0 trrandom(2 10p 0 1.4u 0)
+ini tp tn dc 0 trrandom(2 20p 0 0.99u 0)
 {free}
 .options klu gmin=1e-10
 .control
@@ -443,6 +443,10 @@ def vco_swing(here, code, vtune):
     return abs(harmonic(t, vd, 1 / period, start, stop)) / 2, 1e-9 / period
 
 
+SECANT_STEPS = 3  # at most three runs at an interpolated VTUNE (vtune_for) ...
+SECANT_MHZ = 10.0  # ... each after the first only when the last landed further than this from 24.125 GHz
+
+
 def trim(here, log=print, interpolate=True):
     """The trim search (design review R2.3, R3.5). Codes 1 and 2 at VTUNE 0.6 V, each with the free-running
     ILFT; codes 0 and 3 are predicted from them by the step between them (k up, frequency down), and the
@@ -452,8 +456,10 @@ def trim(here, log=print, interpolate=True):
     The code is then chosen by VCO coverage and ILFT detuning together: among the codes run at both ends,
     the one with the largest least margin of the VCO range beyond the band's edges and of the ILFT's
     detuning within the 1.5 % tracking budget, each as a fraction. With INTERPOLATE the chosen code's VCO
-    is run at VTUNE 0.3 and 0.9 V as well: with three points, linear interpolation missed by 170 MHz at the
-    output on the S-shaped curve (band at tt); a bench that only needs the code (band) leaves them out.
+    is then run at the VTUNE interpolated for 24.125 GHz (vtune_for), and again with each new point added
+    while the last run landed more than SECANT_MHZ off, at most SECANT_STEPS runs: the curve is S-shaped,
+    and linear interpolation between fixed points at 0.3 and 0.9 V put tt's macro runs 139 MHz high
+    (docs/failures.md, 54); a bench that only needs the code (band) leaves them out.
     Returns the chosen code and its points [(vtune, f_vco_ghz, f_ilft_ghz or None)], sorted by VTUNE."""
     lo, hi, mid = BAND_GHZ[0] / 3, BAND_GHZ[1] / 3, MID_GHZ / 3
     points = {code: [] for code in range(4)}
@@ -488,31 +494,53 @@ def trim(here, log=print, interpolate=True):
     if f_high < hi and first > 0:
         candidates.append(first - 1)
     best = max(candidates, key=score)
-    if interpolate:
-        for vtune in (0.3, 0.9):  # the curve is S-shaped: five points for the interpolation
-            points[best].append((vtune, *run_fast(here, best, vtune, free_ilft=False)))
-        points[best].sort()
+    if interpolate:  # steps on the S-shaped curve, from the three points towards 24.125 GHz
+        for _ in range(SECANT_STEPS):
+            vtune = vtune_for(points[best], MID_GHZ)
+            if any(abs(vtune - p[0]) < 1e-3 for p in points[best]):
+                break
+            f_vco, _ = run_fast(here, best, vtune, free_ilft=False)
+            points[best].append((vtune, f_vco, None))
+            points[best].sort()
+            if abs(3 * f_vco - MID_GHZ) * 1e3 < SECANT_MHZ:
+                break
     log(f"trim: codes 0 to 3 predicted at VTUNE 0.6 V: " + ", ".join(f"{3 * guess[c]:.3f}" for c in range(4))
         + " GHz at the output")
     for code in range(4):
         for vtune, f_vco, f_ilft in points[code]:
             ilft = "" if f_ilft is None else (f", free-running ILFT {f_ilft:.4f} GHz, "
                                               f"detuning {100 * (f_ilft / (3 * f_vco) - 1):+.2f} %")
-            log(f"trim: code {code} VTUNE {vtune:.1f} V: VCO {f_vco:.4f} GHz, 3 x VCO {3 * f_vco:.4f} GHz{ilft}")
+            log(f"trim: code {code} VTUNE {vtune:.4f} V: VCO {f_vco:.4f} GHz, 3 x VCO {3 * f_vco:.4f} GHz{ilft}")
     log(f"trim: code {best} chosen of {candidates} (score {100 * score(best):+.2f} %)")
     return best, points[best]
 
 
 def vtune_for(points, f_out_ghz):
-    """VTUNE for an output frequency, by linear interpolation of 3 f_VCO between the trim points (the curve
-    is monotone; outside the points the nearest segment is extended and the result held to 0..1.2 V)."""
-    v = np.array([p[0] for p in points])
-    f = np.array([3 * p[1] for p in points])
+    """VTUNE for an output frequency from the trim points: the inverse of the monotone cubic (Fritsch and
+    Carlson) through 3 f_VCO against VTUNE, which follows the S-shaped tuning curve without overshoot; outside
+    the points the end segment is extended linearly and the result held to 0..1.2 V."""
+    v = np.array([p[0] for p in points], float)
+    f = np.array([3 * p[1] for p in points], float)
     if not np.all(np.diff(f) > 0):
         raise BenchError(f"3 f_VCO is not rising with VTUNE at the trim points: {f}")
+    h, d = np.diff(v), np.diff(f) / np.diff(v)
+    m = np.concatenate(([d[0]], np.zeros(len(f) - 2), [d[-1]]))  # slopes at the points
+    for k in range(1, len(f) - 1):
+        w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+        m[k] = (w1 + w2) / (w1 / d[k - 1] + w2 / d[k])  # weighted harmonic mean: no overshoot
     i = int(np.clip(np.searchsorted(f, f_out_ghz) - 1, 0, len(f) - 2))
-    vt = v[i] + (f_out_ghz - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i])
-    return float(np.clip(vt, 0.0, 1.2))
+    if not f[i] <= f_out_ghz <= f[i + 1]:
+        return float(np.clip(v[i] + (f_out_ghz - f[i]) / d[i], 0.0, 1.2))
+
+    def cubic(t):  # the Hermite cubic on segment i, t from 0 to 1
+        return ((2 * t**3 - 3 * t**2 + 1) * f[i] + (t**3 - 2 * t**2 + t) * h[i] * m[i]
+                + (3 * t**2 - 2 * t**3) * f[i + 1] + (t**3 - t**2) * h[i] * m[i + 1])
+
+    lo, hi = 0.0, 1.0
+    for _ in range(50):  # bisection on the rising cubic
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if cubic(mid) < f_out_ghz else (lo, mid)
+    return float(v[i] + (lo + hi) / 2 * h[i])
 
 
 def figure(name, value, digits=4):

@@ -6,8 +6,10 @@ lo24 macro: the whole macro from EN_VCO, with the rail at its operating point
 * never from a kick or a built-in asymmetry. Each output is terminated in 50 ohm to VSS.
 * The values of b1v, b0v and vtv below are tt's trimmed code and VTUNE (code 2, 0.573 V), so that the deck
 * also runs alone with ngspice for a look at the waveforms.
-* Tank noise: Gaussian current held ts = 10 ps has the one-sided density 2 sigma^2 ts; sigma = 1.4 uA gives
-* 4e-23 A^2/Hz, the 4kT/Rp of a 400 ohm tank (the VCO's Rp at tt), across each tank. The seed is the run's.
+* Tank noise: Gaussian current held ts = 20 ps has the one-sided density 2 sigma^2 ts; sigma = 0.99 uA gives
+* 4e-23 A^2/Hz, the 4kT/Rp of a 400 ohm tank (the VCO's Rp at tt), across each tank (0.3 dB down at 8 GHz,
+* 3.6 dB at 24 GHz, where the injection drives the tank). The seed is the run's. Each new value is a
+* breakpoint: held 10 ps, the run took 22 % longer (docs/failures.md, 55).
 * Fixed maximum step 1 ps, T_out/41 (lo24lib.MACRO_TMAX_PS: its frequency error against 0.5 ps is stated
 * there). Figures (lo24lib.macro_figures, from the run's raw file):
 *   locked, lock_ppm, fout_ghz   over the last 20 ns: |3 T_out/T_VCO - 1| <= 10 ppm
@@ -29,8 +31,8 @@ vtune vtune 0 {vtv}
 xdut vdd 0 vref en_ldo en_vco b1 b0 vtune outp outn lo24
 rlp outp 0 50
 rln outn 0 50
-inv xdut.cp xdut.cn dc 0 trrandom(2 10p 0 1.4u 0)
-ini xdut.tp xdut.tn dc 0 trrandom(2 10p 0 1.4u 0)
+inv xdut.cp xdut.cn dc 0 trrandom(2 20p 0 0.99u 0)
+ini xdut.tp xdut.tn dc 0 trrandom(2 20p 0 0.99u 0)
 .save v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.tp) v(xdut.tn) v(xdut.vreg) i(vdd)
 * plain options: the LDO's operating point has one DC solution, and the whole macro's converged at every
 * corner, both inputs and every code without nodesets (docs/failures.md, 33)

@@ -26,8 +26,8 @@ xli tp tn vreg coil l=150p q=15 f0=24e9
 xbuf tp tn outp outn vreg 0 nb vb env envb outbuf
 rlp outp 0 50
 rln outn 0 50
-inv cp cn dc 0 trrandom(2 10p 0 1.4u 0)
-ini tp tn dc 0 trrandom(2 10p 0 1.4u 0)
+inv cp cn dc 0 trrandom(2 20p 0 0.99u 0)
+ini tp tn dc 0 trrandom(2 20p 0 0.99u 0)
 .options method=gear reltol=1e-4
 .control
 * ---- EN high, DC

@@ -70,7 +70,37 @@ def test_macro_saves_are_up_to_date():
 
 
 def test_vtune_interpolation():
+    """The monotone cubic: through its points, rising between them, linear on a straight line, and held to
+    0..1.2 V beyond them."""
     points = [(0.0, 7.9, 0), (0.6, 8.1, 0), (1.2, 8.15, 0)]
-    assert lib.vtune_for(points, 3 * 8.0) == pytest.approx(0.3)
-    assert lib.vtune_for(points, 3 * 8.125) == pytest.approx(0.9)
+    for vtune, f_vco, _ in points:
+        assert lib.vtune_for(points, 3 * f_vco) == pytest.approx(vtune, abs=1e-6)
+    found = [lib.vtune_for(points, 3 * f) for f in np.linspace(7.91, 8.14, 24)]
+    assert all(0.0 < a < b < 1.2 for a, b in zip(found, found[1:]))
+    line = [(0.0, 7.9, 0), (0.6, 8.0, 0), (1.2, 8.1, 0)]
+    assert lib.vtune_for(line, 3 * 7.95) == pytest.approx(0.3, abs=1e-6)
     assert lib.vtune_for(points, 3 * 9.0) == 1.2
+    assert lib.vtune_for(points, 3 * 7.0) == 0.0
+
+
+def test_trim_secant_lands_on_an_s_curve(monkeypatch):
+    """The trim search with its fast runs replaced by an S-shaped tuning curve (a tanh as wide as tt's code 2,
+    with the band's middle on its shoulder): the steps end within SECANT_MHZ of 24.125 GHz at the output,
+    where the three points alone put the interpolated VTUNE well off."""
+    def curve(code, vtune):  # tt's code 2: 23.01, 23.18, 24.01, 24.31 and 24.34 GHz at 0, 0.3 ... 1.2 V
+        return 7.89 - 0.27 * (code - 2) + 0.223 * math.tanh((vtune - 0.7) / 0.2)
+
+    runs = []
+
+    def fast(here, code, vtune, free_ilft=True, vreg=1.5):
+        runs.append((code, vtune))
+        f = curve(code, vtune)
+        return f, (3 * f if free_ilft else None)
+
+    monkeypatch.setattr(lib, "run_fast", fast)
+    code, points = lib.trim({}, log=lambda line: None)
+    three = [p for p in points if p[0] in (0.0, 0.6, 1.2)]
+    off_three = abs(3 * curve(code, lib.vtune_for(three, lib.MID_GHZ)) - lib.MID_GHZ) * 1e3
+    vt = lib.vtune_for(points, lib.MID_GHZ)
+    assert abs(3 * curve(code, vt) - lib.MID_GHZ) * 1e3 < lib.SECANT_MHZ < off_three
+    assert len(runs) <= 4 + lib.SECANT_STEPS

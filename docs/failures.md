@@ -234,6 +234,32 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     at VTUNE 0.6 and 0.9 V, and linear interpolation misses the S-curve's shape there. Not fixed
     (signoff/pending: trim_target): one secant step on a fast run at the interpolated VTUNE would do.
 
+### Cost, second pass (issue 7)
+55. Breakpoints and fixed steps cost more than the circuits did. Each new value of a trrandom source is a
+    breakpoint, and after a breakpoint ngspice restarts at a small step. Measured with `signoff sim ...
+    --corner tt` and plain ngspice on the run folders' decks (2026-12-21, loaded machine, user seconds):
+    - ilft_lock's tank noise was held 1 ps, on a 1 ps maximum step, so every step was a breakpoint: the bench
+      took 1,063 s at tt. Held 10 ps with the same density (sigma 1.58 uA), 382 s. The figures: f_free
+      24.864 against 24.900 GHz (the trim's kicked free-ILFT run at code 1 reads 24.865), r_inj 0.7359 and
+      0.7356, pout -8.530 and -8.551 dBm, spur8 -22.66 and -22.60 dBc, mute -43.24 and -43.28 dBm, lock
+      ranges at least 5 % both, lock25_m20 1 both.
+    - The macro's tank noise held 10 ps gave 39,005 time points for 30 ns at 1 ps (band's low run at tt,
+      code 2, VTUNE 0): 181 s. Held 20 ps with the same density (sigma 0.99 uA): 34,505 points, 148 s; fout
+      23.029753 against 23.029971 GHz, lock -0.76 and -0.82 ppm, pout -11.022 and -11.034 dBm, spur8 -21.17
+      and -21.16 dBc, spur16 -85.7 and -84.9 dBc (the symmetric netlist's floor). Noise for the first 5 ns
+      only, from a seeded table, gave 163 s: not taken. The trim, FM and tails decks now hold it 20 ps too.
+    - ldo_start ran five cases of 40 us at a 2 ns maximum step: 164 s. At 10 ns, gear's error control still
+      takes the edges in small steps: t_start within 1.2 ns and VREG's peak and final value within 1 uV at
+      tt, in 0.26 of the time (45 against 176 s for the deck of five cases); at the five corners vreg_peak
+      reads 1.4988 to 1.5016 V and t_start at most 19.36 us, as in the CI run of 95c8d8e (1.5016 V, 19.4 us).
+    - The open-VREF case is its own bench, ldo_open, so that the fault on the VREF pull-down reruns one
+      run of 40 us, not five.
+56. The trim's VTUNE for 24.125 GHz (failure 54) now comes from steps on the tuning curve: the VTUNE
+    interpolated through the points run so far, by the inverse of a monotone cubic (Fritsch and Carlson)
+    instead of straight lines, is run, and the step is repeated while the run lands over 10 MHz off, at most
+    three runs (they replace the fixed points at 0.3 and 0.9 V). On a tanh as wide as tt's code 2 the three
+    points alone miss by about 80 MHz; the steps end within 10 MHz (tests/test_benches.py).
+
 ## Attempts at missed limits
 
 Figures of issue 7 are from the clean-clone run of commit cbab1b4 (2026-12-21, `.ci/run`, its sign-off
