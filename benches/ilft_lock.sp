@@ -14,9 +14,9 @@ ilft_lock: ILFT core on its coil, driven from an ideal 8 GHz source, with the ou
 *   0  free-running: CP = CN = 1.5 V DC, injection tail on            -> f_free_ghz
 *   1  drive at f_free/3, nominal swing                               -> r_inj, pout_dbm, spur8_dbc
 *   2  same at -20 % swing, 3 same at +20 % swing                     -> r_inj_m20, r_inj_p20
-*   4  drive stepped above f_free/3: 2.5 %, then 5 % if that locks; at the first unlock one bisection
-*      (resolution 1.25 %); the search stops at 5 % (a figure of 5 reads "at least 5": the budget is
-*      2.5 %, and a wider search cost 15 minutes a corner)
+*   4  drive at 2.5 % above f_free/3, the budget; if it does not lock, one more run at 1.25 %. The search
+*      stops at the budget: a figure of 2.5 reads "at least 2.5" (a search to 5 % took two to four more
+*      runs a corner; docs/failures.md, 55)
 *   5  the same below                                                 -> lock_hi_pct, lock_lo_pct
 *      (distances from f_free, positive, in % of f_free: the highest / lowest 3 f_drive that locks)
 *   6, 7  -20 % swing at +2.5 % and -2.5 %                            -> lock25_m20 (1 if both lock)
@@ -371,7 +371,7 @@ while $st < 9
         if lkv = 1
           let okv = offv
           let offv = offv + 2.5
-          if offv > 5
+          if offv > 2.5
             let nbv = 9
           end
         else

@@ -254,6 +254,10 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
       reads 1.4988 to 1.5016 V and t_start at most 19.36 us, as in the CI run of 95c8d8e (1.5016 V, 19.4 us).
     - The open-VREF case is its own bench, ldo_open, so that the fault on the VREF pull-down reruns one
       run of 40 us, not five.
+    - ilft_lock's lock-range search stops at the budget, 2.5 % each side (one run a side, and one more at
+      1.25 % where 2.5 % does not lock), where it went on to 5 %: two to four runs of 12 ns fewer a corner.
+      lock_lo_pct and lock_hi_pct now read 2.5 for "at least 2.5"; the width beyond the budget is left to the
+      datasheet's lock-range plot.
 56. The trim's VTUNE for 24.125 GHz (failure 54) now comes from steps on the tuning curve: the VTUNE
     interpolated through the points run so far, by the inverse of a monotone cubic (Fritsch and Carlson)
     instead of straight lines, is run, and the step is repeated while the run lands over 10 MHz off, at most
