@@ -34,11 +34,11 @@ vb1 B1 0 {vdig*floor(code/2)}
 * The VCO's load in the macro: the ILFT core on its 150 pH coil (its injection pair's bases on CP/CN).
 xilft TP TN CP CN VREG VSS NB VB VBI ENV ENVB B0 B1 VTUNE VVAR ilft_core
 xli TP TN VREG coil l=150p q=15 f0=24e9
-* Seeded tank noise: differential current across the tank, Gaussian, held ts = 1 ps. A held sequence has
+* Seeded tank noise: differential current across the tank, Gaussian, held ts = 10 ps. A held sequence has
 * the one-sided density 2 sigma^2 ts; set to the tank's own 4kT/Rp (Rp 400 ohm, the bench's rp_ohm):
-* sigma = sqrt(2kT/(Rp ts)) = 4.5 uA.
+* sigma = sqrt(2kT/(Rp ts)) = 1.42 uA. (Held 1 ps, every step was a breakpoint: docs/failures.md, 55.)
 * The seed is the run's (.option seed). ac 1 is the .ac probe for the loop-gain figures.
-inz CP CN dc 0 ac 1 trrandom(2 1p 0 4.5u 0)
+inz CP CN dc 0 ac 1 trrandom(2 10p 0 1.42u 0)
 .options method=gear reltol=1e-4
 .control
 * holders in the constants plot (a vector is made here, then set from the analyses' plots)
