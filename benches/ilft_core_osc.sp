@@ -6,7 +6,7 @@ ilft_core_osc: the drawn ilft_core alone on its coil, free-running, ideal bias, 
 * Y = -1/v(TP,TN) at the EN-low operating point (tails in the dummies, the pairs on their trickle) and at
 * the EN-high one. At the zero of Im(Y) with EN high, f_ss_ghz, the small-signal loop gain is
 * A = 1 - Re(Y_on)/Re(Y_off) (Y_on = Y_off (1 - A) for a real A); above 1 the core oscillates on its own.
-* Small-signal: a transient of the extracted core (one MOS a finger) costs tens of minutes.
+* Small-signal: a transient of the extracted core (one MOS a finger: 1872) costs tens of minutes.
 * Figures: f_ss_ghz, g_off_ms, g_on_ms, loop_gain.
 .param code=2 vt=0.6 vvar=0.9 envon=0
 xl TP TN VREG coil l=150p q=15 f0=24e9

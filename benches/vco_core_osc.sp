@@ -6,7 +6,7 @@ vco_core_osc: the drawn vco_core alone on its coil, ideal bias, ideal 1.5 V rail
 * EN-high one (the tail in the pair). At the zero of Im(Y) with EN high, f_ss_ghz, the pair's conductance
 * cancels a share of the tank's: the small-signal loop gain is A = 1 - Re(Y_on)/Re(Y_off), both at that
 * frequency (Y_on = Y_off (1 - A) for a real A); above 1 the core starts. A small-signal run, not a
-* transient: the extracted core has one MOS a finger (over 800), and 10 ns of transient cost about 25
+* transient: the extracted core has one MOS a finger (842), and 10 ns of transient cost about 25
 * minutes a corner (docs/failures.md, 51). Figures: f_ss_ghz, g_off_ms, g_on_ms, loop_gain.
 .param code=2 vt=0.6 vvar=0.9 envon=0
 xl CP CN VREG coil l=0.6n q=15 f0=8e9

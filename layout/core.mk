@@ -16,10 +16,10 @@ KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 core: core-gds core-drc core-lvs
 	$(PYTHON_EXE) layout/leads.py $(CORE_DIR)/vco_core.gds $(CORE_DIR)/ilft_core.gds
 
-# npn13G2 cells from the kit's PCell, npn13G2_x4, _x8 and _x10, read by Magic with 'gds readonly true'
+# npn13G2 cells from the kit's PCell, npn13G2_x1 (the pairs' dummies), _x4, _x8 and _x10, read by Magic with 'gds readonly true'
 $(CORE_DIR)/npn.gds: layout/npn.py
 	mkdir -p $(CORE_DIR)
-	NX="4 8 10" OUT=$@ klayout -b -r layout/npn.py
+	NX="1 4 8 10" OUT=$@ klayout -b -r layout/npn.py
 
 # Magic draws each cell (its own DRC count in the log must be 0), then the GDS gets rppd's EXTBlock
 $(CORE_DIR)/%_core.gds: layout/core.tcl layout/gdsfix.py $(CORE_DIR)/npn.gds

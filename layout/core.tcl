@@ -8,8 +8,9 @@
 # runs; M5 cmim bottom plates; TopMetal1 cmim top plates; TopMetal2 the tank nets to the coil pins.
 
 # ==== sizes: every device size, next to the schematic line it comes from ====
-# MOS: w total (um), l, ng as in the schematic; the drawing splits ng into rows (fingers as equal as they
-# divide). A size change is a number change here: positions follow the blocks' measured extents.
+# MOS: w total (um), l, ng as in the schematic; the drawing splits ng into rows or blocks side by side
+# (fingers as equal as they divide). A size change is a number change here: positions follow the blocks'
+# measured extents.
 # vco_core (spice/vco_core.sp)
 set vco(ntail)   19              ;# .subckt vco_core ... ntail=19
 set vco(q_nx)    8               ;# xqp/xqn/xqd ... npn13G2 Nx=8 (layout/npn.py draws the cell)
@@ -49,8 +50,6 @@ set vco(rvt_w)   2               ;# xrvt VT VTUNE VSS rppd w=2u l=2.2u
 set vco(rvt_l)   2.2
 set vco(r_w)     0.5             ;# every other rppd: w=0.5u
 # ilft_core (spice/ilft_core.sp)
-# The three large tails are drawn in fingers wider than the schematic's 5 um (fd_* schematic fingers a drawn
-# finger): the same W and L in fewer rows, and fewer devices in the extracted netlist.
 set ilft(q_nx)   4               ;# xq1/xq2/xq3/xq4 ... npn13G2 Nx=4
 set ilft(qd1_nx) 8               ;# xqd1 VREG VB ED1 VSS npn13G2 Nx=8
 set ilft(cc_w)   8.2             ;# xcc1 TN BP cap_cmim w=8.2u l=8.2u (and xcc2)
@@ -58,12 +57,11 @@ set ilft(rb_l)   7.6             ;# xrb1 BP VB VSS rppd w=0.5u l=7.6u (and xrb2)
 set ilft(t1_w)   900             ;# xmt1 NT1 NB VSS VSS sg13_lv_nmos w=900u l=1u ng=180
 set ilft(t1_l)   1
 set ilft(t1_ng)  180
-set ilft(t1_rows) 1
-set ilft(t1_fd)  3
+set ilft(t1_rows) 10             ;# rows of each block (the tails and switches side by side in bands)
 set ilft(s1_w)   900             ;# xms1 E1 ENV NT1 / xmd1 ED1 ENVB NT1 ... w=900u l=0.5u ng=180
 set ilft(s1_l)   0.5
 set ilft(s1_ng)  180
-set ilft(s1_fd)  2
+set ilft(s1_rows) 5
 set ilft(td_w)   12              ;# xmtd1 ED1 NB VSS VSS sg13_lv_nmos w=12u l=1u ng=2
 set ilft(td_l)   1
 set ilft(td_ng)  2
@@ -75,12 +73,11 @@ set ilft(ri_l)   7.6             ;# xri1 BIP VBI VSS rppd w=0.5u l=7.6u (and xri
 set ilft(ti_w)   2100            ;# xmti NTI NB VSS VSS sg13_lv_nmos w=2100u l=1u ng=420
 set ilft(ti_l)   1
 set ilft(ti_ng)  420
-set ilft(ti_rows) 2
-set ilft(ti_fd)  3
+set ilft(ti_rows) 10
 set ilft(si_w)   2100            ;# xmsi EI ENV NTI / xmdi EDI ENVB NTI ... w=2100u l=0.5u ng=420
 set ilft(si_l)   0.5
 set ilft(si_ng)  420
-set ilft(si_fd)  5
+set ilft(si_rows) 10
 set ilft(qdi_nx) 10              ;# xqdi VREG VB EDI VSS npn13G2 Nx=10
 set ilft(tdi_w)  12              ;# xmtdi EDI NB VSS VSS sg13_lv_nmos w=12u l=1u ng=2
 set ilft(tdi_ng) 2
@@ -267,6 +264,50 @@ proc mosblock {name tags w l ng x y {tie {}} {gap 0.7} {same 0}} {
     return $res
 }
 
+# ---- a row of single-device blocks side by side (mosblock, rows of one device each): specs is a list of
+# {tag w l ng tie rows} (rows default 1); the first block's left edge (its drain bus) sits at x. A gencell placed
+# at x has its first stripe at x + 0.51 and its ring at x: a block's left edge is x - 1.15.
+# Returns segs (each block's dict, with its tag), x1, top, ylo and yhi of the row.
+proc segs {name specs x y {gap 0.8}} {
+    set res {}
+    set xx $x
+    set top -1e9; set ylo 1e9; set yhi -1e9
+    set i 0
+    foreach sp $specs {
+        lassign $sp tag w l ng tie rows
+        if {$rows eq {}} { set rows 1 }
+        set b [mosblock ${name}$i [lrepeat $rows $tag] $w $l $ng [expr {$xx + 1.15}] $y $tie 0.25]
+        dict set b tag $tag
+        lappend res $b
+        set xx [expr {[dict get $b x1] + $gap}]
+        set top [expr {max($top, [dict get $b top])}]
+        set ylo [expr {min($ylo, [dict get $b ylo])}]
+        set yhi [expr {max($yhi, [dict get $b yhi])}]
+        incr i
+    }
+    return [dict create segs $res x1 [expr {$xx - $gap}] top $top ylo $ylo yhi $yhi]
+}
+# the buses k (D S G) of a row's blocks with tag t
+proc segbus {row t k} {
+    set out {}
+    foreach b [dict get $row segs] { if {[dict get $b tag] eq $t} { lappend out [dict get $b $t $k] } }
+    return $out
+}
+# an M3 bus from y1 to y2 at x, with a Via3 onto an M4 rail at y2 (or y1)
+proc drop {x y1 y2} {
+    R metal3 [expr {$x-0.25}] [expr {min($y1,$y2)}] [expr {$x+0.25}] [expr {max($y1,$y2)}]
+}
+proc tap34 {x y} { V 3 4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}] }
+# an M4 rail at y over xs, each x joined to it from an M3 bus reaching the rail from ys (its block's edge)
+proc rail {y xs ys} {
+    set lo [tcl::mathfunc::min {*}$xs]; set hi [tcl::mathfunc::max {*}$xs]
+    R metal4 [expr {$lo-0.25}] [expr {$y-0.25}] [expr {$hi+0.25}] [expr {$y+0.25}]
+    foreach x $xs yb $ys {
+        if {$y > $yb} { drop $x $yb [expr {$y+0.25}] } else { drop $x [expr {$y-0.25}] $yb }
+        tap34 $x $y
+    }
+}
+
 # ---- rppd, straight, no guard: returns {xc ytop ybot} of its two pads (the generator's Via1), M2 pads on them
 proc rppd {name w l x y} {
     box ${x}um ${y}um ${x}um ${y}um
@@ -302,6 +343,20 @@ proc npn {name nx x y} {
         box [list [expr {$x-3.35}] [expr {$y-3.33}] [expr {$x+$xr+2.425}] [expr {$y+3.78}]]]
 }
 
+# ---- a dummy npn13G2 (Nx 1) beside a pair: collector, base and emitter tied together on Metal2 (Via1 on its
+# collector and base bars), so that it is off, has no floating node (a floating HBT stalls the simulation's
+# self-heating) and LVS drops it; its emitter joins the next device's emitter bar at y +-0.4. Returns npn's dict.
+proc npndummy {name x y xjoin} {
+    set d [npn $name 1 $x $y]
+    R metal2 [expr {$x-0.925}] [expr {$y-1.31}] [expr {$x+0.925}] [expr {$y+1.51}]
+    foreach dx {-0.7 0.5} {
+        R via1 [expr {$x+$dx}] [expr {$y+1.03}] [expr {$x+$dx+0.2}] [expr {$y+1.23}]
+        R via1 [expr {$x+$dx}] [expr {$y-1.24}] [expr {$x+$dx+0.2}] [expr {$y-1.04}]
+    }
+    R metal2 [expr {min($x,$xjoin)}] [expr {$y-0.4}] [expr {max($x,$xjoin)}] [expr {$y+0.4}]
+    return $d
+}
+
 proc drccheck {cell} {
     # Magic's rules on a flattened copy (a contact drawn over a generated cell's contact is legal flat)
     load $cell
@@ -325,9 +380,10 @@ proc drccheck {cell} {
 # ==================================================================================================
 # vco_core: 150 x 150 um. The differential axis is x = 75: CP on the left, CN on the right, their
 # TopMetal2 straps run from the pair's collectors to the coil pins at the top edge.
-# From the bottom: tail (xmt), steering switches (xmse/xmsd in rows A B B A), the pair (xqp | xqn, their
-# emitters joined on the axis); above, the tank: switched cmim and switches, varactors, fixed cmim, each
-# half mirrored about the axis; rppd columns at the outer edges.
+# From the bottom: tail (xmt), steering switches (xmse/xmsd in rows A B B A), both in the 5 um fingers of the
+# bias block's TU and VCAS replicas, the pair (xqp | xqn, their emitters joined on the axis, an Nx 1 dummy tied
+# to E at each end); above, the tank: switched cmim and switches, varactors, fixed cmim, each half mirrored
+# about the axis; rppd columns at the outer edges.
 # ==================================================================================================
 proc draw_vco {} {
     upvar #0 vco P
@@ -407,6 +463,9 @@ proc draw_vco {} {
     lassign [dict get $qp E] ex1 ey1 ex2 ey2
     lassign [dict get $qn E] fx1 fy1 fx2 fy2
     R metal2 $ex2 [expr {$yq-0.4}] $fx1 [expr {$yq+0.4}]
+    # dummies (Nx 1) at both ends of the pair, 1.2 um from its cells, tied to E
+    npndummy xqpd [expr {$xqpx - 3.35 - 1.2 - 3.35}] $yq $ex1
+    npndummy xqnd [expr {2*$X0 - ($xqpx - 3.35 - 1.2 - 3.35)}] $yq $fx2
     # E to the steering's A drain bus, which ends under xqp's emitter bar
     R metal3 [expr {$xE-0.25}] $yE [expr {$xE+0.25}] [expr {$yq+0.3}]
     V 2 3 [expr {$xE-0.25}] [expr {$yq-0.3}] [expr {$xE+0.25}] [expr {$yq+0.3}]
@@ -437,7 +496,7 @@ proc draw_vco {} {
     V 1 4 $nsx1 [expr {$yq-5.0}] $nsx2 [expr {$yq-4.0}]
     # cross-coupling cmim beside the pair: xcc_n (top CP) on the left, xcc_p (top CN) on the right
     set ccy $yq
-    set ccx 49.0
+    set ccx 41.0
     cmim xcc_n $P(cc_w) $ccx $ccy
     cmim xcc_p $P(cc_w) [expr {2*$X0-$ccx}] $ccy
     set hc [expr {$P(cc_w)/2.0}]
@@ -599,12 +658,16 @@ proc draw_vco {} {
 }
 
 # ==================================================================================================
-# ilft_core: 120 um wide, axis x = 60: TP on the left, TN on the right. Its height follows the tails (176 um
-# at the schematic's sizes of 2026-12-21: the six tail and steering devices, 3 x 900 um and 3 x 2100 um, need
-# about 11,000 um2 alone, more than a 120 x 120 um cell leaves). The coil pins are at the top edge, with the tank
-# cmim right under them and the two pairs just below (ILFT pair xq1 | xq2 inside, injection pair xq3 | xq4
-# outside, collectors on the TopMetal2 straps, 27 um from the pins); then the ILFT steering switches and
-# tail, the injection pair's steering switches and, at the bottom, its tail. rppd at the edges.
+# ilft_core: 120 um wide, axis x = 60: TP on the left, TN on the right. Its height follows the tails (214 um
+# at the schematic's sizes of 2026-12-21: the six tail and steering devices, 3 x 900 um and 3 x 2100 um, have
+# 9,420 um2 of diffusion alone at the finger pitch L + 0.38 um, 65 % of a 120 x 120 um cell, and in the 5 um
+# fingers of the bias block's TU and VCAS replicas each row of 5 um adds 1.8 um of ring and gate contact). The coil pins are
+# at the top edge, with the tank cmim right under them and the two pairs just below (ILFT pair xq1 | xq2
+# inside, injection pair xq3 | xq4 outside, an Nx 1 dummy left of xq3 and the tail's dummy xqd1 right of xq4,
+# collectors on the TopMetal2 straps, 27 um from the pins); then, in blocks side by side (rows of 5 um
+# fingers), the ILFT steering switches (xms1 | xmd1), the injection pair's (xmsi | xmdi) and, at the bottom,
+# both tails (xmti | xmt1) with the trickles and the dummies' tails at the right. rppd at the edges. M4 rails over the
+# blocks join them (M4 and above are free over the MOS).
 # ==================================================================================================
 proc draw_ilft {} {
     upvar #0 ilft P
@@ -612,74 +675,58 @@ proc draw_ilft {} {
     load ilft_core
     set X0 60.0
     set rw $P(r_w)
-    # ================= band A: injection tail xmti (EI)
-    set tags {}
-    for {set i 0} {$i < $P(ti_rows)} {incr i} { lappend tags I }
-    set ti [mosblock xmti $tags $P(ti_w) $P(ti_l) [expr {$P(ti_ng)/$P(ti_fd)}] 11.7 3 tie]
-    # ================= band A2: injection steering, xmsi (A, to EI) and xmdi (B, to EDI)
-    set si [mosblock xmsi {A B} $P(si_w) $P(si_l) [expr {$P(si_ng)/$P(si_fd)}] 10.6 [expr {[dict get $ti top]+1.2}]]
-    # its dummy's tail xmtdi (D, EDI) and trickle xmki (K, EI) at the right edge, the dummy xqdi above them
-    set ki [mosblock xmki {K D} [dict create D $P(tdi_w) K $P(tri_w)] $P(tr_l) [dict create D $P(tdi_ng) K $P(tri_ng)] 106.3 [expr {[dict get $ti top]+2.5}] tie]
-    # ================= band B: ILFT tail xmt1 (NT1)
-    set tags {}
-    for {set i 0} {$i < $P(t1_rows)} {incr i} { lappend tags T }
-    set t1 [mosblock xmt1 $tags $P(t1_w) $P(t1_l) [expr {$P(t1_ng)/$P(t1_fd)}] 17.0 [expr {[dict get $si top]+1.2}] tie]
-    # ================= band C: steering, xms1 (A, to E1) and xmd1 (B, to ED1)
-    set s [mosblock xms1 {A B} $P(s1_w) $P(s1_l) [expr {$P(s1_ng)/$P(s1_fd)}] 18.8 [expr {[dict get $t1 top]+1.2}]]
-    # dummy's tail xmtd1 (D, ED1) and trickle xmk1 (K, E1), one block at the right edge
-    set k [mosblock xmk1 {K D} [dict create D $P(td_w) K $P(tr_w)] $P(tr_l) [dict create D $P(td_ng) K $P(tr_ng)] 106.3 [expr {[dict get $si top]+2.5}] tie]
+    # ================= band A (bottom): the injection tail xmti (NTI) and the ILFT tail xmt1 (NT1) side by side in
+    # fingers of 50 um; at the right, the trickles and the dummies' tails: xmki (K, EI) and xmtdi (D, EDI), and
+    # above them xmk1 (K, E1) and xmtd1 (D, ED1)
+    set ta [segs xta [list [list I $P(ti_w) $P(ti_l) $P(ti_ng) tie $P(ti_rows)] [list T $P(t1_w) $P(t1_l) $P(t1_ng) tie $P(t1_rows)]] 2.0 3]
+    lassign [dict get $ta segs] ti t1
+    set ki [mosblock xmki {K D} [dict create D $P(tdi_w) K $P(tri_w)] $P(tr_l) [dict create D $P(tdi_ng) K $P(tri_ng)] 98.5 3 tie]
+    set k [mosblock xmk1 {K D} [dict create D $P(td_w) K $P(tr_w)] $P(tr_l) [dict create D $P(td_ng) K $P(tr_ng)] 104.0 [expr {[dict get $ki top]+1.0}] tie]
+    # ================= band A2: the injection steering, xmsi (A, to EI) | xmdi (B, to EDI), fingers of 50 um
+    set yA2 [expr {[dict get $ta top] + 0.5}]
+    set si [segs xsi [list [list A $P(si_w) $P(si_l) $P(si_ng) {} $P(si_rows)] [list B $P(si_w) $P(si_l) $P(si_ng) {} $P(si_rows)]] 3.5 $yA2]
+    # ================= band C: the ILFT steering, xms1 (A, to E1) | xmd1 (B, to ED1), fingers of 22.5 um
+    set yC [expr {[dict get $si top] + 0.5}]
+    set s [segs xs1 [list [list A $P(s1_w) $P(s1_l) $P(s1_ng) {} $P(s1_rows)] [list B $P(s1_w) $P(s1_l) $P(s1_ng) {} $P(s1_rows)]] 18.0 $yC]
     set tiD [dict get $ti I D]; set tiS [dict get $ti I S]; set tiG [dict get $ti I G]
     set t1D [dict get $t1 T D]; set t1S [dict get $t1 T S]; set t1G [dict get $t1 T G]
-    set sDA [dict get $s A D]; set sDB [dict get $s B D]
-    set sSA [dict get $s A S]; set sSB [dict get $s B S]
-    set sGA [dict get $s A G]; set sGB [dict get $s B G]
-    # VSS: M4 rail along the bottom, M3 rails up the sides; tails' sources on it
+    set siDA [lindex [segbus $si A D] 0]; set siDB [lindex [segbus $si B D] 0]
+    set sDA [lindex [segbus $s A D] 0]; set sDB [lindex [segbus $s B D] 0]
+    set sGA [lindex [segbus $s A G] 0]; set sGB [lindex [segbus $s B G] 0]
+    set kiK [dict get $ki K D]; set kiD [dict get $ki D D]
+    set kK [dict get $k K D]; set kD [dict get $k D D]
+    # VSS: M4 rail along the bottom, M3 rails up the sides; the tails' sources on it
     R metal4 0.4 0.3 119.6 1.3
     R metal3 0.4 0.3 1.4 100
     R metal3 118.6 0.3 119.6 100
     V 3 4 0.4 0.3 1.4 1.3
     V 3 4 118.6 0.3 119.6 1.3
-    foreach bx [list $tiS $t1S [dict get $k D S] [dict get $k K S]] blk [list $ti $t1 $ki $ki] {
+    foreach bx [list $tiS $t1S [dict get $ki D S] [dict get $ki K S] [dict get $k D S] [dict get $k K S]] blk [list $ti $t1 $ki $ki $k $k] {
         R metal3 [expr {$bx-0.25}] 0.3 [expr {$bx+0.25}] [dict get $blk ylo]
         V 3 4 [expr {$bx-0.25}] 0.4 [expr {$bx+0.25}] 1.2
     }
     PORT VSS metal4 0.4 0.3 3.0 1.3
-    # NB: M4 rail above it
+    # NB: M4 rail above it, to every tail's gate bus
     set yNB 2.05
-    W metal4 $t1G $yNB [dict get $k K G] $yNB 0.5
-    W metal4 $tiG $yNB $tiG $yNB 0.5
-    foreach bx [list $tiG $t1G [dict get $k D G] [dict get $k K G]] blk [list $ti $t1 $ki $ki] {
+    W metal4 $tiG $yNB [dict get $k K G] $yNB 0.5
+    foreach bx [list $tiG $t1G [dict get $ki D G] [dict get $ki K G] [dict get $k D G] [dict get $k K G]] blk [list $ti $t1 $ki $ki $k $k] {
         R metal3 [expr {$bx-0.25}] [expr {$yNB-0.25}] [expr {$bx+0.25}] [dict get $blk ylo]
         V 3 4 [expr {$bx-0.25}] [expr {$yNB-0.25}] [expr {$bx+0.25}] [expr {$yNB+0.25}]
     }
     PORT NB metal3 [expr {$t1G-0.25}] 2.3 [expr {$t1G+0.25}] 3.3
-    foreach nm {S G} { foreach tg {D K} {
-        set bx [dict get $k $tg $nm]
-        R metal3 [expr {$bx-0.25}] [dict get $ki ylo] [expr {$bx+0.25}] [dict get $k ylo]
-    } }
-    # NTI: the injection tail's drain bus (band A, left) to the injection steering's sources (M4 under band A2)
-    set yTI [expr {[dict get $si ylo] - 0.9}]
-    set siDA [dict get $si A D]; set siDB [dict get $si B D]
-    W metal4 $tiD $yTI [dict get $si B S] $yTI 0.5
-    R metal3 [expr {$tiD-0.25}] [dict get $ti yhi] [expr {$tiD+0.25}] [expr {$yTI+0.25}]
-    V 3 4 [expr {$tiD-0.25}] [expr {$yTI-0.25}] [expr {$tiD+0.25}] [expr {$yTI+0.25}]
-    foreach bx [list [dict get $si A S] [dict get $si B S]] {
-        R metal3 [expr {$bx-0.25}] [expr {$yTI-0.25}] [expr {$bx+0.25}] [dict get $si ylo]
-        V 3 4 [expr {$bx-0.25}] [expr {$yTI-0.25}] [expr {$bx+0.25}] [expr {$yTI+0.25}]
-    }
-    # EI to the trickle xmki, EDI to the dummy's tail xmtdi (M4 across band A2)
-    set kiK [dict get $ki K D]; set kiD [dict get $ki D D]
-    set yk1 [expr {max([dict get $ki ylo],[dict get $si ylo]) + 0.5}]; set yk2 [expr {$yk1 + 1.0}]
-    if {$yk2 > [dict get $ki yhi]} { error "ilft_core: xmki/xmtdi rows end below the injection steering's drain buses" }
-    foreach bx1 [list $siDA $siDB] bx2 [list $kiK $kiD] yy [list $yk1 $yk2] {
-        W metal4 $bx1 $yy $bx2 $yy 0.5
-        V 3 4 [expr {$bx1-0.25}] [expr {$yy-0.25}] [expr {$bx1+0.25}] [expr {$yy+0.25}]
-        V 3 4 [expr {$bx2-0.25}] [expr {$yy-0.25}] [expr {$bx2+0.25}] [expr {$yy+0.25}]
-    }
-    # the dummy xqdi (Nx 8): E on the xmtdi drain bus, B (VB) to the left at xVBi, C (VREG) to the right edge
-    set ydi [expr {[dict get $ki top] + 6.0}]
+    # M4 rails over band A2's lower edge (M4 is free over the MOS): NTI, EI, EDI; band A's buses rise to them
+    # (clear of band A2's buses), band A2's buses take a Via3
+    set y0 [expr {[dict get $si ylo] + 0.6}]
+    set silo [dict get $si ylo]
+    rail $y0 [concat $tiD [segbus $si A S] [segbus $si B S]] [list [expr {[dict get $ti yhi]+0.2}] $silo $silo]
+    rail [expr {$y0+1.0}] [list $kiK $siDA] [list [expr {[dict get $ki yhi]+0.2}] $silo]
+    rail [expr {$y0+2.0}] [list $kiD $siDB] [list [expr {[dict get $ki yhi]+0.2}] $silo]
+    # the dummy xqdi (Nx 10) right of band A2: E on the xmtdi drain bus, B (VB) to the left at xVBi, C (VREG)
+    # to the right edge
+    # (above the rails: its VREG stack at x 96-101 would cross the drains' risers under them)
+    set ydi [expr {$y0 + 8.0}]
     set qdi [npn xqdi $P(qdi_nx) 95.85 $ydi]
-    R metal3 [expr {$kiD-0.25}] [dict get $ki yhi] [expr {$kiD+0.25}] [expr {$ydi+0.3}]
+    R metal3 [expr {$kiD-0.25}] [expr {$y0+2.0}] [expr {$kiD+0.25}] [expr {$ydi+0.3}]
     V 2 3 [expr {$kiD-0.25}] [expr {$ydi-0.3}] [expr {$kiD+0.25}] [expr {$ydi+0.3}]
     set xVBi 91.5
     lassign [dict get $qdi B] bx1 by1 bx2 by2
@@ -690,27 +737,16 @@ proc draw_ilft {} {
     R metal1 96.0 $cy1 101.0 [expr {$ydi+5.9}]
     V 1 5 96.0 [expr {$ydi+3.9}] 101.0 [expr {$ydi+5.9}]
     R metal5 96.0 [expr {$ydi+3.9}] 119.6 [expr {$ydi+5.9}]
-    # ENV and ENVB: the injection steering's gate buses up to band C's (M4 over band B's top)
-    set yenv [expr {[dict get $t1 top] + 0.2}]
-    foreach tg {A B} yy [list $yenv [expr {$yenv+0.8}]] {
-        set b1 [dict get $si $tg G]; set b2 [dict get $s $tg G]
-        R metal3 [expr {$b1-0.25}] [dict get $si yhi] [expr {$b1+0.25}] [expr {$yy+0.25}]
-        R metal3 [expr {$b2-0.25}] [expr {$yy-0.25}] [expr {$b2+0.25}] [dict get $s ylo]
-        W metal4 $b1 $yy $b2 $yy 0.5
-        V 3 4 [expr {$b1-0.25}] [expr {$yy-0.25}] [expr {$b1+0.25}] [expr {$yy+0.25}]
-        V 3 4 [expr {$b2-0.25}] [expr {$yy-0.25}] [expr {$b2+0.25}] [expr {$yy+0.25}]
-    }
-    # NT1: the tail's drain bus to the steering sources (M4 between the bands)
-    set yT [expr {[dict get $s ylo] - 0.9}]
-    W metal4 $t1D $yT $sSB $yT 0.5
-    R metal3 [expr {$t1D-0.25}] [dict get $t1 yhi] [expr {$t1D+0.25}] [expr {$yT+0.25}]
-    V 3 4 [expr {$t1D-0.25}] [expr {$yT-0.25}] [expr {$t1D+0.25}] [expr {$yT+0.25}]
-    foreach bx [list $sSA $sSB] {
-        R metal3 [expr {$bx-0.25}] [expr {$yT-0.25}] [expr {$bx+0.25}] [dict get $s ylo]
-        V 3 4 [expr {$bx-0.25}] [expr {$yT-0.25}] [expr {$bx+0.25}] [expr {$yT+0.25}]
-    }
+    # M4 rails over band C's lower edge: NT1 (xmt1's drain bus rises over band A2), ENV and ENVB (band A2's
+    # gate buses rise to them)
+    set y0 [expr {[dict get $s ylo] + 0.6}]
+    set slo [dict get $s ylo]
+    set silo2 [expr {[dict get $si yhi]+0.2}]
+    rail $y0 [concat $t1D [segbus $s A S] [segbus $s B S]] [list [expr {[dict get $t1 yhi]+0.2}] $slo $slo]
+    rail [expr {$y0+1.0}] [list [lindex [segbus $si A G] 0] $sGA] [list $silo2 $slo]
+    rail [expr {$y0+2.0}] [list [lindex [segbus $si B G] 0] $sGB] [list $silo2 $slo]
     foreach bx [list $sGA $sGB] nm {ENV ENVB} {
-        PORT $nm metal3 [expr {$bx-0.25}] [dict get $s ylo] [expr {$bx+0.25}] [expr {[dict get $s ylo]+1.0}]
+        PORT $nm metal3 [expr {$bx-0.25}] [expr {$y0+2.5}] [expr {$bx+0.25}] [expr {$y0+3.5}]
     }
     # ================= the pairs: xq3 | xq1 | xq2 | xq4, the dummy xqd1 further left
     set yq [expr {[dict get $s top] + 6.4}]
@@ -728,6 +764,8 @@ proc draw_ilft {} {
     lassign [dict get $q1 E] ax1 ay1 ax2 ay2
     lassign [dict get $q2 E] bx1 by1 bx2 by2
     R metal2 $ax2 [expr {$yq-0.4}] $bx1 [expr {$yq+0.4}]
+    # a dummy (Nx 1) left of xq3, tied to EI; right of xq4 stands the tail's dummy xqd1
+    npndummy xq3d [expr {$x3 - 3.35 - 1.2 - 3.35}] $yq [expr {$x3-0.925}]
     # E1: the A drain bus up, M4 at yE1 to under xq1's emitter bar; on to the trickle (K) at the right
     set yED [expr {[dict get $s yhi] + 0.0}]
     set yE1 [expr {$yED + 0.9}]
@@ -744,7 +782,7 @@ proc draw_ilft {} {
     lassign [dict get $qd E] dx1 dy1 dx2 dy2
     set xED [expr {$dx2-0.3}]
     R metal3 [expr {$sDB-0.25}] [dict get $s yhi] [expr {$sDB+0.25}] [expr {$yED+0.25}]
-    R metal4 [expr {$sDB-0.25}] [expr {$yED-0.25}] [expr {$kD+0.25}] [expr {$yED+0.25}]
+    R metal4 [expr {$sDB-0.25}] [expr {$yED-0.25}] [expr {max($kD,$xED)+0.25}] [expr {$yED+0.25}]
     foreach bx [list $sDB $kD $xED] { V 3 4 [expr {$bx-0.25}] [expr {$yED-0.25}] [expr {$bx+0.25}] [expr {$yED+0.25}] }
     R metal3 [expr {$kD-0.25}] [dict get $k yhi] [expr {$kD+0.25}] [expr {$yED+0.25}]
     R metal3 [expr {$xED-0.25}] $yED [expr {$xED+0.25}] [expr {$yq+0.3}]
@@ -835,7 +873,7 @@ proc draw_ilft {} {
     R metal3 [expr {$bx-0.3}] [expr {$yq-4.5}] [expr {$bx+0.3}] [expr {$yBN+0.3}]
     V 3 5 [expr {$bx-0.3}] [expr {$yBN-0.3}] [expr {$bx+0.3}] [expr {$yBN+0.3}]
     # ================= base rppd at the right edge: xri1 (BIP), xrb1 (BP), xri2 (BIN), xrb2 (BN), bias below
-    set yr0 [expr {[dict get $k top] + 3.0}]
+    set yr0 [expr {$yC + 2.5}]
     set ri1 [rppd xri1 $rw $P(ri_l) 106.75 $yr0]
     set rb1 [rppd xrb1 $rw $P(rb_l) 108.35 $yr0]
     set ri2 [rppd xri2 $rw $P(ri_l) 109.95 $yr0]
@@ -926,6 +964,7 @@ proc draw_ilft {} {
     set yb [lindex [lindex $rl 0] 2]
     R metal2 0.4 [expr {$yb-0.3}] [expr {[lindex [lindex $rl 3] 0]+0.3}] [expr {$yb+0.3}]
     V 2 3 0.4 [expr {$yb-0.3}] 1.4 [expr {$yb+0.3}]
+    R metal3 0.4 1.3 1.4 [expr {$yb+0.3}]
     R metal2 [expr {[lindex [lindex $rl 4] 0]-0.3}] [expr {$yb-0.3}] [expr {[lindex [lindex $rl 5] 0]+0.3}] [expr {$yb+0.3}]
     PORT VVAR metal2 [expr {[lindex [lindex $rl 4] 0]-0.3}] [expr {$yb-0.3}] [expr {[lindex [lindex $rl 5] 0]+0.3}] [expr {$yb+0.3}]
     # tank tracks (M4, under the MOS of the tank): each from its rppd's upper end to the switch or varactor

@@ -30,6 +30,8 @@ xrb2 BN VB VSS rppd w=0.5u l=7.6u
 *** dummy ED1 on VREG. TU 60 um / 1 um and SU 60 um / 0.5 um a unit: both 50 mV or more over Vdsat at
 *** every corner at the pair's DC emitter level (0.35 V at ss_cold; design review R4.3, benches/tails.sp).
 *** Class C gives I1 = 1.25 mA a side: with the injection pair's I3 of 1.0 mA, r = 0.8 at nominal drive.
+*** Tails and switches are drawn in 5 um fingers, as the bias block's TU and VCAS replicas (the kit's PSP moves
+*** Vth with the finger's width: a mirror or replica holds only between fingers of one width; docs/failures.md).
 xmt1 NT1 NB VSS VSS sg13_lv_nmos w=900u l=1u ng=180
 xms1 E1 ENV NT1 VSS sg13_lv_nmos w=900u l=0.5u ng=180
 xmd1 ED1 ENVB NT1 VSS sg13_lv_nmos w=900u l=0.5u ng=180

@@ -41,6 +41,9 @@ xrb_n BN VB VSS rppd w=0.5u l=6u
 * kit's PSP gives Vdsat 0.11 V at ss_cold, 0.14 V at tt, 0.18 V at ff_hot; at 20 um it was 0.15 / 0.19 /
 * 0.24 V and the tails sat at the saturation edge); the switch, 60 um / 0.5 um a unit, needs 0.10-0.16 V.
 * VCAS (bias) holds the tail's drain T 65-90 mV over the tail's Vdsat at every corner (benches/tails.sp).
+* Tail and switches are drawn in the 5 um fingers of the bias block's TU and VCAS replicas: the kit's PSP
+* moves Vth with the finger's width (a 20 um finger drew 64 % more than its TU copy, and the switch's Vgs fell
+* 32 mV; docs/failures.md), so a mirror or replica holds only between fingers of one width.
 xmt T NB VSS VSS sg13_lv_nmos w={ntail*60u} l=1u ng={ntail*12}
 xmse E ENV T VSS sg13_lv_nmos w={ntail*60u} l=0.5u ng={ntail*12}
 xmsd ED ENVB T VSS sg13_lv_nmos w={ntail*60u} l=0.5u ng={ntail*12}
