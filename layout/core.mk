@@ -1,7 +1,9 @@
 # layout/core.mk: the drawn VCO and ILFT cores (included by the Makefile: include layout/core.mk).
 #   make core   draws vco_core and ilft_core in Magic (layout/core.tcl), checks them in Magic's rules and in
 #               the kit's KLayout deck (one thread), then LVS (Magic + netgen) and C-only extraction through
-#               signoff, and prints each tank lead's inductance (layout/leads.py). Fails on any error.
+#               signoff, merges the extracted MOS fingers into multi-finger devices (layout/merge.py:
+#               build/merged/CELL.spice) and prints each tank lead's inductance (layout/leads.py). Fails on
+#               any error.
 # GDS and extraction output go under build/ (never committed).
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -14,6 +16,7 @@ KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 .PHONY: core core-gds core-drc core-lvs core-pngs
 
 core: core-gds core-drc core-lvs
+	for c in $(CORE_CELLS); do $(PYTHON_EXE) layout/merge.py build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
 	$(PYTHON_EXE) layout/leads.py $(CORE_DIR)/vco_core.gds $(CORE_DIR)/ilft_core.gds
 
 # npn13G2 cells from the kit's PCell, npn13G2_x1 (the pairs' dummies), _x4, _x8 and _x10, read by Magic with 'gds readonly true'
