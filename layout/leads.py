@@ -51,8 +51,13 @@ def lead(layout, top, name):
     ys = sorted(c.bbox().center().y * dbu for c in cuts.merged().sized(int(1.0 / dbu)).merged().each())
     # pin at the strap's end on the cell's edge (top or bottom, whichever the strap reaches)
     cell_box = top.bbox()
-    pin_y = box.top * dbu if abs(box.top - cell_box.top) <= abs(box.bottom - cell_box.bottom) else box.bottom * dbu
-    return box, pin_y, ys
+    at_top = abs(box.top - cell_box.top) <= abs(box.bottom - cell_box.bottom)
+    pin_y = box.top * dbu if at_top else box.bottom * dbu
+    # the strap's own width and position, 0.5 to 1.5 um in from the pin (the merged shape can take in a via
+    # stack that touches the strap further down)
+    y1, y2 = (box.top - int(1.5 / dbu), box.top - int(0.5 / dbu)) if at_top else (box.bottom + int(0.5 / dbu), box.bottom + int(1.5 / dbu))
+    near = (db.Region(strap) & db.Region(db.Box(box.left, y1, box.right, y2))).bbox()
+    return db.Box(near.left, box.bottom, near.right, box.top), pin_y, ys
 
 
 def main(paths):
