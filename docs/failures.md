@@ -264,6 +264,42 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     three runs (they replace the fixed points at 0.3 and 0.9 V). On a tanh as wide as tt's code 2 the three
     points alone miss by about 80 MHz; the steps end within 10 MHz (tests/test_benches.py).
 
+### Drawn cores, second pass (issue 7)
+Runs: scratch command benches on lo24lib.fast_deck (tt, code 2, VTUNE 0.6 V, ideal 1.5 V rail, kicked, 1 ps)
+and model-only decks, through `signoff sim` with scratch configurations, 2026-12-21, on a shared machine.
+57. Fewer, wider fingers for the tails and steering switches would break their mirrors: the kit's PSP moves
+    Vth with finger width. A 1140 / 1 um tail at the TU's Vgs draws 1.81 mA in 5 um fingers (the TU's own),
+    2.69 mA in 15 um and 2.98 mA in 20 um; a steering switch's Vgs at its current falls 32 mV (20 um) to 53 mV
+    (50 um) against its 5 um VCAS replica, where the least switch margin is 58 mV. LVS compares the total W
+    only. Cause: a mirror or replica holds only between fingers of one width. Fix: the tails and switches
+    keep the replicas' 5 um fingers; wider ones need bias.sp's replicas and the buffer's tail moved with them.
+58. The drawing of failure 51 had ilft_core's tails in 15, 25, 15 and 10 um fingers against the schematic's
+    5 um; LVS passed (total W), but the extracted tails drew about 48 % too much. Fix: redrawn in 5 um
+    fingers, which makes ilft_core 120 x 214.5 um (1,872 MOS fingers in Magic's netlist).
+59. Magic's one MOS a finger made the extracted cores' transients slow: the fast deck for 0.5 ns took 2.2 s
+    on the schematic, 53.5 s on failure 51's drawing and 132.8 s on the 5 um one. Fix: layout/merge.py
+    (`make core`) merges each device's fingers into one multi-finger instance in build/merged/CELL.spice:
+    about 6 s, within 0.14 % (VCO) and 0.08 % (ILFT) of Magic's netlist in frequency and 0.2 % in loop
+    gain; signoff accepted it through its `extracted` key in scratch runs. Not yet used by the macro's rows.
+60. Merging the varactor fingers too raised the small-signal resonance 1.1 % (VCO) and 0.35 % (ILFT), also
+    with the kit wrapper's own per-finger areas (Magic writes as = 0 on all but one finger where drain and
+    source are one net). Not understood; merge.py keeps the varactor fingers.
+61. The extracted cores with their leads in series with the coils ran 4.55 % (VCO) and 6.47 % (ILFT) low:
+    about 61 and 39 fF of wiring. Computed retrim for the extracted path: fixed cmim 15.81 and 9.83 um (from
+    17.05 and 11.08), coils 0.5327 nH and 141 pH: 8.0048 and 24.228 GHz against the schematic's 8.0031 and
+    24.224. Not applied: the macro's rows still run the schematic cores, on which it would put the tanks
+    4.8 % and 7.9 % high; and Magic extracts no inductance, so the leads must be explicit inductors in
+    series (a lead parameter of the coil model), not only subtracted from the coils.
+62. ilft_core is 120 x 214.5 um against the plan's 120 x 120: its six tail and switch devices have 9,420
+    um2 of diffusion, 65 % of the cell, and each 5 um row adds ring and gate contact. Open (signoff/pending:
+    layout_core).
+63. layout/leads.py read the CN strap 6.4 um wide (66.6 pH) where a via stack touched it. Fix: each strap's
+    width is read near its pin (67.3 pH).
+64. Dummies for the pairs (failure 51 had none: a floating dummy HBT stalls the self-heating): Nx 1
+    npn13G2 beside the pairs, two at the ends of the VCO's pair and one beside the ILFT's injection pair,
+    each with collector, base and emitter on that pair's emitter net, so no node floats; drawn only (LVS
+    drops a shorted device), so the schematics are unchanged.
+
 ## Attempts at missed limits
 
 Figures of issue 7 are from the clean-clone run of commit cbab1b4 (2026-12-21, `.ci/run`, its sign-off
