@@ -325,6 +325,7 @@ def macro_deck(here, name, code, vtune, vin, stop_ns):
 # below, in turn; the circuit and the transient are the same, and the log says which set was used.
 OP_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.I)
 OP_RETRIES = ("klu rshunt=1e12", "klu reltol=1e-4", "klu gmin=1e-10", "gmin=1e-10")
+TRANSIENT_OP = re.compile(r"Transient op finished", re.I)  # the fallback of benches/macro.sp's optran line
 
 
 def run_converging(folder, name, deck, minutes=30):
@@ -335,7 +336,10 @@ def run_converging(folder, name, deck, minutes=30):
     for attempt, chosen in enumerate(sets):
         text = deck if chosen is None else re.sub(r"(?m)^\.options .*$", f".options {chosen}", deck, count=1)
         try:
-            return run_ngspice(folder, name, text, minutes)
+            log = run_ngspice(folder, name, text, minutes)
+            if TRANSIENT_OP.search(log):
+                print(f"{name}: the operating point came from ngspice's transient op (the deck's optran time)")
+            return log
         except BenchError:
             log = (Path(folder) / f"{name}.log").read_text()
             if attempt == len(sets) - 1 or not OP_FAILED.search(log):

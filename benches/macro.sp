@@ -38,6 +38,10 @@ ini xdut.tp xdut.tn dc 0 trrandom(2 20p 0 0.99u 0)
 * corner, both inputs and every code without nodesets (docs/failures.md, 33)
 .options klu
 .control
+* Where the DC solution fails, ngspice falls back to an operating point by transient, 10 us by default: VVAR
+* (60 pF behind 192 kohm, 11.5 us) was then left at 0.834 V instead of 0.900 V, and the VCO ran 0.75 % high
+* in a push run at ff_cold, 3.6 V (docs/failures.md, 65). 200 us settles every node of the macro.
+optran 1 1 1 100n 200u 0
 tran 1p 60n 0 1p
 write macro.raw
 .endc
