@@ -4,7 +4,8 @@ tails: headroom of every RF tail and steering switch at the pairs' emitter level
 * reports its saturation voltage as the operating-point variable vdss and Vds - vdss as vsat:
 * @n.<instance>.nsg13_lv_nmos[vsat] is the margin read here, in each of the three states a tail sits in:
 * - EN_VCO high, DC operating point (no oscillation): the emitters at their lowest, the conservative case for
-*   the VCO's, the ILFT pair's and the buffer's tails and switches, and for the injection pair's tail;
+*   the VCO's, the ILFT pair's and the buffer's tails and switches (the buffer's cascode, buf_c), and for
+*   the injection pair's tail;
 * - EN_VCO low, DC operating point: the steered tails and the switches into the dummies;
 * - EN_VCO high and oscillating (12 ns from seeded tank noise, tmax 1 ps; mean over the last 2 ns): the
 *   injection pair's switch. Its emitters sit at VBI - Vbe with no drive (0.27 V at ss_cold), too low for a
@@ -38,6 +39,7 @@ let ilft_t_mv = @n.xilft.xmt1.nsg13_lv_nmos[vsat]*1e3
 let ilft_s_mv = @n.xilft.xms1.nsg13_lv_nmos[vsat]*1e3
 let inj_t_mv = @n.xilft.xmti.nsg13_lv_nmos[vsat]*1e3
 let buf_t_mv = @n.xbuf.xmt.nsg13_lv_nmos[vsat]*1e3
+let buf_c_mv = @n.xbuf.xmc.nsg13_lv_nmos[vsat]*1e3
 let inj_s_dc_mv = @n.xilft.xmsi.nsg13_lv_nmos[vsat]*1e3
 let vco_t_vdsat_mv = @n.xvco.xmt.nsg13_lv_nmos[vdss]*1e3
 let vco_s_vdsat_mv = @n.xvco.xmse.nsg13_lv_nmos[vdss]*1e3
@@ -45,19 +47,21 @@ let e_vco_v = v(xvco.e)
 let e_ilft_v = v(xilft.e1)
 let e_inj_v = v(xilft.ei)
 let e_buf_v = v(xbuf.e)
+let t_buf_v = v(xbuf.t)
 let t_vco_v = v(xvco.t)
 let vb_v = v(vb)
 let vbi_v = v(vbi)
-let hi = vector(6)
+let hi = vector(7)
 let hi[0] = vco_t_mv
 let hi[1] = vco_s_mv
 let hi[2] = ilft_t_mv
 let hi[3] = ilft_s_mv
 let hi[4] = inj_t_mv
 let hi[5] = buf_t_mv
+let hi[6] = buf_c_mv
 let m_hi = vecmin(hi)
-print vco_t_mv vco_s_mv ilft_t_mv ilft_s_mv inj_t_mv buf_t_mv inj_s_dc_mv
-print vco_t_vdsat_mv vco_s_vdsat_mv e_vco_v e_ilft_v e_inj_v e_buf_v t_vco_v vb_v vbi_v
+print vco_t_mv vco_s_mv ilft_t_mv ilft_s_mv inj_t_mv buf_t_mv buf_c_mv inj_s_dc_mv
+print vco_t_vdsat_mv vco_s_vdsat_mv e_vco_v e_ilft_v e_inj_v e_buf_v t_buf_v t_vco_v vb_v vbi_v
 set m_hi = "$&m_hi"
 * ---- EN low, DC: the steered tails in the dummies
 alterparam en = 0

@@ -1,15 +1,23 @@
-* outbuf: 50 ohm output buffer of lo24 (first cut, schematic).
-* AC-coupled npn13G2 differential pair driven from the ILFT tank TP/TN, lv NMOS tail of 8 mA,
-* 75 ohm rppd collector loads to VREG, cmim DC blocks to OUTP/OUTN (each 50 ohm to VSS at the bench).
-* Budget: fundamental about 5 mA a side into 75 || 50 ohm = 30 ohm, about -6 dBm into one load. Measured
-* on ilft_lock at tt: -8.5 dBm (the ILFT tank swings about +-0.21 V a side and the 29 fF coupling passes
-* about 0.4 of it: the pair is not fully switched).
+* outbuf: 50 ohm output buffer of lo24 (schematic).
+* AC-coupled npn13G2 differential pair driven from the ILFT tank TP/TN, 8 mA lv NMOS tail under an lv NMOS
+* cascode, 75 ohm rppd collector loads to VREG, cmim DC blocks to OUTP/OUTN (each 50 ohm to VSS at the bench).
+* Budget: fundamental about 5 mA a side into 75 || 50 ohm = 30 ohm, about -6 dBm into one load.
+* Input coupling against the forward Vbc limit (0.4 V): the ILFT tank swings 0.17 V a side at ss_hot and
+* 0.32 V at ff_hot and ff_cold (RF blocks on an ideal rail, trimmed code), so a coupling large enough for
+* -10 dBm at ss_hot overdrives the pair at ff: 64 fF gave -9.3 dBm at ss_hot and a forward Vbc of 0.43 V at
+* ff_hot; 41 fF -10.4 dBm and 0.39 V (same runs). 38 fF is the largest that keeps Vbc under 0.4 V at ff_hot.
 .subckt outbuf TP TN OUTP OUTN VREG VSS NB VB ENV ENVB
-*** Input coupling: 29 fF (limit 30 fF, it loads the ILFT tank); bases at VB = 1.25 V through 4 kOhm.
-xcip TP BP cap_cmim w=4.4u l=4.4u
-xcin TN BN cap_cmim w=4.4u l=4.4u
-xrbp BP VB VSS rppd w=0.5u l=7.6u
-xrbn BN VB VSS rppd w=0.5u l=7.6u
+*** Input coupling: 38 fF (5 um square; 29 fF before: -11.85 dBm at ss_hot). Each base at 0.86 VREG
+*** (1.26-1.27 V) from a divider of rppd, 1.25 k over 7.6 k (Thevenin 1.1 k, 170 uA a side): the emitters
+*** then sit 0.34 V (ss_cold) to 0.46 V (ff_hot) up, room for the tail and its cascode each 50 mV over
+*** Vdsat. On VB through 4 k they sat 0.30-0.41 V (the base current dropped 64 mV in the 4 k at ss_hot).
+*** A divider of one material keeps the ratio over corners; collectors and bases both follow VREG.
+xcip TP BP cap_cmim w=5u l=5u
+xcin TN BN cap_cmim w=5u l=5u
+xr1p VREG BP VSS rppd w=0.5u l=2.4u
+xr2p BP VSS VSS rppd w=0.5u l=14.7u
+xr1n VREG BN VSS rppd w=0.5u l=2.4u
+xr2n BN VSS VSS rppd w=0.5u l=14.7u
 cwbp BP VSS 5f
 cwbn BN VSS 5f
 *** Pair: Nx=4, 8 mA peak is 2 mA a unit (ICMAX 3.5 mA a unit). Q1's base follows TP, its collector C1
@@ -24,10 +32,23 @@ xco1 C1 OUTN cap_cmim w=25.8u l=25.8u
 xco2 C2 OUTP cap_cmim w=25.8u l=25.8u
 cwc1 C1 VSS 5f
 cwc2 C2 VSS 5f
-*** Tail: 80 units TU (8 mA, 60 um / 1 um a unit), not steered, straight into the emitters E (design
-*** review R4.3): E sits at 0.27 V at ss_cold, 0.36 V at tt at the DC operating point, too low for a tail
-*** and a series switch each 50 mV over Vdsat. With EN_VCO low the VCO and the ILFT stop, so the buffer
-*** has no input to pass; its current and base current stay the same with EN_VCO high or low.
-*** ENV and ENVB are not used here since then (the ports stay until lo24.sp drops them).
-xmt E NB VSS VSS sg13_lv_nmos w=4800u l=1u ng=960
+*** Tail: 80 units TU (8 mA, 60 um / 1 um a unit), not steered (its current is the same with EN_VCO high
+*** or low). Under drive the emitters E rise (the pair rectifies: 20 mV at ff_hot, 35 mV at ff_cold), and
+*** the tail alone has gds of 5-6 mS: it drew 130-230 uA more locked than at the operating point (RF blocks
+*** on an ideal rail, ff_hot and ff_cold), most of the macro's load step. The cascode MC (160 units of
+*** 60 um / 0.5 um, twice the tail's width for a low Vdsat at the hot corners) holds the tail's drain T.
+xmc E VCG T VSS sg13_lv_nmos w=9600u l=0.5u ng=1920
+xmt T NB VSS VSS sg13_lv_nmos w=4800u l=1u ng=960
+*** Cascode gate VCG: a quarter-TU copy of NB (25 uA) mirrored by PMOS into a dense replica of the cascode
+*** (2.2 um / 0.5 um, about 20 times its current density) over 0.2 k of rppd. T = VCG - Vgs(MC) is the
+*** replica's Vgs excess over MC's plus the resistor's drop; the excess grows with temperature as the
+*** tail's Vdsat does, so T sits 52-65 mV over the tail's Vdsat and MC keeps 60-87 mV over its own at
+*** every corner (benches/tails.sp). 2.4 pF holds VCG against MC's gate-channel coupling.
+xmgn PG NB VSS VSS sg13_lv_nmos w=15u l=1u ng=3
+xmgp PG PG VREG VREG sg13_lv_pmos w=10u l=1u ng=2
+xmgs VCG PG VREG VREG sg13_lv_pmos w=10u l=1u ng=2
+xmcr VCG VCG X VSS sg13_lv_nmos w=2.2u l=0.5u
+xrx X VSS VSS rppd w=1u l=0.6u
+xccg VCG VSS cap_cmim w=40u l=40u
+*** ENV and ENVB are not used (the ports stay until lo24.sp drops them).
 .ends outbuf
