@@ -2,15 +2,16 @@
 * AC-coupled npn13G2 differential pair driven from the ILFT tank TP/TN, 8 mA lv NMOS tail under an lv NMOS
 * cascode, 75 ohm rppd collector loads to VREG, cmim DC blocks to OUTP/OUTN (each 50 ohm to VSS at the bench).
 * Budget: fundamental about 5 mA a side into 75 || 50 ohm = 30 ohm, about -6 dBm into one load.
-* Input coupling against the forward Vbc limit (0.4 V): the ILFT tank swings 0.17 V a side at ss_hot and
-* 0.32 V at ff_hot and ff_cold (RF blocks on an ideal rail, trimmed code), so a coupling large enough for
-* -10 dBm at ss_hot overdrives the pair at ff: 64 fF gave -9.3 dBm at ss_hot and a forward Vbc of 0.43 V at
-* ff_hot; 41 fF -10.4 dBm and 0.39 V (same runs). 38 fF is the largest that keeps Vbc under 0.4 V at ff_hot.
+* Input coupling: the base swing, so the output at ss_hot, grows with it, and so do the pair's forward Vbc
+* at ff and the 8 GHz spur (the 8 GHz part of the ILFT's swing passes as the 24 GHz carrier compresses).
+* Macro runs (out, push): 29 fF -11.85 dBm at ss_hot; 38 fF -11.38 dBm, spur8 -21.3 dBc at ss_hot, Vbc 0.32 V
+* at ff_hot; 64 fF -9.94 dBm and -20.3 dBc at ss_hot, -19.61 dBc at tt (over the -20 dBc row), Vbc 0.38 V at
+* ff_hot. 38 fF stays: the -10 dBm of pout_extracted needs more gain than the coupling can give.
 .subckt outbuf TP TN OUTP OUTN VREG VSS NB VB ENV ENVB
-*** Input coupling: 38 fF (5 um square; 29 fF before: -11.85 dBm at ss_hot). Each base at 0.86 VREG
+*** Input coupling: 38 fF (5 um square). Each base at 0.86 VREG
 *** (1.26-1.27 V) from a divider of rppd, 1.25 k over 7.6 k (Thevenin 1.1 k, 170 uA a side): the emitters
 *** then sit 0.34 V (ss_cold) to 0.46 V (ff_hot) up, room for the tail and its cascode each 50 mV over
-*** Vdsat. On VB through 4 k they sat 0.30-0.41 V (the base current dropped 64 mV in the 4 k at ss_hot).
+*** Vdsat. On VB through 4 k they sat 0.30-0.41 V (the base current dropped 70 mV in the 4 k at ss_hot).
 *** A divider of one material keeps the ratio over corners; collectors and bases both follow VREG.
 xcip TP BP cap_cmim w=5u l=5u
 xcin TN BN cap_cmim w=5u l=5u
