@@ -15,8 +15,13 @@
 * --- error amplifier: feedback to INP (OUT rises with it), soft-started reference to INN ---
 xota VDD VSS fb reff g eno ldo_ota
 * --- pass device and cascode (sg13_hv: VDD - VREG up to 2.1 V) ---
-* P1: 3000u/0.45u, Vsg about 1.0-1.15 V at 20 mA; C_G about 5 pF
-xp1 x g VDD VDD sg13_hv_pmos w=3000u l=0.45u ng=300
+* P1: 1500u/0.45u, Vsg about 1.2-1.4 V at 20 mA; C_G about 2.5 pF. Its size sets the rail's recovery: with
+* the current buffer the loop gives VREG an output conductance gm_pass*Cc/C_G and, below the OTA's
+* crossover, an inductance C_G/(gm_pass*gm_ota*beta), which rings with the rail's 234 pF (Zout peaked at
+* 16 ohm near 28 MHz with 3000u). Half the width halves C_G and loses only about a third of gm_pass: the
+* macro's start-up load bump (0.6 mA at 5 ns) then leaves 0.76 instead of 1.25 mV at 24 ns at tt (LDO with
+* that load alone), at the cost of 0.2 V more Vsg (VREG 3 mV low from the OTA mirror's Vsd at tt)
+xp1 x g VDD VDD sg13_hv_pmos w=1500u l=0.45u ng=150
 * P2: cascode, body at its source x (no body effect: headroom at VDD 3.0 V)
 .if (lb == 0)
 xp2 VREG vc x x sg13_hv_pmos w=3000u l=0.45u ng=300
