@@ -47,6 +47,13 @@ xco1 VREG VSS cap_cmim w=180u l=180u
 xco2 VREG VSS cap_cmim w=180u l=180u
 xco3 VREG VSS cap_cmim w=180u l=180u
 xco4 VREG VSS cap_cmim w=180u l=180u
+* damper: the loop gives VREG an inductive output impedance below its crossover, L = C_G/(gm_pass gm_ota beta)
+* (about 160 nH at tt), which rings with the rail's 234 pF (194 pF here and the cores' centre-tap cmim) near
+* 28 MHz, Zout 16 ohm at the peak; the oscillators' start-up load bump (0.6 mA at 5 ns) then left an overshoot
+* decaying through push's window. An hv NMOS gate capacitor, 86 pF, whose 5 um channel gives it about 35 ohm
+* in series (a lossy capacitor, R near sqrt(L/C) = 26 ohm), damps the peak to 11 ohm and adds 10 to 20 deg
+* of phase margin, which pays for the larger Cc below. 20,000 um2 of gate, 1.5 V across 3.3 V oxide.
+xcd VSS VREG VSS VSS sg13_hv_nmos w=4000u l=5u ng=400
 * --- current-buffer compensation ---
 * bias reference: I = (VREF - Vgs(MRF))/RR, 8.7-13.8 uA over the corners, off while RST is high (the switch
 * MRSW, gate RSTB). It starts with RST, a microsecond before the OTA is enabled (Q): the CB's start yanks G,
@@ -68,27 +75,32 @@ xndh nb3 nb3 nb2 VSS sg13_hv_nmos w=2u l=0.5u
 xndm nb2 nb2 nb1 VSS sg13_lv_nmos w=4u l=0.25u
 xndl nb1 nb1 VSS VSS sg13_lv_nmos w=4u l=4u
 xmpdc nb1 rst VSS VSS sg13_lv_nmos w=1u l=0.5u
-* current buffer, 40 copies of the chain (350-550 uA): Mcb (lv, weak inversion, gm 6-10 mS) is the
+* current buffer, 84 copies of the chain (0.7-1.2 mA): Mcb (lv, weak inversion, gm 13-21 mS) is the
 * common-gate stage, source S, under a narrow hv cascode Mch whose drain is G. Only Mch's small drain
 * capacitance to VSS sits on G: capacitance from G to VSS lets G lag VDD and costs supply rejection.
-* MS: the sink, 40 copies of NDL. Cc (4.2 pF) takes VREG's AC current into S.
-* Mcb's pole gm_cb/Cc (about 300 MHz at tt) sets the phase margin at 40 mA: with 16 copies (110 MHz) it left
-* no room for the faster OTA that en_recover needs. Cc against C_G (about 4.5 pF) sets the pass stage's
-* high-frequency output conductance gm_pass*Cc/C_G, hence the load-step droop.
-xmch g nb3 sc VSS sg13_hv_nmos w=80u l=0.5u ng=40
-xmcb sc nb2 s VSS sg13_lv_nmos w=160u l=0.25u ng=40
-xms s nb1 VSS VSS sg13_lv_nmos w=160u l=4u ng=40
-xcc VREG s cap_cmim w=53u l=53u
-* balance: a 1/10 replica of the CB stack (MNC, MNM, MNP: four copies of the chain) feeds the PMOS diode MPD,
-* and MPB, ten times MPD, sources the same current into G: the OTA carries no DC load. MPD's Vsg (about 1.1 V)
-* is near MPB's Vsd (the pass device's Vsg), so channel-length modulation cancels too. Four copies, not one:
-* the replica's mismatch against the 40-copy sink is the largest part of VREG's offset (OTA gm 0.6 mS: 1 uA
-* of imbalance is 2 mV of VREG); one copy gave sigma 10.6 mV over 20 seeded samples at tt, four 6.1 mV.
-xmnc pbc nb3 dc VSS sg13_hv_nmos w=8u l=0.5u ng=4
-xmnm dc nb2 dp VSS sg13_lv_nmos w=16u l=0.25u ng=4
-xmnp dp nb1 VSS VSS sg13_lv_nmos w=16u l=4u ng=4
-xmpd pbc pbc VDD VDD sg13_hv_pmos w=32u l=2u ng=4
-xmpb g pbc VDD VDD sg13_hv_pmos w=320u l=2u ng=40
+* MS: the sink, 84 copies of NDL. Cc (5.4 pF) takes VREG's AC current into S.
+* Mcb's pole gm_cb/Cc (about 500 MHz at tt) sets the phase margin at 40 mA: with 16 copies (110 MHz) it left
+* no room for the faster OTA that en_recover needs. Cc against C_G (about 2.5 pF) sets the pass stage's
+* output conductance gm_pass*Cc/C_G, hence the load-step droop and the rail's recovery after the
+* oscillators' start (push's window, rail_window): Cc 4.2 to 5.4 pF with the damper took the overshoot at
+* 24 ns from 0.76 to 0.36 mV at tt (LDO with the macro's start-up load alone). Cc is bounded by rejection:
+* the loop's output-impedance peak moves up with it, and psr_min at ss_hot (at 91 MHz) fell to 14.4 dB with
+* 5.9 pF; 5.4 pF keeps 16.3 dB. 84 copies (40 with Cc 4.2 pF) keep the CB's pole as far above the crossover.
+xmch g nb3 sc VSS sg13_hv_nmos w=168u l=0.5u ng=84
+xmcb sc nb2 s VSS sg13_lv_nmos w=336u l=0.25u ng=84
+xms s nb1 VSS VSS sg13_lv_nmos w=336u l=4u ng=84
+xcc VREG s cap_cmim w=60u l=60u
+* balance: a 1/10.5 replica of the CB stack (MNC, MNM, MNP: eight copies of the chain) feeds the PMOS diode
+* MPD, and MPB, 10.5 times MPD, sources the same current into G: the OTA carries no DC load. MPD's Vsg (about 1.1 V)
+* is near MPB's Vsd (the pass device's Vsg), so channel-length modulation cancels too. Several copies, not one:
+* the replica's mismatch against the sink is the largest part of VREG's offset (OTA gm 0.6 mS: 1 uA
+* of imbalance is 2 mV of VREG); with a 40-copy sink one copy gave sigma 10.6 mV over 20 seeded samples at tt,
+* four 6.1 mV; the 84-copy sink keeps the same ratio with eight.
+xmnc pbc nb3 dc VSS sg13_hv_nmos w=16u l=0.5u ng=8
+xmnm dc nb2 dp VSS sg13_lv_nmos w=32u l=0.25u ng=8
+xmnp dp nb1 VSS VSS sg13_lv_nmos w=32u l=4u ng=8
+xmpd pbc pbc VDD VDD sg13_hv_pmos w=64u l=2u ng=8
+xmpb g pbc VDD VDD sg13_hv_pmos w=672u l=2u ng=84
 * --- enable and start-up logic (VDD level, rhigh loads of 1.4 uA while pulled low) ---
 * POR: VDD sense through rhigh (0.4 VDD, 2.4 uA); it releases above about 1.6-2.0 V
 xrp1 VDD pt VSS rhigh w=0.5u l=540u
