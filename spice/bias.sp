@@ -57,15 +57,20 @@ xmoi VSS vini VBI VREG sg13_lv_pmos w=520u l=0.5u ng=104
 xmbi VBI pb VREG VREG sg13_lv_pmos w=120u l=1u ng=24
 xcvi vini VREG cap_cmim w=60u l=60u
 xcbi VBI VSS cap_cmim w=56u l=56u
-* --- VVAR = 0.6 VREG = 0.9 V: 320 k over 480 k rhigh (1.9 uA), 20 pF. At 0.75 V (VREG/2) nine tenths of
+* --- VVAR = 0.6 VREG = 0.9 V: 320 k over 480 k rhigh (1.9 uA), 60 pF. At 0.75 V (VREG/2) nine tenths of
 * each code's tuning sat at VTUNE 0-0.6 V (the NMOS varactors' threshold); 0.9 V moves the steep part to
 * 0.3-0.9 V, so VTUNE 0.6 V sits mid-range and the trim search's code choice holds. VVAR moves both VCO
 * varactor gates: above the divider's pole its noise density goes as sqrt(4kT/R)/(2 pi f C), so the cap is
-* what sets the FM noise (design review R4.1): 20 pF (5 pF in the first cut) puts VVAR's share 12 dB lower.
-* VVAR then follows VREG with 3.8 us (about 30 us to within 1 mV after the rail comes up). ---
+* what sets the FM noise (design review R4.1): 20 pF (5 pF in the first cut) put VVAR's share 12 dB lower,
+* 60 pF about 9.5 dB more.
+* The cap also holds VVAR against the varactor gates' charge: when the VCO starts, the swing rectified on
+* the gates (through 2 k each) pulled 1.9 mV from 20 pF, and the recovery moved VVAR 0.35 mV through push's
+* window at ff_cold (the output fell 1.1 MHz, halves 0.67 MHz, on an ideal rail); 60 pF takes both to about
+* a third (0.7 mV, halves 0.27 MHz). A driven VVAR would take the rest. VVAR then follows VREG with 11.5 us
+* (about 90 us to within 1 mV after the rail comes up). ---
 xrv1 VREG VVAR VSS rhigh w=0.5u l=108u
 xrv2 VVAR VSS VSS rhigh w=0.5u l=162u
-xcv VVAR VSS cap_cmim w=115u l=115u
+xcv VVAR VSS cap_cmim w=199u l=199u
 * --- VCAS: 30 uA through a follower replica (MFR) over a dense steering-switch replica (MSR, 2 um at 30
 * uA: 15 uA/um against the switches' 1.7 uA/um) over 0.9 k; the follower MF, matched to MFR and wide (weak
 * inversion), copies the chain's node to VCAS and sources mA when a steering gate pulls VCAS down. The ON
