@@ -83,7 +83,7 @@ set ilft(tdi_w)  12              ;# xmtdi EDI NB VSS VSS sg13_lv_nmos w=12u l=1u
 set ilft(tdi_ng) 2
 set ilft(tri_w)  24              ;# xmki EI NB VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 set ilft(tri_ng) 4
-set ilft(cf_w)   11.08           ;# xcf TP TN cap_cmim w=11.08u l=11.08u
+set ilft(cf_w)   11.04           ;# xcf TP TN cap_cmim w=11.04u l=11.04u
 set ilft(cs0_w)  5.2             ;# xcs0p TP S0P cap_cmim w=5.2u l=5.2u (and xcs0n)
 set ilft(sw0_w)  24              ;# xms0 S0P B0 S0N VSS sg13_lv_nmos w=24u l=0.13u ng=12
 set ilft(sw0_l)  0.13
