@@ -300,6 +300,39 @@ and model-only decks, through `signoff sim` with scratch configurations, 2026-12
     each with collector, base and emitter on that pair's emitter net, so no node floats; drawn only (LVS
     drops a shorted device), so the schematics are unchanged.
 
+### Buffer, rail and operating point, second pass (issue 7)
+Runs: `signoff sim signoff/lo24.toml BENCH --corner CORNER -j 1` on each change before the merge and on
+the merged tree (2026-12-21), and scratch decks on their run folders; each figure names its run.
+65. A macro run's operating point could come silently from ngspice's fallback, an operating point by
+    transient of 10 us (after gmin and source stepping fail), which run_converging did not see as a failure:
+    VVAR (behind 192 kohm) was left at 0.834 V instead of 0.900 V, and the VCO ran 0.75 % high (push at
+    ff_cold, 3.6 V: 24.337 against 24.156 GHz at 3.0 V, both locked). An op-only sweep of the macro deck
+    (5 corners, 3.0 and 3.6 V, codes 0 and 3) fell back in 4 to 6 of 20 cases. Fix: benches/macro.sp sets
+    the fallback's time to 200 us (optran), which settles every node (VVAR 0.9005 V in the same deck), and
+    run_converging prints when the fallback was used. The cause, the LDO enable's DC solution under gmin
+    stepping, is open (crossing_ff_hot_lv).
+66. The buffer's uncascoded tail made most of the rail's load step: gds about 6 mS while its emitters rise
+    35 mV under drive, +207 of +260 uA (ideal-rail scratch deck, ff_cold, 40 to 60 ns). Fix: a 9600 / 0.5
+    um cascode on a replica gate bias, bases at 0.86 VREG from an rppd divider, 38 fF couplings: the buffer
+    then adds 42 uA. push: ff_cold 121 to 51.6 uA, ff_hot 62 to 39.7 uA.
+67. 64 fF couplings (the analysed fix for pout) missed spur_8g at tt, -19.61 dBc (out, tt): the 8 GHz term
+    grows with the coupling while the 24 GHz carrier compresses, and Vbc at ff rose to 0.38 to 0.39 V. Fix:
+    38 fF (spur8 -20.93 dBc at tt on the merged tree).
+68. VREG overshot +0.86 mV at 24 to 28 ns and decayed with about 10 ns through push's window (macro, tt):
+    below its crossover the LDO's output impedance is inductive, C_G / (gm_pass gm_ota beta), about 160
+    nH, and rang with the rail's 234 pF (16 ohm at 28 MHz) when the oscillators' start drew a 0.6 mA bump
+    at 5 ns. Fix: pass device 3000 to 1500 um (half the gate capacitance), a damper on VREG (an hv NMOS gate
+    capacitor, about 86 pF, with about 35 ohm of channel in series), Cc 4.2 to 5.4 pF (psr_min at ss_hot
+    bounds it: 14.4 dB with 5.9 pF), current buffer 84 copies, balance replica 8: 9.8 ohm at 20 MHz. Costs:
+    DC output impedance 0.16 to 0.29 ohm, line regulation 0.37 to 0.78 mV, VREG 1.4956 V at tt (was 1.4998).
+    The plan's budget is "cmim on VREG at most 200 pF"; the damper is a MOS capacitor beside that cmim, so
+    the rail now carries about 290 pF in all.
+69. push's window halves drifted by 0.25 MHz on an ideal rail at tt and 0.67 MHz at ff_cold. Causes: at tt,
+    NB settling with about 10 ns after the start (NB held by an ideal source: 0.045 MHz); at ff_cold, VVAR
+    recovering from the varactor gates' start-up charge (-1.9 mV, then +0.35 mV through the window). Fix so
+    far: VVAR's cmim 20 to 60 pF (0.27 MHz at ff_cold, ideal rail). Open: NB's impedance (12 tail units in
+    NB's source gave 0.071 MHz at tt for 0.6 mA more) and a driven VVAR (signoff/pending: supply_shift).
+
 ## Attempts at missed limits
 
 Figures of issue 7 are from the clean-clone run of commit cbab1b4 (2026-12-21, `.ci/run`, its sign-off
@@ -321,6 +354,13 @@ table complete) and the CI run that README.md names, which has the same circuits
   unsteered, uncascoded tail follows its emitters under drive (about 25 to 30 uA). Three attempts are
   recorded; both rows stay open (signoff/pending) until the buffer's redesign (a cascoded tail) and a
   smaller start-up transient.
+- Attempt 4 (load_step): the cascoded buffer tail (failure 66). push ff_cold 51.6 uA, ff_hot 39.7 (runs
+  before the merge). load_step still missed at ff_cold.
+- Attempt 4 (rail_window): pass device halved (failure 68). push tt 0.630 mV.
+- Attempt 5 (rail_window): the damper, Cc 5.4 pF, current buffer 84 copies. push tt 0.418 mV (met), ff_cold
+  0.645 mV (missed).
+- Attempt 6 (rail_window): VVAR's cmim 60 pF. push tt 0.412 mV, ff_cold 0.643 mV (runs before
+  the merge).
 
 ### pout (at least -12 dBm)
 - First cut: -13.17 dBm at ss_hot in the CI run of 2026-12-21 (-9.65 at tt).
@@ -333,6 +373,10 @@ table complete) and the CI run that README.md names, which has the same circuits
   More tail current gave under 1 dB (80 to 110 units) and lowered the emitters. 64 fF lowers the free ILFT
   by 0.76 % at tt (fast run), which a fixed cmim 10.95 instead of 11.08 um square would restore. Not yet
   applied: it changes the ILFT's tank and its drawn layout; next with the buffer's cascode (load_step).
+- Attempt with the cascoded tail and 38 fF couplings, ILFT cmim 11.04 um (out, before the merge): -11.38 dBm at
+  ss_hot, -10.44 at ss_cold, -9.46 at tt.
+- Attempt with 64 fF couplings, ILFT cmim 10.95 um: -9.94, -9.43 and -8.24 dBm, but spur_8g missed at tt
+  (-19.61 dBc, failure 67): not taken.
 
 ### en_recover (VREG back within 0.5 mV in 20 ns after the budgeted step)
 - First cut (CI run of 2026-12-21): missed at ss_hot (28.2 ns), ff_hot (24.1) and ss_cold (3702 ns, an
@@ -347,6 +391,9 @@ table complete) and the CI run that README.md names, which has the same circuits
   MHz at tt and 0.86 MHz at ss_hot, and the DC estimate (line regulation x pushing) 0.38 and 0.87 MHz:
   the row's 2 MHz is not in doubt, but the rule that makes the figure valid is not met. Open with
   rail_window.
+- Issue 7, second pass (failures 68, 69): halves 0.151, 0.139 and 0.144 MHz at tt over the three LDO and
+  VVAR attempts, 0.596 and 0.234 MHz at ff_cold; the would-be shift 0.58 MHz (tt) and 1.19 MHz (ff_cold).
+  Still no value (runs before the merge).
 
 ### ci_time (make check at most 200 core-minutes)
 - First cut: 510 core-minutes (CI run of 2026-12-21).
