@@ -38,6 +38,11 @@ made by benches/corners.py from the runs; not committed). Its table from a run o
 
 ldo_dc.vreg_v over 20 seeded mismatch samples at tt: least 1.48928, greatest 1.51096, mean 1.50035, sigma 0.00627
 
+This table was not run again on the circuits of issue 7's second pass (the LDO's smaller pass device and
+damper, the cascoded buffer tail, VVAR's 60 pF, the trim's steps to 24.125 GHz; docs/failures.md 55 to 69),
+so its figures are those of cbab1b4. `make corners` now also runs ldo_open (the open-VREF case, split out
+of ldo_start), whose figure the table prints in place of ldo_start's vreg_open_v.
+
 The macro's vreg_dev_mv here is over its last 20 ns (40 to 60 ns): within 0.5 mV at four corners (0.508
 at ff_hot), where push's windows, which open at 24 ns, read 0.58 to 1.19 mV: the rail is still recovering
 from the oscillators' start when push starts counting (signoff/pending: rail_window). t_start_us, the
@@ -70,7 +75,9 @@ runs on the LDO's and bias block's final circuits, band on commit cbab1b4's):
   since added it converges (a 0.05 ns run of the same deck), but band was not run there again. Listed:
   signoff/pending crossing_ff_hot_lv (the cause, the LDO OTA's enable under gmin stepping, is open).
 The VCO and ILFT cores were judged at these crossings only through band (which runs both, locked, with
-the buffer and the LDO); their own short benches (vco, ilft_lock) were not run at the crossings.
+the buffer and the LDO); their own short benches (vco, ilft_lock) were not run at the crossings. None
+of these crossings was run again on the circuits of issue 7's second pass (the LDO, the buffer and VVAR
+changed): issue 2 stays open until they are.
 
 ## Mismatch
 signoff runs a row with `samples = N` at tt N more times, each with its own seed (`.option seed=N`) and
