@@ -23,59 +23,60 @@ but the macro's rows still run the schematics. The model, the control logic and 
 
 ## Results
 
-Run named here: `.ci/run` on a clean clone of commit 95c8d8e in an empty HOME, 2026-12-21 from 08:02 UTC
-(the CI run of issue 7). `make check` ran the tests, `make core`, the drawn cores' own sign-off (SIGNOFF
-PASS for vco_core and ilft_core) and `signoff run signoff/lo24.toml`, whose spec check ended OPEN (30 of 35
-items passed; every failure is on signoff/pending). Its faults check was still running when this was
-written, so that run's verdict and its time are not recorded here (docs/cost.md is not written yet;
-tools/cost.py writes it). The table is copied unchanged from the file that run wrote
-(build/signoff/lo24/spec/table.md; not committed). Each row holds at all five corners unless it names
-fewer; "Where" is the worst corner. The macro's blocks are simulated from their schematics; the drawn
-cores are judged on their own. ilft_lock's lock-range search stops at 5 %: 5 reads "at least 5 %".
+Run named here: `.ci/run` on a clean clone of commit 69e71d2 in an empty HOME, 2026-12-21 from 13:25 UTC,
+alone on the machine (the CI run of issue 7's second pass). `make check` ran the tests, `make core`, the
+drawn cores' own sign-off (SIGNOFF PASS for vco_core and ilft_core) and `signoff run signoff/lo24.toml`,
+which ended SIGNOFF OPEN: its spec check passed 30 of 35 items, every failure on signoff/pending, and its
+faults check passed 5 of 5 (each planted fault failed its row). It took 34.9 minutes of wall time and 225
+core-minutes of CPU time, against the plan's 200 (docs/cost.md, generated from this run). The table is
+copied unchanged from the file that run wrote (build/signoff/lo24/spec/table.md; not committed). Each row
+holds at all five corners unless it names fewer; "Where" is the worst corner. The macro's blocks are
+simulated from their schematics; the drawn cores are judged on their own. ilft_lock's lock-range search
+stops at the budget: 2.5 reads "at least 2.5 %".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Locked output covers 24.00 to 24.25 GHz with one band code: that code's least locked margin beyond either edge | at least 0 | 104.7 | MHz | tt | 104.7 | 562 | met on the schematic |
-| Phase-noise estimate at 1 MHz offset, 24.125 GHz, locked (Leeson at the VCO + 20 log 3) | at most -90 | -101.5 | dBc/Hz | ss_hot | -105.3 | -101.5 | met on the schematic |
-| Stretch: phase-noise estimate at 1 MHz offset, typical | at most -96 | -103.1 | dBc/Hz | tt | -103.1 | -103.1 | met on the schematic (stretch) |
-| Output power at 24.125 GHz into one 50 ohm load | at least -12 | -11.85 | dBm | ss_hot | -11.85 | -6.879 | met on the schematic |
-| Differential output spur at the VCO frequency (8 GHz) | at most -20 | -21.6 | dBc | tt | -22.98 | -21.6 | met on the schematic |
-| Differential output spur at twice the VCO frequency (16 GHz) | at most -25 | -80.57 | dBc | ss_hot | -100.2 | -80.57 | met on the schematic |
+| Locked output covers 24.00 to 24.25 GHz with one band code: that code's least locked margin beyond either edge | at least 0 | 104.7 | MHz | tt | 104.7 | 561.8 | met on the schematic |
+| Phase-noise estimate at 1 MHz offset, 24.125 GHz, locked (Leeson at the VCO + 20 log 3) | at most -90 | -101.5 | dBc/Hz | ss_hot | -105.2 | -101.5 | met on the schematic |
+| Stretch: phase-noise estimate at 1 MHz offset, typical | at most -96 | -103 | dBc/Hz | tt | -103 | -103 | met on the schematic (stretch) |
+| Output power at 24.125 GHz into one 50 ohm load | at least -12 | -11.4 | dBm | ss_hot | -11.4 | -7.126 | met on the schematic |
+| Differential output spur at the VCO frequency (8 GHz) | at most -20 | -20.93 | dBc | tt | -22.07 | -20.93 | met on the schematic |
+| Differential output spur at twice the VCO frequency (16 GHz) | at most -25 | -78.46 | dBc | ss_cold | -98.93 | -78.46 | met on the schematic |
 | Output frequency shift for input 3.0 to 3.6 V (mean periods over 1,000 cycles, fixed maximum step) | at most 2 |  | MHz |  |  |  | not measured |
-| LDO rejection at 10 kHz | at least 40 | 51.592 | dB | ss_cold | 51.592 | 57.471 | met on the schematic |
-| LDO rejection, least at any frequency up to 100 MHz | at least 15 | 18.702 | dB | ss_hot | 18.702 | 24.005 | met on the schematic |
-| Stretch: LDO rejection at 1 MHz | at least 30 | 36.009 | dB | ff_hot | 36.009 | 37.453 | met on the schematic (stretch) |
-| Input power at 3.3 V, typical | at most 130 | 61.38 | mW | tt | 61.38 | 61.38 | met on the schematic |
+| LDO rejection at 10 kHz | at least 40 | 49.361 | dB | ss_hot | 49.361 | 54.899 | met on the schematic |
+| LDO rejection, least at any frequency up to 100 MHz | at least 15 | 16.201 | dB | ss_hot | 16.201 | 19.199 | met on the schematic |
+| Stretch: LDO rejection at 1 MHz | at least 30 | 34.935 | dB | ss_hot | 34.935 | 36.99 | met on the schematic (stretch) |
+| Input power at 3.3 V, typical | at most 130 | 61.66 | mW | tt | 61.66 | 61.66 | met on the schematic |
 | Real-number model against the transistors: output frequency at mid-tune (Vtune 0.6 V) | at most 30 |  | MHz |  |  |  | not measured |
 | The whole macro locks at 24 GHz into 50 ohm, 60 ns from EN_VCO, rail at its operating point (1 = locked) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| VREG never above 1.60 V in any start-up case of the LDO budget (npn13G2 breaks down near 1.6 V) | at most 1.6 | 1.5016 | V | ff_hot | 0.00064583 | 1.5016 | met on the schematic |
-| With VREF open, VREG stays under 0.1 V (design review R2.5) | at most 0.1 | 2.3383e-07 | V | ff_hot | 2.9249e-09 | 2.3383e-07 | met on the schematic |
-| LDO loop phase margin at 10 and 40 mA of load | at least 45 | 57.572 | deg | ff_cold | 57.572 | 65.988 | met on the schematic |
-| Every HBT's Vce while its Ic exceeds 10 % of its peak (BVCEO 1.4 V min), from 1 ns after EN_VCO, in band (push's runs at 3.0 and 3.6 V) | at most 1.5 | 1.283 | V | ff_cold | 1.116 | 1.283 | met on the schematic |
-| Every HBT's forward base-collector voltage, in band (push's runs at 3.0 and 3.6 V) | at most 0.4 | 0.308 | V | ff_cold | 0.1224 | 0.308 | met on the schematic |
-| As soa_vce, at the macro's largest swing | at most 1.5 | 1.301 | V | ff_cold | 1.301 | 1.301 | met on the schematic |
-| As soa_vbc, at the macro's largest swing | at most 0.4 | 0.3621 | V | ff_cold | 0.3621 | 0.3621 | met on the schematic |
-| As soa_vce, through a band-code step at 30 ns and the relock | at most 1.5 | 1.283 | V | ff_cold | 1.283 | 1.283 | met on the schematic |
+| VREG never above 1.60 V in any start-up case of the LDO budget (npn13G2 breaks down near 1.6 V) | at most 1.6 | 1.4971 | V | ff_cold | 1.4932 | 1.4971 | met on the schematic |
+| With VREF open, VREG stays under 0.1 V (design review R2.5) | at most 0.1 | 1.1774e-07 | V | ff_hot | -2.221e-06 | 1.1774e-07 | met on the schematic |
+| LDO loop phase margin at 10 and 40 mA of load | at least 45 | 63.674 | deg | ss_cold | 63.674 | 80.917 | met on the schematic |
+| Every HBT's Vce while its Ic exceeds 10 % of its peak (BVCEO 1.4 V min), from 1 ns after EN_VCO, in band (push's runs at 3.0 and 3.6 V) | at most 1.5 | 1.282 | V | ff_cold | 1.111 | 1.282 | met on the schematic |
+| Every HBT's forward base-collector voltage, in band (push's runs at 3.0 and 3.6 V) | at most 0.4 | 0.32 | V | ff_hot | 0.1925 | 0.32 | met on the schematic |
+| As soa_vce, at the macro's largest swing | at most 1.5 | 1.289 | V | ff_cold | 1.289 | 1.289 | met on the schematic |
+| As soa_vbc, at the macro's largest swing | at most 0.4 | 0.3594 | V | ff_cold | 0.3594 | 0.3594 | met on the schematic |
+| As soa_vce, through a band-code step at 30 ns and the relock | at most 1.5 | 1.282 | V | ff_cold | 1.282 | 1.282 | met on the schematic |
 | Locked again over the last 20 ns, 10 ns after the band-code step (1 = locked) | at least 1 | 1 |  | ff_cold | 1 | 1 | met on the schematic |
-| Output power at least -10 dBm on the schematic at every corner, so that the extracted core keeps 2 dB of the specification's -12 (issue 7) | at least -10 | -11.85 | dBm | ss_hot | -11.85 | -6.879 | missed on the schematic |
-| Budget of the rail's load change from EN_VCO low to locked (second review, case 3), as seen at VDD, in band (push's runs) | at most 50 | 121.3 | uA | ff_cold | 24.82 | 121.3 | missed on the schematic |
-| After the budgeted 50 uA step, VREG back within 0.5 mV before the measuring windows open (20 ns) | at most 20 | 11.625 | ns | ss_hot | 6.1 | 11.625 | met on the schematic |
-| VREG within 0.5 mV of its operating point over push's 1,002-cycle windows at 3.0 and 3.6 V (design review R1.4, R2.4) | at most 0.5 | 1.185 | mV | ff_cold | 0.5764 | 1.185 | missed on the schematic |
-| The 16 GHz spur with seeded mismatch of every device, 5 samples at tt (design review R1.5) | at most -25 | -32.41 | dBc | tt sample 3 | -54.44 | -32.41 | met on the schematic |
-| ILFT lock range below its free-running frequency, nominal VCO drive (frequency plan) | at least 2.5 | 5 | % | tt | 5 | 5 | met on the schematic |
-| ILFT lock range above its free-running frequency, nominal VCO drive (frequency plan) | at least 2.5 | 5 | % | tt | 5 | 5 | met on the schematic |
+| Output power at least -10 dBm on the schematic at every corner, so that the extracted core keeps 2 dB of the specification's -12 (issue 7) | at least -10 | -11.4 | dBm | ss_hot | -11.4 | -7.126 | missed on the schematic |
+| Budget of the rail's load change from EN_VCO low to locked (second review, case 3), as seen at VDD, in band (push's runs) | at most 50 | 50.52 | uA | ff_cold | 13.91 | 50.52 | missed on the schematic |
+| After the budgeted 50 uA step, VREG back within 0.5 mV before the measuring windows open (20 ns) | at most 20 | 1 | ns | tt | 1 | 1 | met on the schematic |
+| VREG within 0.5 mV of its operating point over push's 1,002-cycle windows at 3.0 and 3.6 V (design review R1.4, R2.4) | at most 0.5 | 0.8457 | mV | ff_cold | 0.3198 | 0.8457 | missed on the schematic |
+| The 16 GHz spur with seeded mismatch of every device, 5 samples at tt (design review R1.5) | at most -25 | -33.55 | dBc | tt sample 2 | -59.14 | -33.55 | met on the schematic |
+| ILFT lock range below its free-running frequency, nominal VCO drive (frequency plan) | at least 2.5 | 2.5 | % | tt | 2.5 | 2.5 | met on the schematic |
+| ILFT lock range above its free-running frequency, nominal VCO drive (frequency plan) | at least 2.5 | 2.5 | % | tt | 2.5 | 2.5 | met on the schematic |
 | The ILFT still locks at +-2.5 % with the VCO drive 20 % low (design review R1.2, R2.3; 1 = both lock) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Phase noise at 1 MHz, 24.125 GHz, locked: Leeson at the VCO plus the FM term of the tuning network's resistor noise, plus 20 log 3 (design review R4.1: 3 dB inside the specification's -90) | at most -93 | -95.46 | dBc/Hz | ss_hot | -102.3 | -95.46 | met on the schematic |
-| As phase_noise_total, at tt | at most -96 | -102.3 | dBc/Hz | tt | -102.3 | -102.3 | met on the schematic |
-| VREG at least 1.50 V - 45 mV over 20 seeded mismatch samples of the LDO with its load (the plan's budget for the OTA's offset; every device is drawn) | at least 1.455 | 1.4893 | V | tt sample 1 | 1.4893 | 1.511 | met on the schematic |
-| VREG at most 1.50 V + 45 mV over 20 seeded mismatch samples of the LDO with its load (the plan's budget for the OTA's offset; every device is drawn) | at most 1.545 | 1.511 | V | tt sample 8 | 1.4893 | 1.511 | met on the schematic |
-| Least Vds - Vdsat over every RF tail and steering switch: DC with EN_VCO high and low, the injection pair's switch while driven (design review R4.3) | at least 50 | 58.055 | mV | ss_hot | 58.055 | 69.869 | met on the schematic |
-| VB within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.313 | ns | ss_hot | 0 | 3.313 | met on the schematic |
-| VBI within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.563 | ns | ss_hot | 0 | 3.563 | met on the schematic |
+| Phase noise at 1 MHz, 24.125 GHz, locked: Leeson at the VCO plus the FM term of the tuning network's resistor noise, plus 20 log 3 (design review R4.1: 3 dB inside the specification's -90) | at most -93 | -94.77 | dBc/Hz | ss_hot | -100.5 | -94.77 | met on the schematic |
+| As phase_noise_total, at tt | at most -96 | -100.5 | dBc/Hz | tt | -100.5 | -100.5 | met on the schematic |
+| VREG at least 1.50 V - 45 mV over 20 seeded mismatch samples of the LDO with its load (the plan's budget for the OTA's offset; every device is drawn) | at least 1.455 | 1.4845 | V | tt sample 19 | 1.4845 | 1.5103 | met on the schematic |
+| VREG at most 1.50 V + 45 mV over 20 seeded mismatch samples of the LDO with its load (the plan's budget for the OTA's offset; every device is drawn) | at most 1.545 | 1.5103 | V | tt sample 17 | 1.4845 | 1.5103 | met on the schematic |
+| Least Vds - Vdsat over every RF tail and steering switch: DC with EN_VCO high and low, the injection pair's switch while driven (design review R4.3) | at least 50 | 51.877 | mV | ss_cold | 51.877 | 59.895 | met on the schematic |
+| VB within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.2585 | ns | ss_hot | 0 | 3.2585 | met on the schematic |
+| VBI within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.5585 | ns | ss_hot | 0 | 3.5585 | met on the schematic |
 
-Not met (all on signoff/pending): rail_window (0.58 to 1.19 mV), load_step (62 uA at ff_hot, 121 at
-ff_cold), supply_shift (no value), pout_extracted (issue 7's -10 dBm: -11.85 at ss_hot; the
-specification's -12 is met) and model_freq (not built).
+Not met (all on signoff/pending): pout_extracted (issue 7's -10 dBm: -11.40 at ss_hot and -10.49 at
+ss_cold; the specification's -12 is met), load_step (50.52 uA at ff_cold), rail_window (0.504 to 0.846 mV
+at tt, ff_hot and ff_cold), supply_shift (a value at ss_cold only, 1.348 MHz) and model_freq (not built).
 
 ## Two commands
 

@@ -2,9 +2,8 @@
 
 The project's own table of the faults found in the plan and in the first cut: each finding of the design
 review (R1.1 to R4.5) and each case of the second review (S1 to S3), the bench, run or test that shows it,
-its figure now, and its state. Figures are from the CI run that README.md names (issue 7: `.ci/run` on a
-clean clone, SIGNOFF OPEN), whose circuits and benches are those of the clean-clone run of commit cbab1b4
-that preceded it (the same figures); another run is named where one is used. Every block of the macro is
+its figure now, and its state. Figures are from the CI run that README.md names (issue 7's second pass:
+`.ci/run` on a clean clone of commit 69e71d2, SIGNOFF OPEN); another run is named where one is used. Every block of the macro is
 simulated from its schematic; the drawn cores are judged on their own (signoff/vco_core.toml,
 ilft_core.toml).
 States: **fixed** (the evidence shows it at the corners named), **fixed at tt**, **open** (on
@@ -14,31 +13,31 @@ signoff/pending), **not built** (the part does not exist yet; on signoff/pending
 
 | ID | Finding, briefly | Fix in the design | Evidence (bench, row) | Figure at tt | State |
 |---|---|---|---|---|---|
-| R1.1 | The full-tail noise factor fails the phase-noise row for any design | F from .noise on the open loop with both copies' tails scaled to unity gain; equation 2.43 and the full-tail F printed beside it (benches/pn.py) | pn: f_db, f_eq243_db, f_bound_db; tests/test_phase_noise.py | tt: F 3.07 dB at unity gain (tail 0.61 mA), equation 2.43 5.08 dB, full-tail bound 6.31 dB; pn_1m_dbc -103.1 dBc/Hz | fixed (phase_noise at most -101.5 dBc/Hz, ss_hot) |
-| R1.2 | A class-C injection pair cannot reach the injection ratio | Tail-fed injection pair with steered tail (ilft_core), narrow class C from a 290 fF coupling (docs/failures.md, 18); r is measured, not assumed | ilft_lock at the corner's own VCO swing (R4.4): r_inj, r_inj_m20, r_inj_p20; rows lock_range_lo/hi, lock_low_drive | tt: r_inj 0.74 (0.56 at -20 % drive, 0.88 at +20 %); lock range at least 5 % each side (the search stops at 5 %) | fixed (every corner: r_inj 0.51 at ss_hot to 0.95 at ff_cold; the rows met) |
+| R1.1 | The full-tail noise factor fails the phase-noise row for any design | F from .noise on the open loop with both copies' tails scaled to unity gain; equation 2.43 and the full-tail F printed beside it (benches/pn.py) | pn: f_db, f_eq243_db, f_bound_db; tests/test_phase_noise.py | tt: F 3.08 dB at unity gain, equation 2.43 5.08 dB, full-tail bound 6.32 dB; pn_1m_dbc -103.0 dBc/Hz | fixed (phase_noise at most -101.5 dBc/Hz, ss_hot) |
+| R1.2 | A class-C injection pair cannot reach the injection ratio | Tail-fed injection pair with steered tail (ilft_core), narrow class C from a 290 fF coupling (docs/failures.md, 18); r is measured, not assumed | ilft_lock at the corner's own VCO swing (R4.4): r_inj, r_inj_m20, r_inj_p20; rows lock_range_lo/hi, lock_low_drive | tt: r_inj 0.74 (0.57 at -20 % drive, 0.89 at +20 %); locks at 2.5 % each side (the search stops at the budget) | fixed (every corner: r_inj 0.51 at ss_hot to 0.95 at ff_cold; the rows met) |
 | R1.3 | VCO tail and swing budget disagree; the pair saturates | Tail from the swing, 19 TU = 1.8 mA for Vd about 0.55 V; base coupling a = 0.45; pn gives no value above vbc_max_v 0.4 V | push: vbc_max_v (row soa_vbc, in band); swing at ff_cold; pn: vd_v | tt: vbc_max_v 0.214 V; Vd 0.55 V (pn) | fixed (soa_vbc at most 0.308 V in band; 0.362 V at the largest swing, ff_cold, where Vd is 0.80 V) |
-| R1.4 | Figures taken on a recovering rail | All RF tails steered into dummies; tails in saturation (R4.3); fast VB/VBI (R4.5); faster LDO loop; centre-tap filters for the tanks' 16 GHz current; push void above 0.5 mV or 0.1 MHz between its halves | push: vreg_dev_mv, iload_step_ua, halves_mhz (rows rail_window, load_step) | tt: vreg_dev_mv 0.90 mV, iload_step_ua 46.6 uA, halves 0.17 MHz | open: rail_window 0.58 (ss_hot) to 1.19 mV (ff_cold); load_step met at tt, ss_hot, ss_cold, missed at ff_hot (62 uA) and ff_cold (121 uA) (signoff/pending) |
-| R1.5 | The 16 GHz spur is judged on a symmetric netlist | Row spur16_mismatch: out.spur16_dbc over 5 seeded mismatch samples of every device at tt | out (samples) | samples -45.7, -42.0 (sample 2: its operating point needed the rshunt retry; failure 52), -32.4, -54.4, -37.2 dBc in the run of cbab1b4 | fixed (worst -32.4 dBc against -25) |
-| R2.1 | The injection pair conducts at Vce about 1.8 V | Tail-fed pair, emitters near 0.45 V; ILFT swing under 0.3 V a side; band-code step at 30 ns (bench relock) | push: vce_on_max_v (row soa_vce, in band); relock at ff_cold (rows soa_vce_relock, relock_lock); `make corners` runs relock at all five | tt: vce_on_max_v 1.18 V; relock at ff_cold (code 3 to 2): 1.283 V, relocked 10 ns after the step | fixed (soa_vce at most 1.283 V, ff_cold) |
+| R1.4 | Figures taken on a recovering rail | All RF tails steered into dummies; tails in saturation (R4.3); fast VB/VBI (R4.5); faster LDO loop; centre-tap filters for the tanks' 16 GHz current; a cascoded buffer tail (failure 66); the LDO's output-impedance peak damped (failure 68); push void above 0.5 mV or 0.1 MHz between its halves | push: vreg_dev_mv, iload_step_ua, halves_mhz (rows rail_window, load_step) | tt: vreg_dev_mv 0.504 mV, iload_step_ua 26.2 uA, halves 0.195 MHz | open: rail_window met at ss_hot (0.320 mV) and ss_cold (0.489), missed at tt (0.504), ff_hot (0.595) and ff_cold (0.846); load_step met at four corners, missed at ff_cold (50.52 uA) (signoff/pending) |
+| R1.5 | The 16 GHz spur is judged on a symmetric netlist | Row spur16_mismatch: out.spur16_dbc over 5 seeded mismatch samples of every device at tt | out (samples) | samples -49.4, -33.6, -55.5, -59.1, -39.3 dBc | fixed (worst -33.6 dBc against -25) |
+| R2.1 | The injection pair conducts at Vce about 1.8 V | Tail-fed pair, emitters near 0.45 V; ILFT swing under 0.3 V a side; band-code step at 30 ns (bench relock) | push: vce_on_max_v (row soa_vce, in band); relock at ff_cold (rows soa_vce_relock, relock_lock); `make corners` runs relock at all five | tt: vce_on_max_v from push; relock at ff_cold (code 3 to 2): 1.282 V, relocked 10 ns after the step | fixed (soa_vce at most 1.282 V in band, 1.289 V at the largest swing, ff_cold) |
 | R2.2 | EN_VCO low leaves a zero-current pair and a live carrier | Every RF tail of the VCO and ILFT steered into a dummy, 20 uA of trickle per HBT; the buffer's tail is no longer steered (R4.3), since nothing drives it with the VCO stopped | the macro's operating point (EN_VCO low) at every corner; ilft_lock: mute_dbm (EN low with an ideal 8 GHz drive left on) | ilft_lock mute_dbm -43.3 dBm at tt (-73.5 before the buffer lost its steering): the ILFT's tank still passes the ideal drive's harmonics to the buffer; in the macro the VCO itself stops | fixed for the macro (the VCO stops); ilft_lock's mute case now reads only the leak of a drive that the macro never has with EN_VCO low |
-| R2.3 | The lock range collapses at the slow corners | Injection ratio r; code chosen by VCO coverage and ILFT detuning together (lo24lib.trim); ilft_lock driven at each corner's own VCO swing with the bias block (R4.4) | band (row band_cover); ilft_lock (rows lock_range_lo/hi, lock_low_drive) | tt: cover_mhz 104.7 (code 2); r_inj 0.74 at the VCO's 0.29 V | fixed (band_cover least 104.7 MHz, tt; r_inj 0.51 to 0.95, lock at least 5 % each side and at -20 % drive at every corner) |
-| R2.4 | Frequency measured on a recovering rail | As R1.4; push valid only with vreg_dev_mv at most 0.5 mV and its halves within 0.1 MHz (R4.5) | push | tt: 0.90 mV and 0.17 MHz: no shift printed (measured 0.33 MHz, estimate 0.38 MHz) | open with R1.4 (signoff/pending: supply_shift) |
-| R2.5 | Power-up and reference faults untested | VREF pull-down; the reference is a follower from VREF with one DC solution (failure 33); ldo_start's cases, the open VREF leaking through 10 Mohm (failure 36) | ldo_start (rows vreg_peak, vreg_open); fault ldo_vref_pulldown_removed | tt: vreg_peak_v 1.4998 V, vreg_open_v 5.9e-9 V | fixed (vreg_peak at most 1.5016 V; vreg_open at most 2.3e-7 V; the fault reads 1.20 to 1.32 V) |
-| R3.1 | The capless LDO cannot reach 15 dB of rejection | Cascoded pass device with its gate filtered to VDD; current-buffer compensation, 40 copies (failure 34) | psr (rows psr_10k, psr_all, psr_1m); ldo_loop (row ldo_pm); faults ldo_cascode_gate_to_vss, ldo_comp_shrunk | tt: psr_10k 54.6 dB, psr_min 21.2 dB, psr_1m 36.8 dB, pm 61.0 deg | fixed (least psr_10k 51.6 dB ss_cold, psr_all 18.7 dB ss_hot, psr_1m 36.0 dB ff_hot, pm 57.6 deg ff_cold) |
-| R3.2 | The rail is not at its operating point during macro runs | As R1.4 | macro: vreg_0ns_v to vreg_60ns_v | tt: 1.501 V at 0, 20, 40 and 60 ns; vreg_dev_mv 0.42 over 40-60 ns | open with R1.4 |
-| R3.3 | F of 6 dB cannot be met; the tail overdrives the swing | Unity-gain F; tail by the swing; 8 emitter units a side | pn: f_db; each noise source's share at f0 (share_*_pct, from the .noise run's per-device totals) | tt: F 3.07 dB; shares: the VCO coil 30.7 %, the pair 42.5 %, band switch xms1 8.8 %, replica copy 4.9 %, ILFT 4.3 % | fixed (F and the shares printed at every corner) |
+| R2.3 | The lock range collapses at the slow corners | Injection ratio r; code chosen by VCO coverage and ILFT detuning together (lo24lib.trim); ilft_lock driven at each corner's own VCO swing with the bias block (R4.4) | band (row band_cover); ilft_lock (rows lock_range_lo/hi, lock_low_drive) | tt: cover_mhz 104.7 (code 2); r_inj 0.74 at the VCO's 0.29 V | fixed (band_cover least 104.7 MHz, tt; r_inj 0.51 to 0.95; lock at 2.5 % each side and at -20 % drive at every corner) |
+| R2.4 | Frequency measured on a recovering rail | As R1.4; push valid only with vreg_dev_mv at most 0.5 mV and its halves within 0.1 MHz (R4.5) | push | tt: 0.504 mV and 0.195 MHz: no shift printed (estimate 1.10 MHz) | open with R1.4: a value at ss_cold only, 1.348 MHz (signoff/pending: supply_shift) |
+| R2.5 | Power-up and reference faults untested | VREF pull-down; the reference is a follower from VREF with one DC solution (failure 33); ldo_start's cases, the open VREF leaking through 10 Mohm (failure 36) | ldo_start (row vreg_peak); ldo_open (row vreg_open); fault ldo_vref_pulldown_removed | tt: vreg_peak_v 1.4956 V | fixed (vreg_peak at most 1.4971 V; vreg_open at most 1.2e-7 V; the fault caught in the faults check) |
+| R3.1 | The capless LDO cannot reach 15 dB of rejection | Cascoded pass device with its gate filtered to VDD; current-buffer compensation, 84 copies (failures 34, 68) | psr (rows psr_10k, psr_all, psr_1m); ldo_loop (row ldo_pm); faults ldo_cascode_gate_to_vss, ldo_comp_shrunk | tt: psr_10k 52.3 dB, psr_min 17.1 dB, psr_1m 36.4 dB, pm 65.5 deg (the lesser of 10 and 40 mA) | fixed (least psr_10k 49.4 dB, psr_all 16.2 dB, psr_1m 34.9 dB at ss_hot, pm 63.7 deg at ss_cold; the LDO changes of failure 68 took 2.5 dB of psr_all) |
+| R3.2 | The rail is not at its operating point during macro runs | As R1.4 | macro: vreg_0ns_v to vreg_60ns_v | macro tt: vreg_dev_mv 0.42 over 40-60 ns | open with R1.4 |
+| R3.3 | F of 6 dB cannot be met; the tail overdrives the swing | Unity-gain F; tail by the swing; 8 emitter units a side | pn: f_db; each noise source's share at f0 (share_*_pct, from the .noise run's per-device totals) | tt: F 3.08 dB; shares: the VCO coil 30.2 %, the pair 41.8 %, band switch xms1 8.7 %, replica copy 4.9 %, ILFT 4.3 % | fixed (F and the shares printed at every corner) |
 | R3.4 | The injection pair exceeds BVCEO; the lock range is overstated | As R1.2, R2.1 and R4.4 | ilft_lock; push, swing, relock: vce_on_max_v | as R1.2, R2.1 | as R1.2, R2.1 |
-| R3.5 | The simulation budget contradicts CI | Macro runs at 1 ps and 30 ns, kicked 6 ns trim runs, codes predicted from two, band without interpolation points, macro rows from push (failure 31) | docs/cost.md (the CI run) | not recorded yet (docs/cost.md is not written) | open (signoff/pending: ci_time) |
-| R4.1 | The tuning network's resistor noise frequency-modulates the VCO | Gate resistors 21 to 2 kohm, VVAR's capacitor 5 to 20 pF, VT's resistor 2.1 to 0.3 kohm (failure 43); pn prints the FM term (benches/fm_noise.py) and Leeson plus FM | pn: fm_1m_dbc, pn_total_1m_dbc (rows phase_noise_total at most -93 at every corner, phase_noise_total_typ at most -96 at tt) | tt: FM -110.3, Leeson -103.1, total -102.3 dBc/Hz | fixed (total at most -95.5 dBc/Hz, ss_hot: FM -96.7 there) |
-| R4.2 | The macro deck runs tt's band code and VTUNE at every corner | Every command bench trims at its corner; the macro's rail and SOA rows come from push's two in-band runs; bench swing (code 0, VTUNE 1.2 V) at ff_cold | push (rows soa_vce, soa_vbc, load_step, rail_window); swing (rows soa_vce_swing, soa_vbc_swing) | swing at ff_cold: 27.10 GHz, Vd 0.80 V, vce 1.301 V, vbc 0.362 V | fixed (soa_vbc at most 0.308 V in band, 0.362 V at the largest swing) |
-| R4.3 | The tails and steering switches lack headroom | 60 um tail units, wider switches, temperature-tracking VCAS; the buffer's tail unsteered (failure 38) | tails: tail_margin_min_mv (row tail_margin, at least 50 mV); fault tail_narrow | tt: 69.9 mV | fixed (at least 58.1 mV, ss_hot) |
-| R4.4 | ilft_lock drives and biases the ILFT unlike the macro | ilft_lock.py measures the corner's own VCO swing (code 1, VTUNE 0.6 V) and drives at it and +-20 %, with the bias block and its VVAR; the vco bench runs on the bias block with the ILFT core as its load | ilft_lock (rows lock_range_lo, lock_range_hi, lock_low_drive) | tt: swing 0.29 V a side (0.38 before), r_inj 0.74 (0.56 at -20 %) | fixed (all three rows at every corner; swing 0.217 V at ss_cold to 0.359 V at ff_hot) |
-| R4.5 | The output frequency drifts through the measuring windows; pushing three times the plan | PMOS source followers for VB and VBI, shorter steering edges (failure 40); push void unless its halves agree within 0.1 MHz; push prints line regulation x pushing | bias: vb_settle_ns, vbi_settle_ns (rows at most 5 ns); push: halves_mhz, shift_est_mhz | tt: VB within 1 mV throughout; push halves 0.17 MHz, pushing -0.84 MHz/mV, estimate 0.38 MHz | fixed for VB and VBI (at most 3.6 ns, ss_hot); open for push (halves 0.12 to 0.76 MHz: the rail, R1.4) |
+| R3.5 | The simulation budget contradicts CI | Macro runs at 1 ps and 30 ns, kicked 6 ns trim runs, codes predicted from two, band without interpolation points, macro rows from push (failure 31); tank noise held 10 and 20 ps, not 1 and 10 ps, ldo_start at a 10 ns step, the open-VREF case as its own bench, ilft_lock's search to the budget (failure 55) | docs/cost.md (the CI run) | 225 core-minutes, 34.9 minutes of wall time (docs/cost.md; 510 before issue 7) | open (signoff/pending: ci_time) |
+| R4.1 | The tuning network's resistor noise frequency-modulates the VCO | Gate resistors 21 to 2 kohm, VVAR's capacitor 5 to 20 and then 60 pF, VT's resistor 2.1 to 0.3 kohm (failures 43, 69); pn prints the FM term (benches/fm_noise.py) and Leeson plus FM | pn: fm_1m_dbc, pn_total_1m_dbc (rows phase_noise_total at most -93 at every corner, phase_noise_total_typ at most -96 at tt) | tt: FM -104.2, Leeson -103.0, total -100.5 dBc/Hz | fixed (total at most -94.8 dBc/Hz, ss_hot: FM -95.8 there) |
+| R4.2 | The macro deck runs tt's band code and VTUNE at every corner | Every command bench trims at its corner; the macro's rail and SOA rows come from push's two in-band runs; bench swing (code 0, VTUNE 1.2 V) at ff_cold | push (rows soa_vce, soa_vbc, load_step, rail_window); swing (rows soa_vce_swing, soa_vbc_swing) | swing at ff_cold: vce 1.289 V, vbc 0.359 V | fixed (soa_vbc at most 0.320 V in band, 0.359 V at the largest swing) |
+| R4.3 | The tails and steering switches lack headroom | 60 um tail units, wider switches, temperature-tracking VCAS; the buffer's tail unsteered (failure 38) and cascoded (failure 66), its cascode's margin in the figure | tails: tail_margin_min_mv (row tail_margin, at least 50 mV); fault tail_narrow | tt: 55.7 mV | fixed (at least 51.9 mV, ss_cold, the buffer's tail) |
+| R4.4 | ilft_lock drives and biases the ILFT unlike the macro | ilft_lock.py measures the corner's own VCO swing (code 1, VTUNE 0.6 V) and drives at it and +-20 %, with the bias block and its VVAR; the vco bench runs on the bias block with the ILFT core as its load | ilft_lock (rows lock_range_lo, lock_range_hi, lock_low_drive) | tt: swing 0.29 V a side, r_inj 0.74 (0.57 at -20 %) | fixed (all three rows at every corner; swing 0.217 V at ss_cold to 0.360 V at ff_hot) |
+| R4.5 | The output frequency drifts through the measuring windows; pushing three times the plan | PMOS source followers for VB and VBI, shorter steering edges (failure 40); push void unless its halves agree within 0.1 MHz; push prints line regulation x pushing | bias: vb_settle_ns, vbi_settle_ns (rows at most 5 ns); push: halves_mhz, shift_est_mhz | tt: VB within 1 mV throughout; push halves 0.195 MHz, pushing -1.44 MHz/mV, estimate 1.10 MHz | fixed for VB and VBI (at most 3.6 ns, ss_hot); open for push (halves 0.025 to 0.244 MHz, met at ss_cold and ff_hot: NB and VVAR, failure 69) |
 
 ## Second review (issue 5): cases found by reading the plan
 
 | ID | Case, briefly | What was done | Evidence | State |
 |---|---|---|---|---|
-| S1 | Tank-lead inductance (about 40 pH on a 150 pH ILFT coil) is never simulated and can pull the ILFT out of lock | Held for the plan. The cores are drawn (make core), and layout/leads.py computes each tank lead from the drawn geometry: 67.3 pH differential for the VCO's 75 um lead, 9.0 pH for the ILFT's 27 um lead (its tank devices sit by the coil pins). The leads go in series with the coils, lowered by them, when the extracted cores enter the macro's runs | make core (lead figures) | open (signoff/pending: lead_inductance, layout_core) |
-| S2 | Start-up overshoot, LDO stability and HBT over-voltage are printed but judged by no row | Held for the plan. Rows vreg_peak (at most 1.60 V over all start-up cases), ldo_pm (at least 45 deg), soa_vce (at most 1.5 V), soa_vbc (at most 0.4 V), at all five corners, now in band (R4.2), with the largest swing and a band step at ff_cold | ldo_start, ldo_loop, push, swing, relock | fixed: vreg_peak at most 1.5016 V, ldo_pm at least 57.6 deg, soa_vce at most 1.301 V, soa_vbc at most 0.362 V |
-| S3 | An LDO that meets its budget can leave supply_shift and model_freq without a value | Held for the plan. Budget of the load change from EN_VCO low to locked: 50 uA (row load_step); ldo_step's second case steps 50 uA and row en_recover asks VREG back within 0.5 mV in 20 ns; row rail_window asks VREG within 0.5 mV over push's windows | ldo_step: en_settle_ns; push: iload_step_ua, vreg_dev_mv | en_recover fixed (at most 11.6 ns, ss_hot, from a DC operating point that converges at every corner); load_step open at ff_hot (62 uA) and ff_cold (121 uA); rail_window open at every corner (0.58 to 1.19 mV) (signoff/pending) |
+| S1 | Tank-lead inductance (about 40 pH on a 150 pH ILFT coil) is never simulated and can pull the ILFT out of lock | Held for the plan. The cores are drawn (make core), and layout/leads.py computes each tank lead from the drawn geometry: 67.3 pH differential for the VCO's 75 um lead, 9.0 pH for the ILFT's 27 um lead (its tank devices sit by the coil pins). The retrim for the extracted path is computed: coils 0.5327 nH and 141 pH, fixed cmim 15.81 and 9.83 um, the leads as inductors in series (failure 61); not applied while the macro's rows run the schematic cores | make core (lead figures) | open (signoff/pending: lead_inductance, layout_core) |
+| S2 | Start-up overshoot, LDO stability and HBT over-voltage are printed but judged by no row | Held for the plan. Rows vreg_peak (at most 1.60 V over all start-up cases), ldo_pm (at least 45 deg), soa_vce (at most 1.5 V), soa_vbc (at most 0.4 V), at all five corners, now in band (R4.2), with the largest swing and a band step at ff_cold | ldo_start, ldo_loop, push, swing, relock | fixed: vreg_peak at most 1.4971 V, ldo_pm at least 63.7 deg, soa_vce at most 1.289 V, soa_vbc at most 0.359 V |
+| S3 | An LDO that meets its budget can leave supply_shift and model_freq without a value | Held for the plan. Budget of the load change from EN_VCO low to locked: 50 uA (row load_step); ldo_step's second case steps 50 uA and row en_recover asks VREG back within 0.5 mV in 20 ns; row rail_window asks VREG within 0.5 mV over push's windows | ldo_step: en_settle_ns; push: iload_step_ua, vreg_dev_mv | en_recover fixed (1 ns at every corner: the 50 uA step droops VREG only 0.37 to 0.47 mV, inside the 0.5 mV band); load_step open at ff_cold (50.52 uA); rail_window open at tt, ff_hot and ff_cold (0.504 to 0.846 mV) (signoff/pending) |
