@@ -138,7 +138,7 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     - The macro's rows judged in band (soa_vce, soa_vbc, load_step, rail_window) come from push's two runs
       at each corner's own code and VTUNE (design review R4.2), so the macro bench (now trimmed too) is
       judged at tt only (typ_lock, input_power) and `make corners` runs it at every corner.
-    The result is not measured yet: the CI run of this issue was stopped in its faults check (README.md).
+    The result was not measured in that run (its faults check was stopped); see "ci_time" below.
 
 ### LDO
 32. ldo_step's and psr's operating point failed at ss_cold (failure 28's workarounds, reltol and gear, only
@@ -400,3 +400,8 @@ table complete) and the CI run that README.md names, which has the same circuits
 - Issue 7: failure 31's changes; not measured yet (the CI run was stopped in its faults check). The cores' own rows first ran a
   10 ns transient of the extracted VCO at three corners, about 25 minutes each on a loaded machine; they
   now use a small-signal loop gain (seconds).
+- Issue 7, second pass: failures 55 and 56 (breakpoints, ldo_start's step, ldo_open, ilft_lock's search,
+  the trim's steps). The CI run of commit 69e71d2 (`.ci/run` on a clean clone, alone on the machine, 2026-12-21
+  from 13:25 UTC): 225 core-minutes and 34.9 minutes of wall time, against 200 (docs/cost.md: push 54, out
+  41 with its five mismatch samples, band 35, pn 30, ilft_lock 27). Still missed: push's two 66 ns runs
+  a corner are a quarter of it (signoff/pending: ci_time).
