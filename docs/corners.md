@@ -79,6 +79,35 @@ the buffer and the LDO); their own short benches (vco, ilft_lock) were not run a
 of these crossings was run again on the circuits of issue 7's second pass (the LDO, the buffer and VVAR
 changed): issue 2 stays open until they are.
 
+### The crossings again, on the second pass' circuits
+Run after the CI run of commit 69e71d2, on its circuits (2026-12-21 from 14:10 UTC, `signoff sim` through a
+scratch configuration that adds the crossings below to the locked corners; nothing else on the machine
+but these runs): the LDO's decks (ldo_start, ldo_open, ldo_step, ldo_loop, psr), bias and tails at six
+crossings, and band and ilft_lock at the two supply crossings. hbt follows the passives here.
+
+| Crossing | process | res, cap, hbt | VDD | temp | What failed |
+|---|---|---|---|---|---|
+| fast and hot at low supply (ff_hot_lv) | ff | bcs | 3.0 V | 105 C | nothing |
+| slow and cold at high supply (ss_cold_hv) | ss | wcs | 3.6 V | -40 C | nothing |
+| slow transistors, fast passives, cold (ss_bcs_cold) | ss | bcs | 3.0 V | -40 C | nothing |
+| slow transistors, fast passives, hot (ss_bcs_hot) | ss | bcs | 3.0 V | 105 C | nothing |
+| fast transistors, slow passives, cold (ff_wcs_cold) | ff | wcs | 3.6 V | -40 C | nothing |
+| fast transistors, slow passives, hot (ff_wcs_hot) | ff | wcs | 3.6 V | 105 C | tail_margin 32.1 mV (row: at least 50) |
+
+- LDO: psr_10k at least 50.4 dB, psr_all 16.1 to 18.0 dB (limit 15), psr_1m at least 33.5 dB, ldo_pm 58.0
+  to 75.4 deg, vreg_peak at most 1.4967 V, vreg_open at most 1.1e-7 V, en_recover 1 ns at all six.
+- Bias and tails: VB and VBI settle in at most 3.4 ns; tail_margin 51.9 (ss_cold_hv) to 60.8 mV, except
+  ff_wcs_hot: 32.1 mV, the ILFT's injection-pair switch while driven (inj_s_mv), with the buffer's cascode
+  at 39.7 mV and the injection switch's dummy side at 47.6 mV also under 50; every other tail and switch
+  keeps at least 59.6 mV. Listed: signoff/pending crossing_ff_wcs_hot.
+- band: ff_hot_lv code 3, locked at both ends, 23.440 to 24.824 GHz, cover 560 MHz, with no operating-point
+  retry (the failure of cbab1b4's run there is gone with the LDO's new circuit); ss_cold_hv code 0, cover
+  512.5 MHz.
+- ilft_lock: every lock row met at both (lock at 2.5 % each side and at -20 % drive; VCO swing 0.357 and
+  0.221 V a side).
+- vco was not run at the crossings (no row uses it; the VCO ran in band's and ilft_lock's runs there).
+
+
 ## Mismatch
 signoff runs a row with `samples = N` at tt N more times, each with its own seed (`.option seed=N`) and
 with every model library switched to its mismatch section (signoff's header: `mos_tt_mismatch`,
