@@ -336,9 +336,9 @@ the merged tree (2026-12-21), and scratch decks on their run folders; each figur
 70. At the crossing of fast transistors with slow passives at 105 C and 3.6 V (issue 2; docs/corners.md),
     tail_margin read 32.1 mV: the ILFT's injection-pair switch while driven, with the buffer's new cascode
     at 39.7 mV and the injection switch's dummy side at 47.6 mV (tails, run after the CI run of 69e71d2 on
-    its circuits). The locked corners pair slow passives with slow transistors, so the switches' gate level
-    (VCAS, which tracks the transistors) and the emitters' level (set through rppd and the passives) never
-    met this way there. Not fixed (signoff/pending: crossing_ff_wcs_hot). At the crossing fast and hot at
+    its circuits). A likely cause, not checked yet: the locked corners pair slow passives with slow
+    transistors, so the switches' gate level (VCAS, which tracks the transistors) and the emitters' level
+    (set through rppd and the passives) never met this way there. Not fixed (signoff/pending: crossing_ff_wcs_hot). At the crossing fast and hot at
     3.0 V, where failure 52's operating point failed, band now converges without a retry on the LDO of
     failure 68.
 
