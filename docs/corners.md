@@ -73,7 +73,8 @@ runs on the LDO's and bias block's final circuits, band on commit cbab1b4's):
   MHz (slow transistors, fast passives), 510.4 MHz (fast transistors, slow passives). Fast and hot at 3.0 V:
   the macro's operating point failed with every option set of the time (failure 52); with the rshunt set
   since added it converges (a 0.05 ns run of the same deck), but band was not run there again. Listed:
-  signoff/pending crossing_ff_hot_lv (the cause, the LDO OTA's enable under gmin stepping, is open).
+  signoff/pending crossing_ff_hot_lv (the cause, the LDO OTA's enable under gmin stepping, is open). On the
+  second pass' circuits band converges there without a retry (below), and the entry is off the list.
 The VCO and ILFT cores were judged at these crossings only through band (which runs both, locked, with
 the buffer and the LDO); their own short benches (vco, ilft_lock) were not run at the crossings. None
 of these crossings was run again on the circuits of issue 7's second pass (the LDO, the buffer and VVAR

@@ -224,7 +224,8 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     2). Cause: as failure 33, the OTA's enable comparator must jump from "off" to "regulating" during gmin
     stepping. Fix at the simulator, not at the cause: "klu rshunt=1e12" (1e12 ohm from every node, 1.5 pA at
     1.5 V) converged both, as did "gmin=1e-10" without KLU for the sample; both sets are added to
-    lo24lib.OP_RETRIES. The cause stays open (signoff/pending: crossing_ff_hot_lv).
+    lo24lib.OP_RETRIES. The cause stays open (then listed as crossing_ff_hot_lv; on the LDO of failure 68
+    band converges there without a retry: failure 70).
 53. tail_margin, vb_settle and vbi_settle could not be judged in that run: their decks run on an ideal 1.5
     V rail and never use {vdd}, which the corners set. Fix: each row says why in its reason.
 
@@ -232,7 +233,8 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
     VTUNE 0.7148 V), 14 MHz above the band, and ss_cold's at 24.192 GHz; ss_hot, ff_hot and ff_cold land
     within 30 MHz. Cause: code 2 at tt rises from 24.01 to 24.31 GHz at the output between the trim points
     at VTUNE 0.6 and 0.9 V, and linear interpolation misses the S-curve's shape there. Not fixed
-    (signoff/pending: trim_target): one secant step on a fast run at the interpolated VTUNE would do.
+    (then listed as trim_target): one secant step on a fast run at the interpolated VTUNE would do.
+    Fixed since: failure 56.
 
 ### Cost, second pass (issue 7)
 55. Breakpoints and fixed steps cost more than the circuits did. Each new value of a trrandom source is a
@@ -310,7 +312,7 @@ the merged tree (2026-12-21), and scratch decks on their run folders; each figur
     (5 corners, 3.0 and 3.6 V, codes 0 and 3) fell back in 4 to 6 of 20 cases. Fix: benches/macro.sp sets
     the fallback's time to 200 us (optran), which settles every node (VVAR 0.9005 V in the same deck), and
     run_converging prints when the fallback was used. The cause, the LDO enable's DC solution under gmin
-    stepping, is open (crossing_ff_hot_lv).
+    stepping, is open: push's run at ff_cold, 3.0 V still needs the option retries (CI run of 69e71d2).
 66. The buffer's uncascoded tail made most of the rail's load step: gds about 6 mS while its emitters rise
     35 mV under drive, +207 of +260 uA (ideal-rail scratch deck, ff_cold, 40 to 60 ns). Fix: a 9600 / 0.5
     um cascode on a replica gate bias, bases at 0.86 VREG from an rppd divider, 38 fF couplings: the buffer
