@@ -28,7 +28,8 @@ alone on the machine (the CI run of issue 7's second pass). `make check` ran the
 drawn cores' own sign-off (SIGNOFF PASS for vco_core and ilft_core) and `signoff run signoff/lo24.toml`,
 which ended SIGNOFF OPEN: its spec check passed 30 of 35 items, every failure on signoff/pending, and its
 faults check passed 5 of 5 (each planted fault failed its row). It took 34.9 minutes of wall time and 225
-core-minutes of CPU time, against the plan's 200 (docs/cost.md, generated from this run). The table is
+core-minutes of CPU time, against the plan's 200 (docs/cost.md, generated from this run; a second
+clean-clone run, of commit c95628a, gave the same table in 37.9 minutes and 245 core-minutes). The table is
 copied unchanged from the file that run wrote (build/signoff/lo24/spec/table.md; not committed). Each row
 holds at all five corners unless it names fewer; "Where" is the worst corner. The macro's blocks are
 simulated from their schematics; the drawn cores are judged on their own. ilft_lock's lock-range search

@@ -414,5 +414,7 @@ table complete) and the CI run that README.md names, which has the same circuits
 - Issue 7, second pass: failures 55 and 56 (breakpoints, ldo_start's step, ldo_open, ilft_lock's search,
   the trim's steps). The CI run of commit 69e71d2 (`.ci/run` on a clean clone, alone on the machine, 2026-12-21
   from 13:25 UTC): 225 core-minutes and 34.9 minutes of wall time, against 200 (docs/cost.md: push 54, out
-  41 with its five mismatch samples, band 35, pn 30, ilft_lock 27). Still missed: push's two 66 ns runs
-  a corner are a quarter of it (signoff/pending: ci_time).
+  41 with its five mismatch samples, band 35, pn 30, ilft_lock 27). A second clean-clone run, of commit
+  c95628a (docs only after 69e71d2; the same table), took 245 core-minutes and 37.9 minutes: the machine's
+  own spread is about 9 %. Still missed: push's two 66 ns runs a corner are a quarter of it
+  (signoff/pending: ci_time).
