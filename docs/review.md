@@ -27,7 +27,7 @@ signoff/pending), **not built** (the part does not exist yet; on signoff/pending
 | R3.2 | The rail is not at its operating point during macro runs | As R1.4 | macro: vreg_0ns_v to vreg_60ns_v | macro tt: vreg_dev_mv 0.42 over 40-60 ns | open with R1.4 |
 | R3.3 | F of 6 dB cannot be met; the tail overdrives the swing | Unity-gain F; tail by the swing; 8 emitter units a side | pn: f_db; each noise source's share at f0 (share_*_pct, from the .noise run's per-device totals) | tt: F 3.08 dB; shares: the VCO coil 30.2 %, the pair 41.8 %, band switch xms1 8.7 %, replica copy 4.9 %, ILFT 4.3 % | fixed (F and the shares printed at every corner) |
 | R3.4 | The injection pair exceeds BVCEO; the lock range is overstated | As R1.2, R2.1 and R4.4 | ilft_lock; push, swing, relock: vce_on_max_v | as R1.2, R2.1 | as R1.2, R2.1 |
-| R3.5 | The simulation budget contradicts CI | Macro runs at 1 ps and 30 ns, kicked 6 ns trim runs, codes predicted from two, band without interpolation points, macro rows from push (failure 31); tank noise held 10 and 20 ps, not 1 and 10 ps, ldo_start at a 10 ns step, the open-VREF case as its own bench, ilft_lock's search to the budget (failure 55) | docs/cost.md (the CI run) | 225 core-minutes, 34.9 minutes of wall time (docs/cost.md; 510 before issue 7) | open (signoff/pending: ci_time) |
+| R3.5 | The simulation budget contradicts CI | Macro runs at 1 ps and 30 ns, kicked 6 ns trim runs, codes predicted from two, band without interpolation points, macro rows from push (failure 31); tank noise held 10 and 20 ps, not 1 and 10 ps, ldo_start at a 10 ns step, the open-VREF case as its own bench, ilft_lock's search to the budget (failure 55) | docs/cost.md (the CI run) | 225 core-minutes, 34.9 minutes of wall time (docs/cost.md; 245 and 37.9 in a second clean-clone run with the same table; 510 before issue 7) | open (signoff/pending: ci_time) |
 | R4.1 | The tuning network's resistor noise frequency-modulates the VCO | Gate resistors 21 to 2 kohm, VVAR's capacitor 5 to 20 and then 60 pF, VT's resistor 2.1 to 0.3 kohm (failures 43, 69); pn prints the FM term (benches/fm_noise.py) and Leeson plus FM | pn: fm_1m_dbc, pn_total_1m_dbc (rows phase_noise_total at most -93 at every corner, phase_noise_total_typ at most -96 at tt) | tt: FM -104.2, Leeson -103.0, total -100.5 dBc/Hz | fixed (total at most -94.8 dBc/Hz, ss_hot: FM -95.8 there) |
 | R4.2 | The macro deck runs tt's band code and VTUNE at every corner | Every command bench trims at its corner; the macro's rail and SOA rows come from push's two in-band runs; bench swing (code 0, VTUNE 1.2 V) at ff_cold | push (rows soa_vce, soa_vbc, load_step, rail_window); swing (rows soa_vce_swing, soa_vbc_swing) | swing at ff_cold: vce 1.289 V, vbc 0.359 V | fixed (soa_vbc at most 0.320 V in band, 0.359 V at the largest swing) |
 | R4.3 | The tails and steering switches lack headroom | 60 um tail units, wider switches, temperature-tracking VCAS; the buffer's tail unsteered (failure 38) and cascoded (failure 66), its cascode's margin in the figure | tails: tail_margin_min_mv (row tail_margin, at least 50 mV); fault tail_narrow | tt: 55.7 mV | fixed (at least 51.9 mV, ss_cold, the buffer's tail) |
