@@ -255,7 +255,11 @@ Attempts at a missed limit of the specification are recorded at the end (what ch
       tt, in 0.26 of the time (45 against 176 s for the deck of five cases); at the five corners vreg_peak
       reads 1.4988 to 1.5016 V and t_start at most 19.36 us, as in the CI run of 95c8d8e (1.5016 V, 19.4 us).
     - The open-VREF case is its own bench, ldo_open, so that the fault on the VREF pull-down reruns one
-      run of 40 us, not five.
+      run of 40 us, not five. Its operating point, at t = 0 with VDD and EN_LDO at 0 V and VREF on 10 Mohm,
+      converges only by ngspice's transient fallback (signoff notes it in the CI run of 69e71d2); the
+      figure is VREG 40 us later, after VDD's edge and the EN step, so the start state bears on it only
+      through the 10 Mohm node's first microseconds. Not mended: a defined start (VREF's pin at 0 V through
+      the leakage at t = 0) would remove the fallback.
     - ilft_lock's lock-range search stops at the budget, 2.5 % each side (one run a side, and one more at
       1.25 % where 2.5 % does not lock), where it went on to 5 %: two to four runs of 12 ns fewer a corner.
       lock_lo_pct and lock_hi_pct now read 2.5 for "at least 2.5"; the width beyond the budget is left to the
