@@ -30,9 +30,9 @@ VB1 b1 0 0
 VB0 b0 0 0
 VTUNE vtune 0 0.6
 xvco cp cn vrc 0 nb vb env envb b0 b1 vtune vvar vco_core
-xlv cp cn vrc coil l=0.6n q=15 f0=8e9
+xlv cp cn vrc coil l=0.5327n q=15 f0=8e9 lead=67.3p
 xilft tp tn cp cn vrc 0 nb vb vbi env envb b0 b1 vtune vvar ilft_core
-xli tp tn vrc coil l=150p q=15 f0=24e9
+xli tp tn vrc coil l=141p q=15 f0=24e9 lead=9.0p
 xbuf tp tn outp outn vrc 0 nb vb env envb outbuf
 rlp outp 0 50
 rln outn 0 50

@@ -9,7 +9,7 @@ ilft_core_osc: the drawn ilft_core alone on its coil, free-running, ideal bias, 
 * Small-signal: a transient of the extracted core (one MOS a finger: 1872) costs tens of minutes.
 * Figures: f_ss_ghz, g_off_ms, g_on_ms, loop_gain.
 .param code=2 vt=0.6 vvar=0.9 envon=0
-xl TP TN VREG coil l=150p q=15 f0=24e9
+xl TP TN VREG coil l=141p q=15 f0=24e9 lead=9.0p
 xdut TP TN CP CN VREG VSS NB VB VBI ENV ENVB B0 B1 VTUNE VVAR ilft_core
 vvss VSS 0 0
 vvreg VREG 0 1.5

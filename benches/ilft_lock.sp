@@ -37,7 +37,7 @@ ilft_lock: ILFT core on its coil, driven from an ideal 8 GHz source, with the ou
 
 .param adrv=0.283 fdrv=8.3e9 envon=1 b0sel=1 b1sel=0 vtv=0.6
 
-xl TP TN VREG coil l=150p q=15 f0=24e9
+xl TP TN VREG coil l=141p q=15 f0=24e9 lead=9.0p
 xilft TP TN CP CN VREG 0 NB VB VBI ENV ENVB B0 B1 VTUNE VVAR ilft_core
 xbuf TP TN OUTP OUTN VREG 0 NB VB ENV ENVB outbuf
 ro1 OUTP 0 50

@@ -7,7 +7,8 @@
    by the ILFT core (the injection pair's bases) and by copy B, a second vco_core whose bases hang on copy
    A's tank: the replica of the bases' load. .ac gives A(f) = v(CPA,CNA)/v(INP,INN), its zero-phase
    frequency f0, Q = (f0/2)|dphi/df| and, with a unit current across the tank instead, Rp = |Z(f0)|.
-   Both copies' tails (ntail) are scaled together until |A(f0)| = 1; .noise there gives the noise density
+   Both copies' tails (the tail and its steering switches, found by nets, times tscale) are scaled together
+   until |A(f0)| = 1; .noise there gives the noise density
    across the tank at f0, F = Sv / (4kT Rp). The F at the full tail is printed as the upper bound, and the
    thesis's equation 2.43 factor beside it, from the measured coupling n and tail current.
 3. One macro run of 30 ns: locked, vbc_max_v, and Vd, the fundamental of v(CP,CN) over whole VCO periods in
@@ -29,38 +30,72 @@ import lo24lib as lib
 import phase_noise as pn
 
 
-def open_loop_cell(netlist):
-    """vco_core_ol: vco_core with xcc_p's tank end (CN) on a new port INN and xcc_n's (CP) on INP."""
-    subs = re.search(r"(?ims)^\.subckt\s+vco_core\s+(.*?)^\.ends[^\n]*", netlist)
-    if not subs:
-        raise lib.BenchError("no .subckt vco_core in the netlist")
-    text = subs.group(0)
-    text, n_p = re.subn(r"(?im)^(xcc_p\s+)cn(\s)", r"\1INN\2", text)
-    text, n_n = re.subn(r"(?im)^(xcc_n\s+)cp(\s)", r"\1INP\2", text)
-    if (n_p, n_n) != (1, 1):
-        raise lib.BenchError("vco_core no longer has xcc_p from CN and xcc_n from CP: the loop can't be broken")
-    text = re.sub(r"(?i)^\.subckt\s+vco_core\s+(cp\s+cn\s+vreg\s+vss\s+nb\s+vb\s+env\s+envb\s+b0\s+b1\s+vtune\s+vvar)",
-                  r".subckt vco_core_ol \1 INP INN", text, count=1)
-    if "vco_core_ol" not in text:
-        raise lib.BenchError("vco_core's ports are not the architecture's")
-    return text
-
-
-def full_tail(netlist):
-    found = re.search(r"(?im)^\.subckt\s+vco_core\b[^\n]*\bntail=([\d.]+)", netlist)
+def vco_cell(netlist):
+    """(header words, body lines) of .subckt vco_core in the netlist text, continuation lines joined, lower case."""
+    found = re.search(r"(?ims)^\.subckt\s+vco_core\b(.*?)^\.ends", re.sub(r"\n\+", " ", netlist))
     if not found:
-        raise lib.BenchError("vco_core has no ntail parameter to scale")
-    return float(found.group(1))
+        raise lib.BenchError("no .subckt vco_core in the netlist")
+    head, *body = found.group(1).lower().split("\n")
+    return head.split(), body
+
+
+def pair(body):
+    """{collector net: (instance, base net, emitter units)} of the cross-coupled pair's two HBTs (on CP, CN)."""
+    found = {}
+    for line in body:
+        words = line.split()
+        if len(words) >= 6 and words[0].startswith("x") and words[5] == "npn13g2" and words[1] in ("cp", "cn"):
+            units = re.search(r"\bnx=(\d+)", line)
+            found[words[1]] = (words[0], words[2], int(units.group(1)) if units else 1)
+    if set(found) != {"cp", "cn"}:
+        raise lib.BenchError("vco_core has no npn13G2 with its collector on CP and one on CN")
+    return found
+
+
+def open_loop_cell(netlist):
+    """vco_core_ol: vco_core with the loop broken by nets and its tail scalable. Every two-terminal element
+    between CN and the base of the HBT on CP (the coupling cmim, and in an extracted core its wiring
+    couplings) is moved from CN to a new port INN, and each between CP and the base of the HBT on CN to INP.
+    The tail: the net that the steering switches (gates ENV and ENVB) share; every MOS on it (the tail and
+    both switches) gets the multiplier m = tscale, a parameter of the cell (1: the drawn tail)."""
+    head, body = vco_cell(netlist)
+    ports = [w for w in head if "=" not in w]
+    if ports != "cp cn vreg vss nb vb env envb b0 b1 vtune vvar".split():
+        raise lib.BenchError("vco_core's ports are not the architecture's")
+    bases = {cn: info[1] for cn, info in pair(body).items()}
+    cut = {frozenset(("cn", bases["cp"])): ("cn", "inn"), frozenset(("cp", bases["cn"])): ("cp", "inp")}
+    mos = [line.split() for line in body if re.search(r"\bsg13_lv_nmos\b", line)]
+    gated = {gate: {w[1], w[3]} for w in mos for gate in (w[2],) if gate in ("env", "envb")}
+    if set(gated) != {"env", "envb"} or len(gated["env"] & gated["envb"]) != 1:
+        raise lib.BenchError("vco_core has no pair of steering switches (gates ENV, ENVB) on one tail net")
+    (tail,) = gated["env"] & gated["envb"]
+    moved, scaled, out = {"inn": 0, "inp": 0}, 0, []
+    for line in body:
+        words = line.split()
+        two = len(words) >= 4 and (words[0].startswith("c") or (words[0].startswith("x") and words[3] == "cap_cmim"))
+        if two and frozenset(words[1:3]) in cut:
+            old, new = cut[frozenset(words[1:3])]
+            words[words.index(old, 1, 3)] = new
+            moved[new] += 1
+            line = " ".join(words)
+        elif len(words) >= 6 and words[5] == "sg13_lv_nmos" and tail in (words[1], words[3]):
+            line = line + " m={tscale}"
+            scaled += 1
+        out.append(line)
+    if not (moved["inn"] and moved["inp"]) or scaled != 3:
+        raise lib.BenchError(f"vco_core's loop could not be broken ({moved}) or its tail scaled ({scaled} MOS on "
+                             f"the tail net {tail}, 3 expected)")
+    params = [w for w in head if "=" in w]
+    return "\n".join([" ".join([".subckt vco_core_ol"] + ports + ["inp", "inn"] + params + ["tscale=1"])]
+                     + out + [".ends vco_core_ol"])
 
 
 def pair_units(netlist):
-    found = re.search(r"(?im)^xqp\s+\S+\s+\S+\s+\S+\s+\S+\s+npn13g2\s+nx=(\d+)", netlist)
-    if not found:
-        raise lib.BenchError("vco_core's xqp is not an npn13G2 with Nx")
-    return int(found.group(1))
+    """Emitter units a side of the cross-coupled pair (the HBT on CP)."""
+    return pair(vco_cell(netlist)[1])["cp"][2]
 
 
-def ol_deck(here, name, code, vt, ntail, analysis):
+def ol_deck(here, name, code, vt, tscale, analysis):
     b1, b0 = lib.code_bits(code)
     lv, li = lib.coil_params("xlv"), lib.coil_params("xli")
     return f"""open loop of the VCO, {name}
@@ -74,7 +109,7 @@ vb0 b0 0 {{{b0}*vdig}}
 vtune vtune 0 {vt:.6f}
 xbias vreg 0 en nb vb vbi vvar env envb bias
 * copy A: the loop broken at its bases, driven differentially around VREG
-xa cpa cna vreg 0 nb vb env envb b0 b1 vtune vvar inp inn vco_core_ol ntail={ntail:.6f}
+xa cpa cna vreg 0 nb vb env envb b0 b1 vtune vvar inp inn vco_core_ol tscale={tscale:.6f}
 xla cpa cna vreg coil {lv}
 vinp inp 0 dc 1.5 ac {{ain/2}}
 vinn inn 0 dc 1.5 ac {{-ain/2}}
@@ -86,7 +121,7 @@ xbuf tp tn outp outn vreg 0 nb vb env envb outbuf
 rlp outp 0 50
 rln outn 0 50
 * copy B: its bases on copy A's tank, the replica of the bases' load; its own tank on its own coil
-xb cpb cnb vreg 0 nb vb env envb b0 b1 vtune vvar cpa cna vco_core_ol ntail={ntail:.6f}
+xb cpb cnb vreg 0 nb vb env envb b0 b1 vtune vvar cpa cna vco_core_ol tscale={tscale:.6f}
 xlb cpb cnb vreg coil {lv}
 {analysis}
 .end
@@ -130,11 +165,11 @@ def complex_columns(path):
     return freq, [data[:, 1 + 3 * k] + 1j * data[:, 2 + 3 * k] for k in range((data.shape[1]) // 3)]
 
 
-def open_loop(here, code, vt, ntail, f_guess):
-    """(f0, Q, |A(f0)|, Rp, n at f0, tail current) of the open loop with tail ntail."""
-    name = f"ol_{ntail:.3f}".replace(".", "p")
+def open_loop(here, code, vt, tscale, f_guess):
+    """(f0, Q, |A(f0)|, Rp, n at f0, tail current) of the open loop with the tail scaled by tscale."""
+    name = f"ol_{tscale:.4f}".replace(".", "p")
     f1, f2 = 0.8 * f_guess, 1.2 * f_guess
-    log = lib.run_ngspice(here["dir"], name, ol_deck(here, name, code, vt, ntail, AC.format(f1=f1, f2=f2, name=name)))
+    log = lib.run_ngspice(here["dir"], name, ol_deck(here, name, code, vt, tscale, AC.format(f1=f1, f2=f2, name=name)))
     itail = float(re.search(r"itail_a = (\S+)", log).group(1))
     freq, (a, n) = complex_columns(here["dir"] / f"{name}_a.txt")
     _, (z,) = complex_columns(here["dir"] / f"{name}_z.txt")
@@ -142,12 +177,12 @@ def open_loop(here, code, vt, ntail, f_guess):
     return f0, q, pn.value_at(freq, np.abs(a), f0), pn.value_at(freq, np.abs(z), f0), pn.value_at(freq, np.abs(n), f0), itail
 
 
-def noise_at(here, code, vt, ntail, f0):
-    """(Sv at f0, {source: share of the output noise}) of the open loop with tail ntail. A source is one
+def noise_at(here, code, vt, tscale, f0):
+    """(Sv at f0, {source: share of the output noise}) of the open loop with the tail scaled by tscale. A source is one
     instance of copy A (the VCO under test: xa.xqp, xa.xmt, ...), or a whole block around it (xilft, xb,
     xbias, the coils): each device's noise summed into the first instance name under xa, or its top one."""
-    name = f"noise_{ntail:.3f}".replace(".", "p")
-    deck = ol_deck(here, name, code, vt, ntail, NOISE.format(f1=0.99 * f0, f2=1.01 * f0, name=name))
+    name = f"noise_{tscale:.4f}".replace(".", "p")
+    deck = ol_deck(here, name, code, vt, tscale, NOISE.format(f1=0.99 * f0, f2=1.01 * f0, name=name))
     log = lib.run_ngspice(here["dir"], name, deck)
     data = np.loadtxt(here["dir"] / f"{name}_noise.txt", ndmin=2)
     found = dict(CONTRIBUTION.findall(log))
@@ -173,9 +208,9 @@ def body():
     f_guess = lib.MID_GHZ / 3 * 1e9
 
     # full tail: the balanced point, for the upper bound and equation 2.43
-    nt_full = full_tail(netlist)
+    nt_full = 1.0
     f0, q_full, a_full, rp_full, n_full, i_full = open_loop(here, code, vt, nt_full, f_guess)
-    print(f"pn: full tail {nt_full:g} units ({i_full * 1e3:.3f} mA): f0 {f0 / 1e9:.4f} GHz, |A| {a_full:.3f}, "
+    print(f"pn: full tail ({i_full * 1e3:.3f} mA): f0 {f0 / 1e9:.4f} GHz, |A| {a_full:.3f}, "
           f"Q {q_full:.2f}, Rp {rp_full:.1f} ohm, n {n_full:.3f}")
     f_bound = pn.noise_factor(noise_at(here, code, vt, nt_full, f0)[0], rp_full, here["temp"])
 
@@ -184,7 +219,7 @@ def body():
     nt = nt_full / a_full
     for _ in range(8):
         f0, q, a, rp, n, itail = open_loop(here, code, vt, nt, f_guess)
-        print(f"pn: tail {nt:.3f} units ({itail * 1e3:.3f} mA): f0 {f0 / 1e9:.4f} GHz, |A| {a:.4f}, Q {q:.2f}, Rp {rp:.1f} ohm")
+        print(f"pn: tail x {nt:.4f} ({itail * 1e3:.3f} mA): f0 {f0 / 1e9:.4f} GHz, |A| {a:.4f}, Q {q:.2f}, Rp {rp:.1f} ohm")
         if abs(a - 1) < 0.005:
             break
         tails.append(nt)

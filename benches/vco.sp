@@ -20,8 +20,8 @@ vco: vco_core on its coil, ideal 1.5 V rail, start from seeded tank noise (lo24)
 *  ic_off_ua     mean collector current of the pair's HBTs at the EN-low op (trickle)
 *  loopgain_on   the same at the EN-high op (small-signal start-up loop gain)
 *  rp_ohm, q_tank  tank Rp = Z(1-A) and loaded Q = f0/BW3dB (1-A) at the EN-low op (small signal)
-.param lcoil=0.6n code=2 vt=0.6
-xl CP CN VREG coil l={lcoil} q=15 f0=8e9
+.param lcoil=0.5327n code=2 vt=0.6
+xl CP CN VREG coil l={lcoil} q=15 f0=8e9 lead=67.3p
 xdut CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR vco_core
 vvss VSS 0 0
 vvreg VREG 0 1.5
@@ -33,7 +33,7 @@ vb0 B0 0 {vdig*(code-2*floor(code/2))}
 vb1 B1 0 {vdig*floor(code/2)}
 * The VCO's load in the macro: the ILFT core on its 150 pH coil (its injection pair's bases on CP/CN).
 xilft TP TN CP CN VREG VSS NB VB VBI ENV ENVB B0 B1 VTUNE VVAR ilft_core
-xli TP TN VREG coil l=150p q=15 f0=24e9
+xli TP TN VREG coil l=141p q=15 f0=24e9 lead=9.0p
 * Seeded tank noise: differential current across the tank, Gaussian, held ts = 10 ps. A held sequence has
 * the one-sided density 2 sigma^2 ts; set to the tank's own 4kT/Rp (Rp 400 ohm, the bench's rp_ohm):
 * sigma = sqrt(2kT/(Rp ts)) = 1.42 uA. (Held 1 ps, every step was a breakpoint: docs/failures.md, 55.)

@@ -9,7 +9,7 @@ vco_core_osc: the drawn vco_core alone on its coil, ideal bias, ideal 1.5 V rail
 * transient: the extracted core has one MOS a finger (842), and 10 ns of transient cost about 25
 * minutes a corner (docs/failures.md, 51). Figures: f_ss_ghz, g_off_ms, g_on_ms, loop_gain.
 .param code=2 vt=0.6 vvar=0.9 envon=0
-xl CP CN VREG coil l=0.6n q=15 f0=8e9
+xl CP CN VREG coil l=0.5327n q=15 f0=8e9 lead=67.3p
 xdut CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR vco_core
 vvss VSS 0 0
 vvreg VREG 0 1.5

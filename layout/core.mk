@@ -2,8 +2,9 @@
 #   make core   draws vco_core and ilft_core in Magic (layout/core.tcl), checks them in Magic's rules and in
 #               the kit's KLayout deck (one thread), then LVS (Magic + netgen) and C-only extraction through
 #               signoff, merges the extracted MOS fingers into multi-finger devices (layout/merge.py:
-#               build/merged/CELL.spice) and prints each tank lead's inductance (layout/leads.py). Fails on
-#               any error.
+#               build/merged/CELL.spice, the netlists that every bench runs) and prints each tank lead's
+#               inductance (layout/leads.py), failing where spice/lo24.sp's lead parameters differ from it by
+#               more than 1 %. Fails on any error.
 # GDS and extraction output go under build/ (never committed).
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -16,8 +17,8 @@ KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 .PHONY: core core-gds core-drc core-lvs core-pngs
 
 core: core-gds core-drc core-lvs
-	for c in $(CORE_CELLS); do $(PYTHON_EXE) layout/merge.py build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
-	$(PYTHON_EXE) layout/leads.py $(CORE_DIR)/vco_core.gds $(CORE_DIR)/ilft_core.gds
+	for c in $(CORE_CELLS); do $(PYTHON_EXE) layout/merge.py build/extracted/$$c.spice build/merged/$$c.spice spice/$$c.sp || exit 1; done
+	$(PYTHON_EXE) layout/leads.py --check spice/lo24.sp $(CORE_DIR)/vco_core.gds $(CORE_DIR)/ilft_core.gds
 
 # npn13G2 cells from the kit's PCell, npn13G2_x1 (the pairs' dummies), _x4, _x8 and _x10, read by Magic with 'gds readonly true'
 $(CORE_DIR)/npn.gds: layout/npn.py

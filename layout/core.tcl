@@ -12,15 +12,15 @@
 # (fingers as equal as they divide). A size change is a number change here: positions follow the blocks'
 # measured extents.
 # vco_core (spice/vco_core.sp)
-set vco(ntail)   19              ;# .subckt vco_core ... ntail=19
+set vco(ntail)   19              ;# tail units of 100 uA (19 TU: 1140 um in 5 um fingers)
 set vco(q_nx)    8               ;# xqp/xqn/xqd ... npn13G2 Nx=8 (layout/npn.py draws the cell)
 set vco(cc_w)    6.6             ;# xcc_p CN BP cap_cmim w=6.6u l=6.6u (and xcc_n)
 set vco(rb_l)    6               ;# xrb_p BP VB VSS rppd w=0.5u l=6u (and xrb_n)
-set vco(t_w)     [expr {$vco(ntail)*60}] ;# xmt T NB VSS VSS sg13_lv_nmos w={ntail*60u} l=1u ng={ntail*12}
+set vco(t_w)     [expr {$vco(ntail)*60}] ;# xmt T NB VSS VSS sg13_lv_nmos w=1140u l=1u ng=228
 set vco(t_l)     1
 set vco(t_ng)    [expr {$vco(ntail)*12}]
 set vco(t_rows)  3               ;# rows of the tail
-set vco(s_w)     [expr {$vco(ntail)*60}] ;# xmse/xmsd ... w={ntail*60u} l=0.5u ng={ntail*12}
+set vco(s_w)     [expr {$vco(ntail)*60}] ;# xmse/xmsd ... w=1140u l=0.5u ng=228
 set vco(s_l)     0.5
 set vco(s_ng)    [expr {$vco(ntail)*12}]
 set vco(s_rows)  2               ;# rows a side: mse msd msd mse ... (common centroid)
@@ -30,7 +30,7 @@ set vco(td_ng)   2
 set vco(tr_w)    24              ;# xmtr E NB VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 set vco(tr_l)    1
 set vco(tr_ng)   4
-set vco(cf_w)    17.05           ;# xcf CP CN cap_cmim w=17.05u l=17.05u
+set vco(cf_w)    16.03           ;# xcf CP CN cap_cmim w=16.03u l=16.03u
 set vco(c0_w)    8.2             ;# xc0p CP S0P cap_cmim w=8.2u l=8.2u (and xc0n)
 set vco(sw0_w)   52              ;# xms0 S0P B0 S0N VSS sg13_lv_nmos w=52u l=0.13u ng=24
 set vco(sw0_l)   0.13
@@ -83,7 +83,7 @@ set ilft(tdi_w)  12              ;# xmtdi EDI NB VSS VSS sg13_lv_nmos w=12u l=1u
 set ilft(tdi_ng) 2
 set ilft(tri_w)  24              ;# xmki EI NB VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 set ilft(tri_ng) 4
-set ilft(cf_w)   11.04           ;# xcf TP TN cap_cmim w=11.04u l=11.04u
+set ilft(cf_w)   9.75            ;# xcf TP TN cap_cmim w=9.75u l=9.75u
 set ilft(cs0_w)  5.2             ;# xcs0p TP S0P cap_cmim w=5.2u l=5.2u (and xcs0n)
 set ilft(sw0_w)  24              ;# xms0 S0P B0 S0N VSS sg13_lv_nmos w=24u l=0.13u ng=12
 set ilft(sw0_l)  0.13

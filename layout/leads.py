@@ -8,8 +8,11 @@ self-inductance over a length l is Grover's for a flat conductor,
 and the two leads of a tank, side by side at centre spacing d and carrying opposite currents, have the mutual
     M = 0.2 l [ln(2 l / d) - 1 + d / l],
 so the differential lead is 2 (L - M), in series with the coil. The floor check is 0.5 pH/um a side.
-    $PYTHON_EXE layout/leads.py build/core/vco_core.gds [build/core/ilft_core.gds]
+With --check LEVEL, each lead must equal the lead parameter of its coil instance in LEVEL (spice/lo24.sp: xlv
+for vco_core, xli for ilft_core) within 1 %, or the script fails: the macro's runs then carry the drawn leads.
+    $PYTHON_EXE layout/leads.py [--check spice/lo24.sp] build/core/vco_core.gds [build/core/ilft_core.gds]
 """
+import re
 import math
 import sys
 
@@ -18,6 +21,16 @@ import klayout.db as db
 TM2, TV2 = (134, 0), (133, 0)
 T_TM2 = 3.0  # um
 PINS = {"vco_core": ("CP", "CN"), "ilft_core": ("TP", "TN")}
+COIL = {"vco_core": "xlv", "ilft_core": "xli"}  # the coil instance of each core in spice/lo24.sp
+TOLERANCE = 0.01
+
+
+def lead_parameter(level, instance):
+    """The lead parameter (pH) of coil instance INSTANCE in the netlist file LEVEL."""
+    found = re.search(rf"(?im)^\s*{instance}\s+.*\bcoil\b.*\blead=([\d.]+)p\b", open(level).read())
+    if not found:
+        raise SystemExit(f"leads: {level} has no coil instance {instance} with a lead=...p parameter")
+    return float(found.group(1))
 
 
 def grover_ph(l_um, w_um, t_um=T_TM2):
@@ -60,7 +73,8 @@ def lead(layout, top, name):
     return db.Box(near.left, box.bottom, near.right, box.top), pin_y, ys
 
 
-def main(paths):
+def main(paths, level=None):
+    failed = []
     for path in paths:
         layout = db.Layout()
         layout.read(path)
@@ -85,7 +99,20 @@ def main(paths):
         m = mutual_ph(l, d)
         print(f"{top.name} tank lead, differential (pin to collectors, both sides, less the mutual at {d:.1f} um): "
               f"2 (L - M) = 2 ({ls:.1f} - {m:.1f}) = {2 * (ls - m):.1f} pH; series sum 2 L = {2 * ls:.1f} pH")
+        if level:
+            given = lead_parameter(level, COIL[top.name])
+            ok = abs(given - 2 * (ls - m)) <= TOLERANCE * 2 * (ls - m)
+            print(f"{top.name}: {level}'s {COIL[top.name]} has lead={given:g}p: "
+                  f"{'within' if ok else 'NOT within'} {100 * TOLERANCE:g} % of the drawn {2 * (ls - m):.2f} pH")
+            if not ok:
+                failed.append(top.name)
+    if failed:
+        raise SystemExit(f"leads: the lead parameters in {level} do not match the drawn {', '.join(failed)}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    args = sys.argv[1:]
+    level = None
+    if args[:1] == ["--check"]:
+        level, args = args[1], args[2:]
+    main(args, level)

@@ -82,7 +82,7 @@ xmki EI NB VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 *** code step.
 *** Fixed cmim across the tank (differential): 11.04 um square since the buffer's input coupling went
 *** from 29 to 38 fF (11.08 before); the free-running ILFT moved -4 MHz at tt (code 2, VTUNE 0.6 V, trim run).
-xcf TP TN cap_cmim w=11.04u l=11.04u
+xcf TP TN cap_cmim w=9.75u l=9.75u
 *** Band units: each arm is cmim - lv NMOS switch - cmim across the tank; the switch's S/D rest at VSS
 *** through 20 kOhm rppd. B0 one unit, B1 two (twice the cmim area and switch width): about 2.7 % of
 *** frequency a code step, as the VCO's. Switch 24 um: Ron about 30 ohm, Q of the unit above 20.

@@ -12,7 +12,7 @@ xldo VDD VSS VREF EN_LDO VREG ldo
 xbias VREG VSS EN_VCO NB VB VBI VVAR ENV ENVB bias
 * VCO: 8 GHz tank on a 0.6 nH coil (Q 15 at 8 GHz), centre tap fed from VREG through a filter
 xvco CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR vco_core
-xlv CP CN CTV coil l=0.6n q=15 f0=8e9
+xlv CP CN CTV coil l=0.5327n q=15 f0=8e9 lead=67.3p
 * Centre-tap filters: each tank's common-mode current at twice its drive (16 GHz: the injection pair's
 * pulses, the pairs' emitter capacitance) put 1.2 mV peak to peak on VREG, more than the 0.5 mV of the rail
 * rule by itself. 2.1 ohm of rsil (20 x 6 um, 7 ohm a square) and 19.8 pF of cmim (115 um square) at each
@@ -21,7 +21,7 @@ xrctv CTV VREG VSS rsil w=20u l=6u
 xcctv CTV VSS cap_cmim w=115u l=115u
 * ILFT: 24 GHz tank on a 150 pH coil (Q 15 at 24 GHz), injected from CP/CN
 xilft TP TN CP CN VREG VSS NB VB VBI ENV ENVB B0 B1 VTUNE VVAR ilft_core
-xli TP TN CTI coil l=150p q=15 f0=24e9
+xli TP TN CTI coil l=141p q=15 f0=24e9 lead=9.0p
 xrcti CTI VREG VSS rsil w=20u l=6u
 xccti CTI VSS cap_cmim w=115u l=115u
 * output buffer into the user's 50 ohm loads

@@ -10,9 +10,9 @@
 * fixed cmim 439 fF (76 % / 64 %); three switched units 108 fF on (16 % at code 3); varactor branch
 * 40-116 fF small-signal (7-18 %), 72 fF of it moving under the swing; off-switch residue about 8 %;
 * pair, base network and wiring (with the bench's injection-pair load) about 8 %.
-* The parameter ntail (tail units of 100 uA) is the one size a bench may scale (the phase-noise bench scales
-* the tail to unity open-loop gain); all other sizes are fixed.
-.subckt vco_core CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR ntail=19
+* Every size is fixed; the phase-noise bench scales the tail and its switches (found by their nets) through a
+* multiplier, on this schematic and on the drawn core's extracted netlist alike.
+.subckt vco_core CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR
 
 * ---- cross-coupled pair: one npn13G2 Nx=8 a side (8 emitter units: rb = 28.9 (4/8)^0.95 = 15 ohm for
 * the noise factor, design review R1.3/R3.3; 0.22 mA a unit while on at the 1.76 mA tail, far under ICMAX)
@@ -33,7 +33,7 @@ xcc_n CP BN cap_cmim w=6.6u l=6.6u
 xrb_p BP VB VSS rppd w=0.5u l=6u
 xrb_n BN VB VSS rppd w=0.5u l=6u
 
-* ---- steered tail (interface): tail of ntail TU (gate NB) -> steering switch (gate ENV) to the common
+* ---- steered tail (interface): tail of 19 TU (gate NB) -> steering switch (gate ENV) to the common
 * emitter E (the tail's cascode), and one with gate ENVB to the dummy ED.
 * 19 TU = 1.76 mA while oscillating: the swing Vd = 0.55-0.75 V over the codes (at most 0.8 V, R1.3).
 * Headroom (design review R4.3): E sits at 0.39 V (ss_cold) to 0.53 V (ff_hot) at the DC operating point,
@@ -44,9 +44,9 @@ xrb_n BN VB VSS rppd w=0.5u l=6u
 * Tail and switches are drawn in the 5 um fingers of the bias block's TU and VCAS replicas: the kit's PSP
 * moves Vth with the finger's width (a 20 um finger drew 64 % more than its TU copy, and the switch's Vgs fell
 * 32 mV; docs/failures.md), so a mirror or replica holds only between fingers of one width.
-xmt T NB VSS VSS sg13_lv_nmos w={ntail*60u} l=1u ng={ntail*12}
-xmse E ENV T VSS sg13_lv_nmos w={ntail*60u} l=0.5u ng={ntail*12}
-xmsd ED ENVB T VSS sg13_lv_nmos w={ntail*60u} l=0.5u ng={ntail*12}
+xmt T NB VSS VSS sg13_lv_nmos w=1140u l=1u ng=228
+xmse E ENV T VSS sg13_lv_nmos w=1140u l=0.5u ng=228
+xmsd ED ENVB T VSS sg13_lv_nmos w=1140u l=0.5u ng=228
 * The dummy is an npn13G2 from VREG with its base on the pair's base bias, the size of one side of the
 * pair: its emitter sits where the pair's emitters sit (within about 50 mV), so the steering switch sees
 * the same drain voltage whichever way it steers. With its drain on VREG (1 V higher) the switch's DIBL moved
@@ -59,7 +59,7 @@ xmtd ED NB VSS VSS sg13_lv_nmos w=12u l=1u ng=2
 xmtr E NB VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 
 * ---- fixed cmim across the tank: 17.05 x 17.05 um = 439 fF differential
-xcf CP CN cap_cmim w=17.05u l=17.05u
+xcf CP CN cap_cmim w=16.03u l=16.03u
 
 * ---- switched cmim, k = 2 B1 + B0 units (k up, frequency down): a unit is 102 fF a side in series
 * (51 fF differential) with an lv NMOS floating switch; switch off, its junction and overlap capacitance
