@@ -348,6 +348,14 @@ the merged tree (2026-12-21), and scratch decks on their run folders; each figur
     3.0 V, where failure 52's operating point failed, band now converges without a retry on the LDO of
     failure 68.
 
+### Checks of the benches (issue 13)
+71. `make typ` failed although the macro locked: its success test grepped the log for `^macro tt: locked=1,`,
+    but signoff prints a run's figures on one line in the bench's order, and the macro bench now prints code
+    and vtune_v first (`macro tt: code=..., vtune_v=..., locked=1, ...`). Cause: the grep depended on the
+    figures' order. Fix: benches/typ_check.py reads signoff's figures line of macro at tt and passes only on
+    locked = 1 wherever it stands; a missing log, no figures line, a failed run's message, a garbled line or
+    locked = 0 fails with its reason (tests/test_typ_check.py, on lines in signoff's format).
+
 ## Attempts at missed limits
 
 Figures of issue 7 are from the clean-clone run of commit cbab1b4 (2026-12-21, `.ci/run`, its sign-off
