@@ -78,7 +78,10 @@ def run_ngspice(folder, name, deck, minutes=30):
 def read_raw(path):
     """Read an ngspice binary raw file: {vector name (lower case): numpy array}. Complex plots give complex
     arrays. Only the first plot is read."""
-    blob = Path(path).read_bytes()
+    try:
+        blob = Path(path).read_bytes()
+    except OSError as error:
+        raise BenchError(f"cannot read the raw file {path}: {error.strerror}") from None
     head_end = blob.find(b"Binary:\n")
     if head_end < 0:
         raise BenchError(f"{path} is not a binary raw file")
@@ -94,13 +97,18 @@ def read_raw(path):
                     names.append(parts[1].lower())
             break
         fields[key.strip()] = value.strip()
-    count = int(fields["No. Points"])
+    try:
+        count = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path} has no readable 'No. Points' line in its header") from None
+    if not names:
+        raise BenchError(f"{path} lists no variables in its header")
     complex_data = "complex" in fields.get("Flags", "")
     width = 2 if complex_data else 1
-    data = np.frombuffer(blob, dtype="<f8", offset=head_end + len(b"Binary:\n"),
-                         count=count * len(names) * width)
-    if data.size != count * len(names) * width:
-        raise BenchError(f"{path} ends early: {data.size} of {count * len(names) * width} numbers")
+    start, need = head_end + len(b"Binary:\n"), count * len(names) * width
+    if len(blob) - start < 8 * need:
+        raise BenchError(f"{path} ends early: {(len(blob) - start) // 8} of {need} numbers")
+    data = np.frombuffer(blob, dtype="<f8", offset=start, count=need)
     data = data.reshape(count, len(names), width)
     if complex_data:
         return {name: data[:, j, 0] + 1j * data[:, j, 1] for j, name in enumerate(names)}
@@ -115,7 +123,7 @@ def rising_crossings(t, x, level=0.0):
     return t[i] - x[i] * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
 
 
-def mean_period(t, x, start, stop, multiple=1):
+def mean_period(t, x, start, stop, multiple=1, what="the waveform"):
     """Mean period of x from its rising crossings inside [start, stop]: (last - first) / cycles, with the
     cycles counted down to a multiple of MULTIPLE. The output's crossings move in a pattern that repeats
     every VCO period (its 8 GHz spur): counting whole VCO periods (MULTIPLE = 3) puts both ends at the same
@@ -124,15 +132,16 @@ def mean_period(t, x, start, stop, multiple=1):
     c = c[(c >= start) & (c <= stop)]
     cycles = (len(c) - 1) // multiple * multiple
     if cycles < 2:
-        raise BenchError(f"only {len(c)} rising crossings between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+        raise BenchError(f"only {len(c)} rising crossings of {what} between {start * 1e9:.2f} and "
+                         f"{stop * 1e9:.2f} ns")
     return (c[cycles] - c[0]) / cycles, cycles
 
 
 def lock(t, out, vco, stop=None, window=WINDOW_NS * 1e-9):
     """The lock test over the last WINDOW of a run: (locked, ppm, T_out, T_vco), ppm = 3 T_out/T_vco - 1."""
     stop = t[-1] if stop is None else stop
-    t_out, _ = mean_period(t, out, stop - window, stop, multiple=3)
-    t_vco, _ = mean_period(t, vco, stop - window, stop)
+    t_out, _ = mean_period(t, out, stop - window, stop, multiple=3, what="the output")
+    t_vco, _ = mean_period(t, vco, stop - window, stop, what="the VCO")
     ppm = (3 * t_out / t_vco - 1) * 1e6
     return abs(ppm) <= LOCK_PPM, ppm, t_out, t_vco
 
@@ -203,9 +212,15 @@ def soa_saves(devices):
 
 def soa(raw, devices, start=0.0):
     """(vce_on_max_v, vbc_max_v) over the HBTs from time START: Vce while Ic exceeds 10 % of its peak, and
-    the largest forward base-collector voltage. A device whose vectors are missing raises BenchError."""
+    the largest forward base-collector voltage. A device whose vectors are missing raises BenchError, as do
+    no time vector, no sample from START and a device whose collector current never rises above zero."""
+    if "time" not in raw:
+        raise BenchError("the run saved no time vector")
     t = raw["time"]
     keep = t >= start
+    if not keep.any():
+        raise BenchError(f"the run has no sample from {start * 1e9:.3f} ns (it ends at {t[-1] * 1e9:.3f} ns)"
+                         if len(t) else "the run has no samples")
     vce_on, vbc = -math.inf, -math.inf
     for device, c, b, e in devices:
         try:
@@ -213,6 +228,8 @@ def soa(raw, devices, start=0.0):
             ic = raw[f"i(@q.{device}.qnpn13g2[ic])"][keep]
         except KeyError as missing:
             raise BenchError(f"the run saved no {missing} for {device}") from None
+        if not ic.max() > 0:
+            raise BenchError(f"the collector current of {device} never rises above zero, so it has no Vce while on")
         on = ic > 0.1 * ic.max()
         vce_on = max(vce_on, float((vc - ve)[on].max()))
         vbc = max(vbc, float((vb - vc).max()))
