@@ -26,6 +26,22 @@ HALVES_MHZ = 0.1
 PUSH_DV = 0.02  # VREG step of the pushing cross-check, V
 
 
+def window(t, out, vco, vreg, name, cycles=CYCLES):
+    """A run's window, its last CYCLES output cycles (rising crossings of OUT): output frequency over it and
+    over each half (GHz), the halves' difference (MHz), the lock over the window's first 20 ns, and VREG's
+    largest deviation from its operating point (VREG's first sample) over it (mV)."""
+    c = lib.rising_crossings(t, out)[-(cycles + 1):]
+    if len(c) < cycles + 1:
+        raise lib.BenchError(f"{name}: only {len(c)} output crossings, {cycles + 1} needed")
+    early, ppm_early, _, _ = lib.lock(t, out, vco, stop=c[0] + lib.WINDOW_NS * 1e-9)
+    dev = 1e3 * float(np.abs(vreg[t >= c[0]] - vreg[0]).max())
+    half = cycles // 2
+    f_ghz = 1e-9 * cycles / (c[-1] - c[0])
+    f_first, f_second = 1e-9 * half / (c[half] - c[0]), 1e-9 * half / (c[-1] - c[half])
+    return {"f": f_ghz, "first": f_first, "second": f_second, "halves": abs(f_second - f_first) * 1e3,
+            "early": early, "ppm_early": ppm_early, "dev": dev, "start": c[0]}
+
+
 def one(here, code, vt, vin):
     stop_ns = START_NS + int(np.ceil(CYCLES / lib.MID_GHZ)) + 2
     name = f"push_{int(round(vin * 10))}"
@@ -33,22 +49,36 @@ def one(here, code, vt, vin):
     t = raw["time"]
     out = raw["v(outp)"] - raw["v(outn)"]
     vco = raw["v(xdut.cp)"] - raw["v(xdut.cn)"]
-    c = lib.rising_crossings(t, out)[-(CYCLES + 1):]
-    if len(c) < CYCLES + 1:
-        raise lib.BenchError(f"{name}: only {len(c)} output crossings, {CYCLES + 1} needed")
-    early, ppm_early, _, _ = lib.lock(t, out, vco, stop=c[0] + lib.WINDOW_NS * 1e-9)
     vreg = raw["v(xdut.vreg)"]
-    dev = 1e3 * float(np.abs(vreg[t >= c[0]] - vreg[0]).max())
-    half = CYCLES // 2
-    f_ghz = 1e-9 * CYCLES / (c[-1] - c[0])
-    f_first, f_second = 1e-9 * half / (c[half] - c[0]), 1e-9 * half / (c[-1] - c[half])
-    halves = abs(f_second - f_first) * 1e3
-    print(f"push: VDD {vin} V: output {f_ghz:.6f} GHz over {CYCLES} cycles from {c[0] * 1e9:.2f} ns "
-          f"(halves {f_first:.6f} and {f_second:.6f} GHz); locked at the start of the window {int(early)} "
-          f"({ppm_early:+.2f} ppm), at the end {got['locked']} ({got['lock_ppm']:+.2f} ppm); VREG within "
-          f"{dev:.3f} mV; VREG at the operating point {vreg[0]:.6f} V")
-    return {"f": f_ghz, "locked": bool(early and got["locked"]), "dev": dev, "halves": halves,
+    w = window(t, out, vco, vreg, name)
+    print(f"push: VDD {vin} V: output {w['f']:.6f} GHz over {CYCLES} cycles from {w['start'] * 1e9:.2f} ns "
+          f"(halves {w['first']:.6f} and {w['second']:.6f} GHz); locked at the start of the window "
+          f"{int(w['early'])} ({w['ppm_early']:+.2f} ppm), at the end {got['locked']} ({got['lock_ppm']:+.2f} "
+          f"ppm); VREG within {w['dev']:.3f} mV; VREG at the operating point {vreg[0]:.6f} V")
+    return {"f": w["f"], "locked": bool(w["early"] and got["locked"]), "dev": w["dev"], "halves": w["halves"],
             "vreg_op": float(vreg[0]), "got": got}
+
+
+def worst(low, high):
+    """The worse of the two runs' figures: the larger halves difference (MHz), VREG deviation (mV), Vce
+    while on, forward Vbc and load step, whichever run it is in; and whether both runs are locked."""
+    found = {"halves": max(low["halves"], high["halves"]), "dev": max(low["dev"], high["dev"]),
+             "locked": bool(low["locked"] and high["locked"])}
+    for name in ("vce_on_max_v", "vbc_max_v", "iload_step_ua"):
+        found[name] = max(low["got"][name], high["got"][name])
+    return found
+
+
+def no_shift(w):
+    """The reasons that the two runs, whose worst is W, give no valid shift (design review R4.5)."""
+    why = []
+    if not w["locked"]:
+        why.append("a run is not locked over its window")
+    if w["dev"] > VREG_DEV_MV:
+        why.append(f"VREG moved {w['dev']:.3f} mV in a window (over {VREG_DEV_MV} mV)")
+    if w["halves"] > HALVES_MHZ:
+        why.append(f"a window's halves differ by {w['halves']:.3f} MHz (over {HALVES_MHZ})")
+    return why
 
 
 def body():
@@ -60,24 +90,19 @@ def body():
     f_hi, _ = lib.run_fast(here, code, vt, free_ilft=False, vreg=1.5 + PUSH_DV)
     pushing = 3 * (f_hi - f_lo) * 1e3 / (PUSH_DV * 1e3)  # MHz of output per mV of VREG
     line_mv = (high["vreg_op"] - low["vreg_op"]) * 1e3
+    w = worst(low, high)
     lib.figure("code", code)
     lib.figure("vtune_v", vt)
     lib.figure("f30_ghz", low["f"], 7)
     lib.figure("f36_ghz", high["f"], 7)
-    lib.figure("halves_mhz", max(low["halves"], high["halves"]))
-    lib.figure("vreg_dev_mv", max(low["dev"], high["dev"]))
+    lib.figure("halves_mhz", w["halves"])
+    lib.figure("vreg_dev_mv", w["dev"])
     lib.figure("line_reg_mv", line_mv)
     lib.figure("pushing_mhz_per_mv", pushing)
     lib.figure("shift_est_mhz", abs(line_mv * pushing))
     for name in ("vce_on_max_v", "vbc_max_v", "iload_step_ua"):
-        lib.figure(name, max(low["got"][name], high["got"][name]))
-    why = []
-    if not (low["locked"] and high["locked"]):
-        why.append("a run is not locked over its window")
-    if max(low["dev"], high["dev"]) > VREG_DEV_MV:
-        why.append(f"VREG moved {max(low['dev'], high['dev']):.3f} mV in a window (over {VREG_DEV_MV} mV)")
-    if max(low["halves"], high["halves"]) > HALVES_MHZ:
-        why.append(f"a window's halves differ by {max(low['halves'], high['halves']):.3f} MHz (over {HALVES_MHZ})")
+        lib.figure(name, w[name])
+    why = no_shift(w)
     if why:
         print("push: no shift, because " + "; ".join(why), file=sys.stderr)
         return
