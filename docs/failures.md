@@ -355,6 +355,12 @@ the merged tree (2026-12-21), and scratch decks on their run folders; each figur
     figures' order. Fix: benches/typ_check.py reads signoff's figures line of macro at tt and passes only on
     locked = 1 wherever it stands; a missing log, no figures line, a failed run's message, a garbled line or
     locked = 0 fails with its reason (tests/test_typ_check.py, on lines in signoff's format).
+72. A truncated raw file failed with numpy's "buffer is smaller than requested size", not the BenchError
+    that read_raw meant to raise: its length check came after np.frombuffer, which raises first. So did soa
+    on a device whose collector current never rises above zero or on a start after the run's end (an empty
+    maximum). Fix: read_raw checks the file's length (and its No. Points and variables) before reading,
+    soa checks those cases, and each raises a BenchError that names the file or device
+    (tests/test_measures.py).
 
 ## Attempts at missed limits
 
