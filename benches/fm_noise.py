@@ -9,7 +9,7 @@ resistors, and of the bias block's VVAR divider, is FM noise of the carrier:
 at the VCO, plus 20 log10(3) at the output (the tripler multiplies the frequency deviation by 3).
 
 fm_term(here, code, vtune) -> (fm_1m_dbc, shares):
-1. Sensitivities, from four seeded transient runs (10 ns, tmax 1 ps, as the trim search's) of the VCO on its
+1. Sensitivities, from four seeded transient runs (SENS_NS, tmax 1 ps, as the trim search's) of the VCO on its
    coil with the ILFT core as its load, bias block on an ideal 1.5 V rail: the VCO's VVAR moved by +-20 mV
    through a source in series with its port (k_vvar, both gates together), and the VCO's VTUNE by +-20 mV
    (k_vt; VT sits at VTUNE at DC). Central differences of the mean VCO frequency over the last 3 ns; the
@@ -41,6 +41,7 @@ import numpy as np
 import lo24lib as lib
 
 DELTA_V = 0.02  # the bias step of the sensitivity runs
+SENS_NS = 6  # their length: grown from the seeded tank noise alone (no kick), frequency over the last 3 ns
 OFFSET_HZ = 1e6
 MULTIPLY = 3
 
@@ -68,7 +69,7 @@ ini tp tn dc 0 trrandom(2 20p 0 0.99u 0)
 .save v(cp) v(cn)
 .options klu gmin=1e-10
 .control
-tran {lib.FAST_TMAX_PS}p {lib.FAST_NS}n 0 {lib.FAST_TMAX_PS}p
+tran {lib.FAST_TMAX_PS}p {SENS_NS}n 0 {lib.FAST_TMAX_PS}p
 write {name}.raw
 .endc
 .end

@@ -382,34 +382,25 @@ def run_macro(here, name, code, vtune, vin=None, stop_ns=MACRO_NS):
     return macro_figures(raw, macro_hbts(here["netlist"].read_text()), vin), raw
 
 
-FAST_NS = 6  # length of a trim-search run, kicked (below)
-FAST_WINDOW_NS = 2.5  # its frequencies: mean periods over the last 2.5 ns (20 VCO periods)
+FAST_NS = 4  # length of a trim-search run, kicked (below)
+FAST_WINDOW_NS = 1.5  # its frequency: mean period over the last 1.5 ns (12 VCO periods)
 FAST_TMAX_PS = 1.0  # its maximum step: the VCO's frequency at 1 ps is within 0.02 % of 0.5 ps (vco bench)
 
 
-def fast_deck(here, name, code, vtune, free_ilft, vreg=1.5):
-    """A trim-search run on an ideal 1.5 V rail with the bias block, FAST_NS long: (a) the VCO on its coil
-    with the injection pair's load, i.e. the ILFT core on its coil, as in the macro; and, with FREE_ILFT,
-    (b) a second ILFT core on its coil with its injection pair's coupling capacitors held at VREG
-    (undriven) and the buffer into 50 ohm on its tank, for the ILFT's free-running frequency. The buffer
-    is left off (a): its 29 fF input reaches the VCO only through the ILFT. The tails are in the pairs from
-    the operating point on. A trim run only measures frequencies, so each tank is kicked at the start (a 2 mA
-    current pulse of 20 ps across the VCO tank, 10 ps across the free ILFT's, about 60 mV), on top of the
-    seeded tank noise (held 20 ps, as in benches/macro.sp): oscillation is then full within about 3 ns, where
-    it grew from noise alone in 5 to 6 ns. 6 kicked ns against 10 from noise: the VCO within 0.007 % and the
-    free ILFT within 0.01 % at tt, codes 1 and 2 (docs/failures.md, 31), well inside the trim's use (code
-    choice, VTUNE for 24.125 GHz within about 30 MHz)."""
+def fast_deck(here, name, code, vtune, vreg=1.5):
+    """A trim-search run on an ideal rail (1.5 V) with the bias block, FAST_NS long: the VCO on its coil with
+    the injection pair's load, i.e. the ILFT core on its coil, as in the macro. The buffer is left off: its
+    38 fF input reaches the VCO only through the ILFT. The tails are in the pairs from the operating point on.
+    A trim run only measures a frequency, so the VCO's tank is kicked at the start (a 2 mA current pulse of
+    20 ps, about 60 mV), on top of the seeded tank noise (held 20 ps, as in benches/macro.sp): oscillation is
+    then full within about 3 ns, where it grew from noise alone in 5 to 6 ns. 6 kicked ns against 10 from
+    noise: the VCO within 0.007 % at tt, codes 1 and 2 (docs/failures.md, 31); 4 kicked ns (a 1.5 ns window)
+    against 6 (2.5 ns): within 0.008 % at tt on the extracted cores, the largest at code 1 on the tuning
+    curve's steep part (docs/failures.md, 78); well inside the trim's use (code choice, VTUNE for 24.125 GHz
+    within 10 MHz at the output). The ILFT's free-running frequency is its small-signal resonance
+    (ac_resonances)."""
     b1, b0 = code_bits(code)
     lv, li = coil_params("xlv"), coil_params("xli")
-    free = f"""* (b) the free-running ILFT: injection tail on, its coupling capacitors' VCO side held at VREG
-xilft2 tp2 tn2 vreg vreg vreg 0 nb vb vbi env envb b0 b1 vtune vvar ilft_core
-xli2 tp2 tn2 vreg coil {li}
-xbuf2 tp2 tn2 outp2 outn2 vreg 0 nb vb env envb outbuf
-rlp2 outp2 0 50
-rln2 outn2 0 50
-ini2 tp2 tn2 dc 0 trrandom(2 20p 0 0.99u 0)
-ik2 tp2 tn2 pulse(0 2m 0 1p 1p 10p 1)
-.save v(cp) v(cn) v(tp2) v(tn2)""" if free_ilft else ".save v(cp) v(cn)"
     return f"""trim-search run {name}: code {code}, VTUNE {vtune:.4f} V, ideal {vreg} V rail
 .include {here['header']}
 .include {here['netlist']}
@@ -419,7 +410,7 @@ vb1 b1 0 {{{b1}*vdig}}
 vb0 b0 0 {{{b0}*vdig}}
 vtune vtune 0 {vtune:.6f}
 xbias vreg 0 en nb vb vbi vvar env envb bias
-* (a) the VCO with the ILFT core as its load
+* the VCO with the ILFT core as its load
 xvco cp cn vreg 0 nb vb env envb b0 b1 vtune vvar vco_core
 xlv cp cn vreg coil {lv}
 xilft tp tn cp cn vreg 0 nb vb vbi env envb b0 b1 vtune vvar ilft_core
@@ -427,7 +418,7 @@ xli tp tn vreg coil {li}
 inv cp cn dc 0 trrandom(2 20p 0 0.99u 0)
 ikv cp cn pulse(0 2m 0 1p 1p 20p 1)
 ini tp tn dc 0 trrandom(2 20p 0 0.99u 0)
-{free}
+.save v(cp) v(cn)
 .options klu gmin=1e-10
 .control
 tran {FAST_TMAX_PS}p {FAST_NS}n 0 {FAST_TMAX_PS}p
@@ -437,20 +428,15 @@ write {name}.raw
 """
 
 
-def run_fast(here, code, vtune, free_ilft=True, vreg=1.5):
-    """(VCO frequency, free-running ILFT frequency or None) in GHz from one trim-search run, each from the
-    mean period over the last FAST_WINDOW_NS."""
+def run_fast(here, code, vtune, vreg=1.5):
+    """The VCO's frequency in GHz from one trim-search run: the mean period over the last FAST_WINDOW_NS."""
     name = f"fast_k{code}_v{int(round(vtune * 1000)):04d}" + ("" if vreg == 1.5 else f"_r{int(round(vreg * 1000))}")
-    run_converging(here["dir"], name, fast_deck(here, name, code, vtune, free_ilft, vreg))
+    run_converging(here["dir"], name, fast_deck(here, name, code, vtune, vreg))
     raw = read_raw(here["dir"] / f"{name}.raw")
     t = raw["time"]
     stop = t[-1]
-    window = FAST_WINDOW_NS * 1e-9
-    t_vco, _ = mean_period(t, raw["v(cp)"] - raw["v(cn)"], stop - window, stop)
-    if not free_ilft:
-        return 1e-9 / t_vco, None
-    t_ilft, _ = mean_period(t, raw["v(tp2)"] - raw["v(tn2)"], stop - window, stop)
-    return 1e-9 / t_vco, 1e-9 / t_ilft
+    t_vco, _ = mean_period(t, raw["v(cp)"] - raw["v(cn)"], stop - FAST_WINDOW_NS * 1e-9, stop)
+    return 1e-9 / t_vco
 
 
 def ac_deck(here, name, codes, vtunes):
@@ -534,7 +520,7 @@ def vco_swing(here, code, vtune):
     kicked run of SWING_NS on the ideal rail with the bias block and the ILFT core as its load (fast_deck),
     over its last 3 ns."""
     name = f"swing_k{code}_v{int(round(vtune * 1000)):04d}"
-    deck = fast_deck(here, name, code, vtune, False).replace(
+    deck = fast_deck(here, name, code, vtune).replace(
         f"tran {FAST_TMAX_PS}p {FAST_NS}n 0 {FAST_TMAX_PS}p", f"tran {FAST_TMAX_PS}p {SWING_NS}n 0 {FAST_TMAX_PS}p")
     run_converging(here["dir"], name, deck)
     raw = read_raw(here["dir"] / f"{name}.raw")
@@ -549,68 +535,80 @@ SECANT_STEPS = 3  # at most three runs at an interpolated VTUNE (vtune_for) ...
 SECANT_MHZ = 10.0  # ... each after the first only when the last landed further than this from 24.125 GHz
 
 
+AC_VTUNES = (0.0, 0.6, 1.2)  # the small-signal resonances of every code at these VTUNEs (ac_resonances)
+DELTA_GUESS = {0.0: 0.006, 0.6: 0.015, 1.2: 0.006}  # large-signal VCO below small-signal, before a run says
+RECHECK = 0.001  # another code is run at its ends when its predicted score beats the measured best by this
+
+
 def trim(here, log=print, interpolate=True):
-    """The trim search (design review R2.3, R3.5). Codes 1 and 2 at VTUNE 0.6 V, each with the free-running
-    ILFT; codes 0 and 3 are predicted from them by the step between them (k up, frequency down), and the
-    code whose VCO lies nearest mid-band, measured or predicted, is run (at 0.6 V with the free ILFT if it
-    was predicted) and at VTUNE 0 and 1.2 V. Where its range misses a band edge (f_VCO(0) above 8.000 GHz
-    or f_VCO(1.2) below 8.083 GHz), the neighbour code on that side is run at 0.6 V and at its ends too.
-    The code is then chosen by VCO coverage and ILFT detuning together: among the codes run at both ends,
-    the one with the largest least margin of the VCO range beyond the band's edges and of the ILFT's
-    detuning within the 1.5 % tracking budget, each as a fraction. With INTERPOLATE the chosen code's VCO
-    is then run at the VTUNE interpolated for 24.125 GHz (vtune_for), and again with each new point added
-    while the last run landed more than SECANT_MHZ off, at most SECANT_STEPS runs: the curve is S-shaped,
-    and linear interpolation between fixed points at 0.3 and 0.9 V put tt's macro runs 139 MHz high
-    (docs/failures.md, 54); a bench that only needs the code (band) leaves them out.
-    Returns the chosen code and its points [(vtune, f_vco_ghz, f_ilft_ghz or None)], sorted by VTUNE."""
+    """The trim search (design review R2.3, R3.5, R5.5). One .ac run gives the small-signal resonances of
+    both tanks at every code and VTUNE 0, 0.6 and 1.2 V (ac_resonances). The ILFT's free-running frequency is
+    its small-signal resonance (the kicked transient of the free ILFT read within 0.1 % of it at tt, codes 1
+    and 2); the VCO oscillates below its small-signal resonance by a fraction delta that depends on VTUNE
+    (the swing averages the varactors' steep C-V: about 1.5 % at 0.6 V, 0.6 % at the ends, tt) and hardly on
+    the code, so each code's VCO at VTUNE v is predicted as f_ac(code, v) (1 - delta(v)), with delta(v)
+    measured on the codes run so far (DELTA_GUESS before any run). Each code is scored by VCO coverage and
+    ILFT detuning together: the least of its VCO range's margins beyond the band's edges and of the ILFT's
+    detuning within the 1.5 % tracking budget, each as a fraction. The code of the best predicted score is run
+    on fast transients (run_fast) at VTUNE 0.6, 0 and 1.2 V; then any code whose prediction, with the deltas
+    now measured, beats that measured score by RECHECK is run too, and the best measured score is chosen.
+    With INTERPOLATE the chosen code's VCO is then run at the VTUNE interpolated for 24.125 GHz (vtune_for),
+    and again with each new point added while the last run landed more than SECANT_MHZ off, at most
+    SECANT_STEPS runs: the curve is S-shaped, and linear interpolation between fixed points at 0.3 and 0.9 V
+    put tt's macro runs 139 MHz high (docs/failures.md, 54); a bench that only needs the code (band) leaves
+    them out. Returns the chosen code and its points [(vtune, f_vco_ghz, f_ilft_ghz or None)], sorted by
+    VTUNE."""
     lo, hi, mid = BAND_GHZ[0] / 3, BAND_GHZ[1] / 3, MID_GHZ / 3
+    codes = [code for code in range(4) for _ in AC_VTUNES]
+    ac = ac_resonances(here, codes, [v for _ in range(4) for v in AC_VTUNES], name="trim_ac")
     points = {code: [] for code in range(4)}
 
-    def centre(code):
-        if not any(p[0] == 0.6 for p in points[code]):
-            points[code].append((0.6, *run_fast(here, code, 0.6)))
-            points[code].sort()
-        return next(p for p in points[code] if p[0] == 0.6)
+    def delta(vtune):
+        measured = [1 - f / ac[(c, vtune)][0] for c in range(4) for v, f, _ in points[c] if v == vtune]
+        return float(np.mean(measured)) if measured else DELTA_GUESS[vtune]
 
-    def ends(code):
-        centre(code)
-        if len(points[code]) == 1:
-            for vtune in (0.0, 1.2):
-                points[code].append((vtune, *run_fast(here, code, vtune, free_ilft=False)))
-            points[code].sort()
-        return points[code][0][1], points[code][-1][1]
+    def vco(code, vtune):  # measured where run, else predicted
+        found = [f for v, f, _ in points[code] if v == vtune]
+        return found[0] if found else ac[(code, vtune)][0] * (1 - delta(vtune))
 
     def score(code):
-        f_low, f_high = ends(code)
-        cover = min((lo - f_low) / lo, (f_high - hi) / hi)
-        _, f_vco, f_ilft = centre(code)
-        return min(cover, 0.015 - abs(f_ilft / (3 * f_vco) - 1))
+        cover = min((lo - vco(code, 0.0)) / lo, (vco(code, 1.2) - hi) / hi)
+        return min(cover, 0.015 - abs(ac[(code, 0.6)][1] / (3 * vco(code, 0.6)) - 1))
 
-    f1, f2 = centre(1)[1], centre(2)[1]
-    guess = {0: f1 + (f1 - f2), 1: f1, 2: f2, 3: f2 - (f1 - f2)}
-    first = min(range(4), key=lambda code: abs(guess[code] - mid))
+    def run(code):
+        for vtune in (0.6, 0.0, 1.2):
+            f_vco = run_fast(here, code, vtune)
+            points[code].append((vtune, f_vco, ac[(code, vtune)][1] if vtune == 0.6 else None))
+        points[code].sort()
+
+    first = max(range(4), key=score)
+    run(first)
     candidates = [first]
-    f_low, f_high = ends(first)
-    if f_low > lo and first < 3:
-        candidates.append(first + 1)  # k up, frequency down
-    if f_high < hi and first > 0:
-        candidates.append(first - 1)
+    for code in sorted(range(4), key=score, reverse=True):
+        if not points[code] and score(code) > max(score(c) for c in candidates) + RECHECK:
+            run(code)
+            candidates.append(code)
     best = max(candidates, key=score)
     if interpolate:  # steps on the S-shaped curve, from the three points towards 24.125 GHz
         for _ in range(SECANT_STEPS):
             vtune = vtune_for(points[best], MID_GHZ)
             if any(abs(vtune - p[0]) < 1e-3 for p in points[best]):
                 break
-            f_vco, _ = run_fast(here, best, vtune, free_ilft=False)
+            f_vco = run_fast(here, best, vtune)
             points[best].append((vtune, f_vco, None))
             points[best].sort()
             if abs(3 * f_vco - MID_GHZ) * 1e3 < SECANT_MHZ:
                 break
-    log(f"trim: codes 0 to 3 predicted at VTUNE 0.6 V: " + ", ".join(f"{3 * guess[c]:.3f}" for c in range(4))
-        + " GHz at the output")
     for code in range(4):
+        for vtune in AC_VTUNES:
+            f_vco, f_ilft = ac[(code, vtune)]
+            log(f"trim: code {code} VTUNE {vtune:.1f} V small-signal: VCO {f_vco:.4f} GHz, ILFT {f_ilft:.4f} GHz")
+    log("trim: delta (large-signal VCO below small-signal) " +
+        ", ".join(f"{100 * delta(v):.2f} % at {v:.1f} V" for v in AC_VTUNES))
+    for code in range(4):
+        log(f"trim: code {code} score {100 * score(code):+.2f} % ({'run' if points[code] else 'predicted'})")
         for vtune, f_vco, f_ilft in points[code]:
-            ilft = "" if f_ilft is None else (f", free-running ILFT {f_ilft:.4f} GHz, "
+            ilft = "" if f_ilft is None else (f", free-running ILFT {f_ilft:.4f} GHz (small-signal), "
                                               f"detuning {100 * (f_ilft / (3 * f_vco) - 1):+.2f} %")
             log(f"trim: code {code} VTUNE {vtune:.4f} V: VCO {f_vco:.4f} GHz, 3 x VCO {3 * f_vco:.4f} GHz{ilft}")
     log(f"trim: code {best} chosen of {candidates} (score {100 * score(best):+.2f} %)")

@@ -86,8 +86,8 @@ def body():
     code, points = lib.trim(here)
     vt = lib.vtune_for(points, lib.MID_GHZ)
     low, high = one(here, code, vt, 3.0), one(here, code, vt, 3.6)
-    f_lo, _ = lib.run_fast(here, code, vt, free_ilft=False)
-    f_hi, _ = lib.run_fast(here, code, vt, free_ilft=False, vreg=1.5 + PUSH_DV)
+    f_lo = lib.run_fast(here, code, vt)
+    f_hi = lib.run_fast(here, code, vt, vreg=1.5 + PUSH_DV)
     pushing = 3 * (f_hi - f_lo) * 1e3 / (PUSH_DV * 1e3)  # MHz of output per mV of VREG
     line_mv = (high["vreg_op"] - low["vreg_op"]) * 1e3
     w = worst(low, high)

@@ -83,24 +83,60 @@ def test_vtune_interpolation():
     assert lib.vtune_for(points, 3 * 7.0) == 0.0
 
 
-def test_trim_secant_lands_on_an_s_curve(monkeypatch):
-    """The trim search with its fast runs replaced by an S-shaped tuning curve (a tanh as wide as tt's code 2,
-    with the band's middle on its shoulder): the steps end within SECANT_MHZ of 24.125 GHz at the output,
-    where the three points alone put the interpolated VTUNE well off."""
-    def curve(code, vtune):  # tt's code 2: 23.01, 23.18, 24.01, 24.31 and 24.34 GHz at 0, 0.3 ... 1.2 V
-        return 7.89 - 0.27 * (code - 2) + 0.223 * math.tanh((vtune - 0.7) / 0.2)
+def s_curve(code, vtune, centre=0.7):
+    """An S-shaped tuning curve as wide as tt's code 2 (23.01, 23.18, 24.01, 24.31 and 24.34 GHz at 0, 0.3 ...
+    1.2 V at the output with its centre at 0.7 V), codes 0.27 GHz apart at the VCO (k up, frequency down)."""
+    return 7.89 - 0.27 * (code - 2) + 0.223 * math.tanh((vtune - centre) / 0.2)
 
+
+def fake_trim_runs(monkeypatch, ilft_detuning, centre=0.7):
+    """The trim's simulations replaced: fast runs read s_curve; the small-signal VCO sits above it by the
+    trim's own DELTA_GUESS (so the first prediction is right), the ILFT at 3 f_VCO (1 + ilft_detuning[code])."""
     runs = []
 
-    def fast(here, code, vtune, free_ilft=True, vreg=1.5):
+    def fast(here, code, vtune, vreg=1.5):
         runs.append((code, vtune))
-        f = curve(code, vtune)
-        return f, (3 * f if free_ilft else None)
+        return s_curve(code, vtune, centre)
+
+    def ac(here, codes, vtunes, name="res"):
+        return {(c, round(v, 6)): (s_curve(c, v, centre) / (1 - lib.DELTA_GUESS[v]),
+                                   3 * s_curve(c, 0.6, centre) * (1 + ilft_detuning[c]))
+                for c, v in zip(codes, vtunes)}
 
     monkeypatch.setattr(lib, "run_fast", fast)
+    monkeypatch.setattr(lib, "ac_resonances", ac)
+    return runs
+
+
+def true_score(code, centre):
+    lo, hi = lib.BAND_GHZ[0] / 3, lib.BAND_GHZ[1] / 3
+    return min((lo - s_curve(code, 0.0, centre)) / lo, (s_curve(code, 1.2, centre) - hi) / hi)
+
+
+def test_trim_secant_lands_on_an_s_curve(monkeypatch):
+    """The trim search on the S-curve, with every code but 2 far off in ILFT detuning (so code 2, with the
+    band's middle on its shoulder, is chosen): the steps end within SECANT_MHZ of 24.125 GHz at the output,
+    where the three points alone put the interpolated VTUNE well off."""
+    runs = fake_trim_runs(monkeypatch, {0: 0.03, 1: 0.03, 2: 0.0, 3: 0.03})
     code, points = lib.trim({}, log=lambda line: None)
+    assert code == 2
     three = [p for p in points if p[0] in (0.0, 0.6, 1.2)]
-    off_three = abs(3 * curve(code, lib.vtune_for(three, lib.MID_GHZ)) - lib.MID_GHZ) * 1e3
+    off_three = abs(3 * s_curve(code, lib.vtune_for(three, lib.MID_GHZ)) - lib.MID_GHZ) * 1e3
     vt = lib.vtune_for(points, lib.MID_GHZ)
-    assert abs(3 * curve(code, vt) - lib.MID_GHZ) * 1e3 < lib.SECANT_MHZ < off_three
-    assert len(runs) <= 4 + lib.SECANT_STEPS
+    assert abs(3 * s_curve(code, vt) - lib.MID_GHZ) * 1e3 < lib.SECANT_MHZ < off_three
+    assert len(runs) <= 3 + lib.SECANT_STEPS
+
+
+def test_trim_chooses_the_best_code_not_the_nearest(monkeypatch):
+    """With the ILFT tracking every code alike, the code of the widest coverage is chosen: with the curve's
+    centre at 0.45 V, code 2 lies nearest mid-band at 0.6 V (24.10 GHz) but clears 24.25 GHz by only 0.37 %,
+    code 1 clears both edges by 0.73 % or more. One .ac run, then the chosen code's three fast runs and steps,
+    without running the others."""
+    runs = fake_trim_runs(monkeypatch, {c: 0.0 for c in range(4)}, centre=0.45)
+    code, points = lib.trim({}, log=lambda line: None)
+    assert code == max(range(4), key=lambda c: true_score(c, 0.45)) == 1
+    nearest = min(range(4), key=lambda c: abs(3 * s_curve(c, 0.6, 0.45) - lib.MID_GHZ))
+    assert nearest == 2
+    assert {c for c, _ in runs} == {1}
+    vt = lib.vtune_for(points, lib.MID_GHZ)
+    assert abs(3 * s_curve(code, vt, 0.45) - lib.MID_GHZ) * 1e3 < lib.SECANT_MHZ

@@ -289,7 +289,8 @@ and model-only decks, through `signoff sim` with scratch configurations, 2026-12
     gain; signoff accepted it through its `extracted` key in scratch runs. Not yet used by the macro's rows.
 60. Merging the varactor fingers too raised the small-signal resonance 1.1 % (VCO) and 0.35 % (ILFT), also
     with the kit wrapper's own per-finger areas (Magic writes as = 0 on all but one finger where drain and
-    source are one net). Not understood; merge.py keeps the varactor fingers.
+    source are one net). Not understood; merge.py keeps the varactor fingers. Settled in issue 13 (73): the
+    finger netlist is the one that is off, and the varactors are merged too.
 61. The extracted cores with their leads in series with the coils ran 4.55 % (VCO) and 6.47 % (ILFT) low:
     about 61 and 39 fF of wiring. Computed retrim for the extracted path: fixed cmim 15.81 and 9.83 um (from
     17.05 and 11.08), coils 0.5327 nH and 141 pH: 8.0048 and 24.228 GHz against the schematic's 8.0031 and
@@ -361,6 +362,56 @@ the merged tree (2026-12-21), and scratch decks on their run folders; each figur
     maximum). Fix: read_raw checks the file's length (and its No. Points and variables) before reading,
     soa checks those cases, and each raises a BenchError that names the file or device
     (tests/test_measures.py).
+
+### The extracted path (issue 13)
+Runs: `signoff sim signoff/lo24.toml BENCH --corner tt` on the merged extracted cores and single-device
+ngspice decks on the kit's tt models (2026-12-21, a machine shared with other runs).
+73. Failure 60 settled: the kit's PSP card sets the outer fringe capacitance as cfrw = 2e-16 / ng, so a
+    device's fringe goes as its width over its finger count. Magic's netlist has one device a finger (ng = 1
+    each), which gives every finger the fringe that the card means for a whole device: the VCO's 40-finger
+    varactor (80 / 0.3 um, VTUNE 0.6 V, gate at 0.9 V, 8 GHz) has 106.0 fF of gate capacitance finger by
+    finger, 75.0 fF as one 40-finger device, and 98.3 fF in the schematic (pre_layout = 1, whose overlap and
+    charge length are the card's for an unextracted device). The junction areas, which Magic gives all to one
+    finger, do not move it (on the varactors' common node). The drawn device is one 40-finger device, so the
+    merged netlist is the right one: layout/merge.py now merges the varactors too, half the diffusion as
+    drain and half as source, and the macro's runs hold 9 MOS in vco_core and 14 in ilft_core, as the
+    schematics do.
+74. With the varactors merged and the leads in series (coil plus lead as before, 0.5327 nH + 67.3 pH and
+    141 pH + 9.0 pH), the extracted tanks' small-signal resonances at tt, code 2, VTUNE 0.6 V were 7.814 GHz
+    (VCO, loaded by the ILFT) and 22.738 GHz (free ILFT), against the schematic's 8.118 and 24.298 GHz: 3.7 %
+    and 6.4 % low (wiring on the tanks and the pairs' bases). Retrim: fixed cmim 17.05 to 16.03 um (VCO) and
+    11.04 to 9.75 um (ILFT), computed from the tanks' total capacitance, in the schematics and the drawing
+    (lo24lib.ac_resonances: 8.123 and 24.336 GHz on the redrawn cores). The schematics now run 4 to 8 % high:
+    their figures are kept only for comparison. 9.745 um, the exact figure, put the plate's edge 5 nm off the
+    grid and Magic's DRC found M5.f beside it.
+75. After the cores' own configurations pointed signoff's extracted key at the merged netlists, `make core`'s
+    `signoff extract` wrote that netlist back as build/extracted/CELL.spice, and merge.py, which counted one
+    finger a line, merged it again into devices of ng = 1: every tail drew 3.3 times its current (tails at
+    tt: the VCO's tail 5.96 mA against 1.79 mA; its switch's margin 10.8 mV against 111.6). Fix: merge.py
+    adds each line's ng (a merged netlist merges to itself), and the cores' own configurations keep signoff's
+    own extraction, so make core always merges Magic's netlist.
+76. The fault tail_narrow patched spice/vco_core.sp only; with the benches on the extracted core the narrowed
+    switches never reached a run. Fix: the patch narrows the switches in the schematic and in layout/core.tcl
+    alike, and the fault's build redraws and re-extracts the cores (`make core`).
+77. The trim ran codes 1 and 2 with a second, free-running ILFT (two 6 ns transients of two circuits) only to
+    predict the codes and the ILFT's detuning, and chose among the code nearest mid-band and a neighbour
+    only where that code missed a band edge: at tt on the extracted cores it chose code 2, which clears
+    24.25 GHz by 0.22 % (band cover 53.7 MHz), where code 1 clears both edges by 0.86 % (out at tt, the
+    trim's log). Fix: one .ac run gives both tanks' small-signal resonances at every code and VTUNE 0, 0.6
+    and 1.2 V; the free ILFT is its small-signal resonance (the kicked transient read within 0.1 % of it at
+    tt); the VCO's large-signal offset from its small-signal resonance is measured on the codes run (0.61,
+    1.47 and 0.57 % at VTUNE 0, 0.6 and 1.2 V at tt) and predicts the others, so every code is scored and the
+    best is run. At tt the trim now chooses code 1 (out: 24.133 GHz, pout -10.73 dBm, spur8 -19.54 dBc,
+    against -11.87 dBm and -18.58 dBc at code 2) with six fast runs and one .ac run, where it made seven
+    fast runs, two of them of two circuits (88 s against 112 s, on a loaded machine).
+
+78. The trim's fast runs (6 kicked ns, frequency over the last 2.5 ns) cost more than the trim needs. 4 ns
+    with the last 1.5 ns (12 VCO periods) against 6 and 2.5 at tt (scratch command bench through `signoff
+    sim`, the same seed): code 1, VTUNE 0.4243 V (the curve's steep part) 8.04406 against 8.04345 GHz
+    (+0.008 %, 1.8 MHz at the output), code 1, VTUNE 0 V 7.89273 against 7.89275 GHz; 9.3 against 12.4 s
+    a run. The same runs' free-running ILFT read 24.1829 GHz against its small-signal resonance of 24.1876 GHz
+    (0.02 %), which the trim now uses (77). Fix: FAST_NS 4, FAST_WINDOW_NS 1.5, no second ILFT in the fast
+    deck; fm_noise's sensitivity runs, which grow from noise with no kick, keep their 6 ns (SENS_NS).
 
 ## Attempts at missed limits
 
