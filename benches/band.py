@@ -1,7 +1,9 @@
 """band: does one band code's locked output cover 24.00 to 24.25 GHz, and by how much?
 
 Trim search (benches/lo24lib.py) for the code; then the locked macro at that code's VTUNE 0 and 1.2 V, 30 ns
-each. An end that is not locked gets one run at the VTUNE interpolated for 10 MHz beyond that band edge.
+each. An end that is not locked gets one run at the VTUNE for 10 MHz beyond that band edge, found by the
+trim's steps on fast runs (lo24lib.steps_to): the tuning curve is S-shaped, and a VTUNE interpolated between
+the points at 0, 0.6 and 1.2 V alone put ss_hot's run 276 MHz under its target (docs/failures.md, 79).
 Figures: code, flo_ghz and fhi_ghz (locked output at the low and high end), cover_mhz: the least locked
 margin beyond either edge (the row band_cover). Where an end has no locked run, cover_mhz is not printed:
 the row then fails as having no figure, which is what it is.
@@ -21,7 +23,7 @@ def end(here, code, points, vtune, edge_ghz, sign, name):
     if got["locked"]:
         return got["fout_ghz"], sign * (got["fout_ghz"] - edge_ghz) * 1e3
     target = edge_ghz + sign * SPARE_MHZ / 1e3
-    vt = lib.vtune_for(points, target)
+    vt = lib.steps_to(here, code, points, target)
     got, _ = lib.run_macro(here, name + "_spare", code, vt)
     print(f"band: {name}_spare: VTUNE {vt:.4f} V for {target:.3f} GHz, locked {got['locked']}, "
           f"{got['lock_ppm']:+.2f} ppm, output {got['fout_ghz']:.6f} GHz")

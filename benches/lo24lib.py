@@ -590,15 +590,7 @@ def trim(here, log=print, interpolate=True):
             candidates.append(code)
     best = max(candidates, key=score)
     if interpolate:  # steps on the S-shaped curve, from the three points towards 24.125 GHz
-        for _ in range(SECANT_STEPS):
-            vtune = vtune_for(points[best], MID_GHZ)
-            if any(abs(vtune - p[0]) < 1e-3 for p in points[best]):
-                break
-            f_vco = run_fast(here, best, vtune)
-            points[best].append((vtune, f_vco, None))
-            points[best].sort()
-            if abs(3 * f_vco - MID_GHZ) * 1e3 < SECANT_MHZ:
-                break
+        steps_to(here, best, points[best], MID_GHZ)
     for code in range(4):
         for vtune in AC_VTUNES:
             f_vco, f_ilft = ac[(code, vtune)]
@@ -613,6 +605,22 @@ def trim(here, log=print, interpolate=True):
             log(f"trim: code {code} VTUNE {vtune:.4f} V: VCO {f_vco:.4f} GHz, 3 x VCO {3 * f_vco:.4f} GHz{ilft}")
     log(f"trim: code {best} chosen of {candidates} (score {100 * score(best):+.2f} %)")
     return best, points[best]
+
+
+def steps_to(here, code, points, f_out_ghz):
+    """VTUNE for an output frequency on a code's tuning curve: the VTUNE interpolated through POINTS
+    (vtune_for) is run (run_fast) and added to them, again while the last run landed more than SECANT_MHZ
+    off, at most SECANT_STEPS runs. Returns that VTUNE (vtune_for on the points, the new ones included)."""
+    for _ in range(SECANT_STEPS):
+        vtune = vtune_for(points, f_out_ghz)
+        if any(abs(vtune - p[0]) < 1e-3 for p in points):
+            break
+        f_vco = run_fast(here, code, vtune)
+        points.append((vtune, f_vco, None))
+        points.sort()
+        if abs(3 * f_vco - f_out_ghz) * 1e3 < SECANT_MHZ:
+            break
+    return vtune_for(points, f_out_ghz)
 
 
 def vtune_for(points, f_out_ghz):
