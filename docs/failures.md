@@ -413,6 +413,16 @@ ngspice decks on the kit's tt models (2026-12-21, a machine shared with other ru
     (0.02 %), which the trim now uses (77). Fix: FAST_NS 4, FAST_WINDOW_NS 1.5, no second ILFT in the fast
     deck; fm_noise's sensitivity runs, which grow from noise with no kick, keep their 6 ns (SENS_NS).
 
+79. band_cover read -265.7 MHz at ss_hot on the extracted cores (`signoff run signoff/lo24.toml` in the work
+    tree of this change, 2026-12-21 17:44 UTC, before 77 and 78): code 0's high end, VTUNE 1.2 V (24.725 GHz),
+    did not lock (-21 ppm over the last 20 ns: the ILFT, free-running near 24.4 GHz there, is at the edge of
+    its lock range), and the spare run meant for 24.260 GHz ran at the VTUNE interpolated between the trim's
+    points at 0, 0.6 and 1.2 V (0.4335 V), which gave 23.984 GHz on the S-shaped curve: a run inside the band
+    read as the margin. Fix: the spare run's VTUNE comes from the trim's steps on fast runs (lo24lib.steps_to,
+    the same as for 24.125 GHz): 0.5291 V, 24.262 GHz, locked, cover 12 MHz at ss_hot (`signoff sim` band at
+    ss_hot on the merged tree). The high end's own lock at VTUNE 1.2 V is not mended: the specification
+    asks for the band with one code, which holds.
+
 ## Attempts at missed limits
 
 Figures of issue 7 are from the clean-clone run of commit cbab1b4 (2026-12-21, `.ci/run`, its sign-off
