@@ -549,9 +549,12 @@ def trim(here, log=print, interpolate=True):
     the code, so each code's VCO at VTUNE v is predicted as f_ac(code, v) (1 - delta(v)), with delta(v)
     measured on the codes run so far (DELTA_GUESS before any run). Each code is scored by VCO coverage and
     ILFT detuning together: the least of its VCO range's margins beyond the band's edges and of the ILFT's
-    detuning within the 1.5 % tracking budget, each as a fraction. The code of the best predicted score is run
+    detuning within the 1.5 % tracking budget, each as a fraction; a code whose range reaches both band edges
+    ranks above any that does not (at ff_cold no code meets both budgets, and the better score went to a
+    code that missed 24.00 GHz by 22 MHz: docs/failures.md, 80). The code ranked first by prediction is run
     on fast transients (run_fast) at VTUNE 0.6, 0 and 1.2 V; then any code whose prediction, with the deltas
-    now measured, beats that measured score by RECHECK is run too, and the best measured score is chosen.
+    now measured, ranks above it (reaching both edges where it does not, or scoring RECHECK more) is run too,
+    and the best measured rank is chosen.
     With INTERPOLATE the chosen code's VCO is then run at the VTUNE interpolated for 24.125 GHz (vtune_for),
     and again with each new point added while the last run landed more than SECANT_MHZ off, at most
     SECANT_STEPS runs: the curve is S-shaped, and linear interpolation between fixed points at 0.3 and 0.9 V
@@ -571,9 +574,14 @@ def trim(here, log=print, interpolate=True):
         found = [f for v, f, _ in points[code] if v == vtune]
         return found[0] if found else ac[(code, vtune)][0] * (1 - delta(vtune))
 
+    def cover(code):
+        return min((lo - vco(code, 0.0)) / lo, (vco(code, 1.2) - hi) / hi)
+
     def score(code):
-        cover = min((lo - vco(code, 0.0)) / lo, (vco(code, 1.2) - hi) / hi)
-        return min(cover, 0.015 - abs(ac[(code, 0.6)][1] / (3 * vco(code, 0.6)) - 1))
+        return min(cover(code), 0.015 - abs(ac[(code, 0.6)][1] / (3 * vco(code, 0.6)) - 1))
+
+    def rank(code):  # a code that reaches both band edges before any that does not, then by score
+        return (cover(code) >= 0, score(code))
 
     def run(code):
         for vtune in (0.6, 0.0, 1.2):
@@ -581,14 +589,16 @@ def trim(here, log=print, interpolate=True):
             points[code].append((vtune, f_vco, ac[(code, vtune)][1] if vtune == 0.6 else None))
         points[code].sort()
 
-    first = max(range(4), key=score)
+    first = max(range(4), key=rank)
     run(first)
     candidates = [first]
-    for code in sorted(range(4), key=score, reverse=True):
-        if not points[code] and score(code) > max(score(c) for c in candidates) + RECHECK:
+    for code in sorted(range(4), key=rank, reverse=True):
+        top = max(candidates, key=rank)
+        if not points[code] and (rank(code)[0] > rank(top)[0] or
+                                 (rank(code)[0] == rank(top)[0] and score(code) > score(top) + RECHECK)):
             run(code)
             candidates.append(code)
-    best = max(candidates, key=score)
+    best = max(candidates, key=rank)
     if interpolate:  # steps on the S-shaped curve, from the three points towards 24.125 GHz
         steps_to(here, best, points[best], MID_GHZ)
     for code in range(4):
@@ -598,7 +608,8 @@ def trim(here, log=print, interpolate=True):
     log("trim: delta (large-signal VCO below small-signal) " +
         ", ".join(f"{100 * delta(v):.2f} % at {v:.1f} V" for v in AC_VTUNES))
     for code in range(4):
-        log(f"trim: code {code} score {100 * score(code):+.2f} % ({'run' if points[code] else 'predicted'})")
+        log(f"trim: code {code} cover {100 * cover(code):+.2f} %, score {100 * score(code):+.2f} % "
+            f"({'run' if points[code] else 'predicted'})")
         for vtune, f_vco, f_ilft in points[code]:
             ilft = "" if f_ilft is None else (f", free-running ILFT {f_ilft:.4f} GHz (small-signal), "
                                               f"detuning {100 * (f_ilft / (3 * f_vco) - 1):+.2f} %")

@@ -83,24 +83,24 @@ def test_vtune_interpolation():
     assert lib.vtune_for(points, 3 * 7.0) == 0.0
 
 
-def s_curve(code, vtune, centre=0.7):
+def s_curve(code, vtune, centre=0.7, shift=0.0):
     """An S-shaped tuning curve as wide as tt's code 2 (23.01, 23.18, 24.01, 24.31 and 24.34 GHz at 0, 0.3 ...
     1.2 V at the output with its centre at 0.7 V), codes 0.27 GHz apart at the VCO (k up, frequency down)."""
-    return 7.89 - 0.27 * (code - 2) + 0.223 * math.tanh((vtune - centre) / 0.2)
+    return 7.89 + shift - 0.27 * (code - 2) + 0.223 * math.tanh((vtune - centre) / 0.2)
 
 
-def fake_trim_runs(monkeypatch, ilft_detuning, centre=0.7):
+def fake_trim_runs(monkeypatch, ilft_detuning, centre=0.7, shift=0.0):
     """The trim's simulations replaced: fast runs read s_curve; the small-signal VCO sits above it by the
     trim's own DELTA_GUESS (so the first prediction is right), the ILFT at 3 f_VCO (1 + ilft_detuning[code])."""
     runs = []
 
     def fast(here, code, vtune, vreg=1.5):
         runs.append((code, vtune))
-        return s_curve(code, vtune, centre)
+        return s_curve(code, vtune, centre, shift)
 
     def ac(here, codes, vtunes, name="res"):
-        return {(c, round(v, 6)): (s_curve(c, v, centre) / (1 - lib.DELTA_GUESS[v]),
-                                   3 * s_curve(c, 0.6, centre) * (1 + ilft_detuning[c]))
+        return {(c, round(v, 6)): (s_curve(c, v, centre, shift) / (1 - lib.DELTA_GUESS[v]),
+                                   3 * s_curve(c, 0.6, centre, shift) * (1 + ilft_detuning[c]))
                 for c, v in zip(codes, vtunes)}
 
     monkeypatch.setattr(lib, "run_fast", fast)
@@ -140,3 +140,16 @@ def test_trim_chooses_the_best_code_not_the_nearest(monkeypatch):
     assert {c for c, _ in runs} == {1}
     vt = lib.vtune_for(points, lib.MID_GHZ)
     assert abs(3 * s_curve(code, vt, 0.45) - lib.MID_GHZ) * 1e3 < lib.SECANT_MHZ
+
+
+def test_trim_prefers_a_code_that_reaches_both_band_edges(monkeypatch):
+    """As at ff_cold on the extracted cores: code 2 misses 24.00 GHz by 0.1 % with its ILFT well tracked
+    (score -0.1 %), code 3 reaches both edges with 1.2 % to spare but its ILFT 2.5 % off (score -1.0 %). The
+    band needs both edges: code 3 is chosen, where the score alone would choose code 2."""
+    shift = 0.341
+    runs = fake_trim_runs(monkeypatch, {0: 0.0, 1: 0.0, 2: 0.0, 3: 0.025}, shift=shift)
+    code, _ = lib.trim({}, log=lambda line: None, interpolate=False)
+    lo = lib.BAND_GHZ[0] / 3
+    assert s_curve(2, 0.0, shift=shift) > lo > s_curve(3, 0.0, shift=shift)
+    assert code == 3
+    assert {c for c, _ in runs} <= {2, 3}

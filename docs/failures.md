@@ -423,6 +423,14 @@ ngspice decks on the kit's tt models (2026-12-21, a machine shared with other ru
     ss_hot on the merged tree). The high end's own lock at VTUNE 1.2 V is not mended: the specification
     asks for the band with one code, which holds.
 
+80. With 77's trim, band_cover read -22.5 MHz at ff_cold (`signoff run signoff/lo24.toml` in the work tree of
+    this change, 2026-12-21 from 18:30 UTC): no code meets both budgets there, and the score (the least of
+    the coverage and the ILFT's detuning margin) chose code 2, whose VTUNE 0 V end is 24.022 GHz (score
+    -0.10 %: it misses 24.00 GHz, its ILFT is 1.44 % off), over code 3, which reaches both edges by 2 % or
+    more but whose ILFT is 2.12 % off (score -0.62 %); the ILFT locks there (its lock range is at least
+    2.5 %), and the first trim had chosen code 3 (cover 476 MHz). Fix: a code that reaches both band edges
+    ranks above any that does not, then by score (tests/test_benches.py).
+
 ## Attempts at missed limits
 
 Figures of issue 7 are from the clean-clone run of commit cbab1b4 (2026-12-21, `.ci/run`, its sign-off
