@@ -213,7 +213,8 @@ def soa_saves(devices):
 def soa(raw, devices, start=0.0):
     """(vce_on_max_v, vbc_max_v) over the HBTs from time START: Vce while Ic exceeds 10 % of its peak, and
     the largest forward base-collector voltage. A device whose vectors are missing raises BenchError, as do
-    no time vector, no sample from START and a device whose collector current never rises above zero."""
+    no time vector, no sample from START and a device whose collector current never rises above zero; a
+    drawn dummy whose collector, base and emitter are one net (no junction voltage) is passed over."""
     if "time" not in raw:
         raise BenchError("the run saved no time vector")
     t = raw["time"]
@@ -228,6 +229,8 @@ def soa(raw, devices, start=0.0):
             ic = raw[f"i(@q.{device}.qnpn13g2[ic])"][keep]
         except KeyError as missing:
             raise BenchError(f"the run saved no {missing} for {device}") from None
+        if c == b == e:  # a drawn dummy with its terminals on one net: no junction voltage, nothing to judge
+            continue
         if not ic.max() > 0:
             raise BenchError(f"the collector current of {device} never rises above zero, so it has no Vce while on")
         on = ic > 0.1 * ic.max()

@@ -333,3 +333,15 @@ def test_dbc_against_a_tone_of_fm():
     spectrum = np.fft.fft(np.exp(1j * 3 * beta * np.sin(2 * math.pi * np.arange(n) / n)))
     sideband_dbc = 10 * math.log10(abs(spectrum[1]) ** 2 / abs(spectrum[0]) ** 2)
     assert fm_noise.dbc(df ** 2 / 2) == pytest.approx(sideband_dbc, abs=1e-3)
+
+
+def test_soa_passes_over_a_shorted_dummy():
+    """A drawn dummy HBT with collector, base and emitter on one net (the extracted cores' dummies beside the
+    pairs) carries no collector current and no junction voltage: it is passed over, not a failure, and the
+    other devices' worst stands."""
+    t = np.linspace(0, 1e-9, 11)
+    raw = {"time": t, "v(e)": 0.4 + 0 * t, "v(c)": 1.5 + 0.2 * np.sin(1e10 * t), "v(b)": 1.2 + 0 * t,
+           "i(@q.xdut.xd.qnpn13g2[ic])": 0 * t, "i(@q.xdut.xq.qnpn13g2[ic])": 1e-3 + 0 * t}
+    vce_on, vbc = lib.soa(raw, [("xdut.xd", "e", "e", "e"), ("xdut.xq", "c", "b", "e")])
+    assert vce_on == pytest.approx(float((raw["v(c)"] - 0.4).max()))
+    assert vbc == pytest.approx(float((1.2 - raw["v(c)"]).max()))
