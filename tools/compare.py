@@ -4,7 +4,8 @@ Reads the figures that each bench printed ("name = number" lines: a command benc
 run.log) in the run folders that `signoff run` (build/signoff/NAME/spec/BENCH/CORNER) or `signoff sim --out
 DIR` (DIR/spec/BENCH/CORNER) leave, and prints the figures that both runs printed (five digits).
 docs/corners.md's table of the schematic against the extracted cores at tt is its output.
-    python3 tools/compare.py A_LABEL A_SPEC_DIR B_LABEL B_SPEC_DIR CORNER BENCH [BENCH ...]
+    python3 tools/compare.py [--skip REGEX] A_LABEL A_SPEC_DIR B_LABEL B_SPEC_DIR CORNER BENCH [BENCH ...]
+(--skip leaves out the figures whose names match REGEX.)
 A SPEC_DIR holds BENCH/CORNER/ folders; a SPEC_DIR containing {bench} has it replaced by each bench's name.
 A bench with no log in either run fails: a comparison is never made on one side.
 """
@@ -23,17 +24,21 @@ def figures(spec_dir, bench, corner):
     sys.exit(f"compare: no command.log or run.log in {folder}")
 
 
-def main(a_label, a_dir, b_label, b_dir, corner, *benches):
+def main(a_label, a_dir, b_label, b_dir, corner, *benches, skip=None):
     print(f"| Bench | Figure | {a_label} | {b_label} |")
     print("|---|---|---|---|")
     for bench in benches:
         a, b = figures(a_dir, bench, corner), figures(b_dir, bench, corner)
         for name in a:
-            if name in b:
+            if name in b and not (skip and re.search(skip, name)):
                 print(f"| {bench} | {name} | {float(a[name]):.5g} | {float(b[name]):.5g} |")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 7:
+    args = sys.argv[1:]
+    skip = None
+    if args[:1] == ["--skip"]:
+        skip, args = args[1], args[2:]
+    if len(args) < 6:
         sys.exit(__doc__)
-    main(*sys.argv[1:])
+    main(*args, skip=skip)

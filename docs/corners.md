@@ -40,13 +40,98 @@ ldo_dc.vreg_v over 20 seeded mismatch samples at tt: least 1.48928, greatest 1.5
 
 This table was not run again on the circuits of issue 7's second pass (the LDO's smaller pass device and
 damper, the cascoded buffer tail, VVAR's 60 pF, the trim's steps to 24.125 GHz; docs/failures.md 55 to 69),
-so its figures are those of cbab1b4. `make corners` now also runs ldo_open (the open-VREF case, split out
+so its figures are those of cbab1b4; nor on the extracted cores of issue 13. `make corners` now also runs ldo_open (the open-VREF case, split out
 of ldo_start), whose figure the table prints in place of ldo_start's vreg_open_v.
 
 The macro's vreg_dev_mv here is over its last 20 ns (40 to 60 ns): within 0.5 mV at four corners (0.508
 at ff_hot), where push's windows, which open at 24 ns, read 0.58 to 1.19 mV: the rail is still recovering
 from the oscillators' start when push starts counting (signoff/pending: rail_window). t_start_us, the
 LDO's start-up, is at most 19.4 us (ss_cold, its 10 us ramp case), inside the plan's 20 us.
+
+## The schematic and the extracted cores at tt (issue 13)
+Since issue 13 every bench that runs vco_core or ilft_core runs their merged extracted netlists, with each
+tank lead in series with its coil, and the tanks are retrimmed for that path (docs/failures.md 73, 74). The
+schematic's figures are kept here for comparison only. The schematic column is `signoff sim
+signoff/lo24.toml BENCH --corner tt --samples 0` on commit 3cc827b, the last commit whose rows ran the
+schematics (its own tanks: coils 0.6 nH and 150 pH, no leads, fixed cmim 17.05 and 11.04 um), 2026-12-21
+about 19:00 UTC, each into build/sch/BENCH of that work tree; the extracted column is the CI run that README.md names (commit 6cbde52). Each trims at
+its own code and VTUNE: the trim of issue 13 ranks every code (docs/failures.md 77), and chooses code 1 at
+tt where the first trim chose code 2 (on the extracted cores code 2 clears 24.25 GHz by only 0.22 %). The
+table was made by
+`python3 tools/compare.py --skip 'share_|f_tank|tune_c|code_step|vreg_[0-9]+ns|^r_inj_|cin_cp|rin_cp|swing_max|ic_unit|t_vco_v|_vdsat_mv|^e_|^t_buf|^d_|_osc|^vb_v|^vbi_v|f_eq243|f_bound|tail_unity|fm_vvar|fm_gates|fm_vt|^mute|pout25|spur8_m20|lock25|lock_ppm|f30|f36|line_reg' "schematic (3cc827b)" "build/sch/{bench}/spec" "extracted (CI, 6cbde52)" build/signoff/lo24/spec tt macro band out pn push ilft_lock tails`
+(the skipped figures are the benches' inner and intermediate ones) and is copied unchanged:
+
+| Bench | Figure | schematic (3cc827b) | extracted (CI, 6cbde52) |
+|---|---|---|---|
+| macro | code | 2 | 1 |
+| macro | vtune_v | 0.6403 | 0.4218 |
+| macro | locked | 1 | 1 |
+| macro | fout_ghz | 24.147 | 24.131 |
+| macro | pin_mw | 61.66 | 61.64 |
+| macro | vce_on_max_v | 1.176 | 1.158 |
+| macro | vbc_max_v | 0.2422 | 0.2005 |
+| macro | vreg_dev_mv | 0.4197 | 0.3788 |
+| macro | iload_step_ua | 27.31 | 20.61 |
+| band | code | 2 | 1 |
+| band | flo_ghz | 23.03 | 23.689 |
+| band | fhi_ghz | 24.355 | 24.97 |
+| band | cover_mhz | 104.7 | 311.2 |
+| out | code | 2 | 1 |
+| out | vtune_v | 0.6403 | 0.4218 |
+| out | locked | 1 | 1 |
+| out | fout_ghz | 24.146 | 24.131 |
+| out | pout_dbm | -9.448 | -10.73 |
+| out | spur8_dbc | -20.93 | -19.54 |
+| out | spur16_dbc | -84.51 | -46.33 |
+| pn | code | 2 | 1 |
+| pn | vtune_v | 0.6403 | 0.4218 |
+| pn | locked | 1 | 1 |
+| pn | fout_ghz | 24.146 | 24.131 |
+| pn | vbc_max_v | 0.2422 | 0.2005 |
+| pn | q | 9.915 | 11.56 |
+| pn | rp_ohm | 291.6 | 337.4 |
+| pn | f_db | 3.08 | 3.368 |
+| pn | vd_v | 0.5395 | 0.5745 |
+| pn | psig_mw | 0.4991 | 0.4891 |
+| pn | fm_1m_dbc | -104.2 | -100.5 |
+| pn | pn_1m_dbc | -103 | -104 |
+| pn | pn_total_1m_dbc | -100.5 | -98.87 |
+| push | code | 2 | 1 |
+| push | vtune_v | 0.6403 | 0.4218 |
+| push | halves_mhz | 0.1946 | 0.02904 |
+| push | vreg_dev_mv | 0.5037 | 0.4618 |
+| push | pushing_mhz_per_mv | -1.441 | -1.483 |
+| push | shift_est_mhz | 1.099 | 1.131 |
+| push | vce_on_max_v | 1.176 | 1.158 |
+| push | vbc_max_v | 0.2424 | 0.2006 |
+| push | iload_step_ua | 26.22 | 19.74 |
+| ilft_lock | vco_swing_v | 0.2901 | 0.2823 |
+| ilft_lock | vco_ghz | 8.2476 | 8.2181 |
+| ilft_lock | f_free_ghz | 24.862 | 24.815 |
+| ilft_lock | locked | 1 | 1 |
+| ilft_lock | r_inj | 0.74213 | 0.81541 |
+| ilft_lock | lock_lo_pct | 2.5 | 2.5 |
+| ilft_lock | lock_hi_pct | 2.5 | 2.5 |
+| ilft_lock | pout_dbm | -8.4688 | -9.1248 |
+| ilft_lock | spur8_dbc | -21.833 | -20.998 |
+| ilft_lock | vbc_max_v | 0.28817 | 0.24358 |
+| ilft_lock | vce_on_max_v | 1.2291 | 1.2144 |
+| tails | vco_t_mv | 76.625 | 76.625 |
+| tails | vco_s_mv | 111.56 | 111.56 |
+| tails | ilft_t_mv | 75.931 | 75.931 |
+| tails | ilft_s_mv | 97.867 | 97.867 |
+| tails | inj_t_mv | 69.869 | 69.869 |
+| tails | buf_t_mv | 55.716 | 55.716 |
+| tails | buf_c_mv | 74.905 | 74.905 |
+| tails | inj_s_dc_mv | -7.3844 | -7.3839 |
+| tails | inj_s_mv | 126.97 | 105.71 |
+| tails | tail_margin_min_mv | 55.716 | 55.716 |
+
+The drawn cores cost the output stage most: the ILFT's 24 GHz swing falls with the wiring on its pair's
+bases (design review R5.3), so pout loses 1.3 dB at tt (2.0 dB at ss_hot: -13.14 against -11.40 dBm) and
+spur_8g 1.4 dB; issue 14 repairs them. The 16 GHz spur rises from the symmetric schematic's numerical
+floor to -46 dBc, the real asymmetry of the drawing. The tails' DC margins are the schematic's: the drawn
+tails and switches keep the replicas' 5 um fingers (failure 57).
 
 ## Crossed corners (issue 2)
 The locked corners pair slow with cold or hot at 3.0 V and fast with hot or cold at 3.6 V. The ranges of

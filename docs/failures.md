@@ -460,6 +460,10 @@ table complete) and the CI run that README.md names, which has the same circuits
 - Attempt 6 (rail_window): VVAR's cmim 60 pF. push tt 0.412 mV, ff_cold 0.643 mV (runs before
   the merge).
 
+- Issue 13, the extracted cores (no change aimed at the rail): load_step at most 29.5 uA (ff_cold; met at
+  every corner), rail_window 0.710 mV at ff_cold and 0.501 at ff_hot, met at the other three (CI run of
+  6cbde52). load_step is off the list; rail_window stays open for issue 14.
+
 ### pout (at least -12 dBm)
 - First cut: -13.17 dBm at ss_hot in the CI run of 2026-12-21 (-9.65 at tt).
 - Issue 7, no change aimed at the buffer's gain (its tail lost its steering, R4.3): with the new tails, VB and
@@ -475,6 +479,17 @@ table complete) and the CI run that README.md names, which has the same circuits
   ss_hot, -10.44 at ss_cold, -9.46 at tt.
 - Attempt with 64 fF couplings, ILFT cmim 10.95 um: -9.94, -9.43 and -8.24 dBm, but spur_8g missed at tt
   (-19.61 dBc, failure 67): not taken.
+
+- Issue 13, no change aimed at the buffer: with every row on the extracted cores (the ILFT's pair bases
+  carry about 20 to 25 fF of wiring, design review R5.3) pout reads -13.14 dBm at ss_hot and -12.14 at
+  ss_cold (-10.73 at tt, code 1; CI run of 6cbde52): the specification's -12 is missed at two corners. Open
+  for issue 14 (signoff/pending: pout, pout_extracted).
+
+### spur_8g (at most -20 dBc)
+- Schematic (issue 7): at most -20.93 dBc (tt; CI run of 69e71d2).
+- Issue 13, on the extracted cores, no change aimed at it: -18.30 dBc at ff_cold, -18.49 at ff_hot, -19.54
+  at tt (CI run of 6cbde52): the 8 GHz content of the ILFT's tank stays while its 24 GHz swing falls. Open
+  for issue 14 (signoff/pending: spur_8g).
 
 ### en_recover (VREG back within 0.5 mV in 20 ns after the budgeted step)
 - First cut (CI run of 2026-12-21): missed at ss_hot (28.2 ns), ff_hot (24.1) and ss_cold (3702 ns, an
@@ -493,6 +508,10 @@ table complete) and the CI run that README.md names, which has the same circuits
   VVAR attempts, 0.596 and 0.234 MHz at ff_cold; the would-be shift 0.58 MHz (tt) and 1.19 MHz (ff_cold).
   Still no value (runs before the merge).
 
+- Issue 13, the extracted cores: a value at tt, 1.119 MHz (halves 0.029 MHz, VREG within 0.462 mV); none
+  at ss_hot (halves 0.210 MHz), ss_cold (0.108 MHz), ff_hot (VREG 0.501 mV) and ff_cold (0.710 mV, 0.158
+  MHz) (CI run of 6cbde52). Open for issue 14 (VVAR and NB driven, design review R5.1).
+
 ### ci_time (make check at most 200 core-minutes)
 - First cut: 510 core-minutes (CI run of 2026-12-21).
 - Issue 7: failure 31's changes; not measured yet (the CI run was stopped in its faults check). The cores' own rows first ran a
@@ -505,3 +524,7 @@ table complete) and the CI run that README.md names, which has the same circuits
   c95628a (docs only after 69e71d2; the same table), took 245 core-minutes and 37.9 minutes: the machine's
   own spread is about 9 %. Still missed: push's two 66 ns runs a corner are a quarter of it
   (signoff/pending: ci_time).
+- Issue 13: the macro's rows on the merged extracted cores (varactors merged too: 9 and 14 MOS, as the
+  schematics), the trim from one .ac run and fewer, shorter fast runs (77, 78). The CI run of commit 6cbde52 (`.ci/run` on a clean clone, alone on the machine,
+  2026-12-21 from 19:13 UTC): 159 core-minutes and 26.4 minutes of wall time (docs/cost.md: push 41, out
+  28 with its five mismatch samples, ilft_lock 22, band 20, pn 16). Met; ci_time is off the list.
