@@ -1,13 +1,13 @@
 ilft_core_osc: the drawn ilft_core alone on its coil, free-running, ideal bias, ideal 1.5 V rail (lo24)
 * The block's own row, run on the extracted core (C-only) by signoff/ilft_core.toml: can the drawn core
-* oscillate on its own? ilft_core on its 150 pH Q 15 coil, ideal 1.5 V VREG, NB from an ideal 100 uA into
-* one 60 um tail unit, VB 1.25 V, VBI 1.18 V, VVAR 0.9 V, code 2, VTUNE 0.6 V; the injection pair's couplings
-* held at VREG (undriven, its tail on with the rest). A 1 A AC current across TP-TN; the tank's admittance
-* Y = -1/v(TP,TN) at the EN-low operating point (tails in the dummies, the pairs on their trickle) and at
-* the EN-high one. At the zero of Im(Y) with EN high, f_ss_ghz, the small-signal loop gain is
+* oscillate on its own? ilft_core on its Q 15 coil (141 pH and a 9 pH lead), ideal 1.5 V VREG, NB from an
+* ideal 100 uA into one 60 um tail unit, VB 1.25 V, VBI 1.18 V, VVAR 0.9 V, code 2, VTUNE 0.6 V; the injection
+* pair's couplings held at VREG (undriven, its tail on with the rest). A 1 A AC current across TP-TN; the
+* tank's admittance Y = -1/v(TP,TN) at the EN-low operating point (tails in the dummies, the pairs on their
+* trickle) and at the EN-high one. At the zero of Im(Y) with EN high, f_ss_ghz, the small-signal loop gain is
 * A = 1 - Re(Y_on)/Re(Y_off) (Y_on = Y_off (1 - A) for a real A); above 1 the core oscillates on its own.
-* Small-signal: a transient of the extracted core (one MOS a finger: 1872) costs tens of minutes.
-* Figures: f_ss_ghz, g_off_ms, g_on_ms, loop_gain.
+* Small-signal: a transient of the extracted core (one MOS a finger: 1872) costs tens of minutes. Figures:
+* f_ss_ghz, g_off_ms, g_on_ms, loop_gain.
 .param code=2 vt=0.6 vvar=0.9 envon=0
 xl TP TN VREG coil l=141p q=15 f0=24e9 lead=9.0p
 xdut TP TN CP CN VREG VSS NB VB VBI ENV ENVB B0 B1 VTUNE VVAR ilft_core

@@ -1,11 +1,11 @@
 ilft_lock: ILFT core on its coil, driven from an ideal 8 GHz source, with the output buffer and its loads
-* ilft_core on its 150 pH coil with outbuf and 50 ohm loads (the tank sees its real load), on an ideal 1.5 V
-* rail with the bias block (NB, VB, VBI, VVAR and the steering levels from EN, as in the macro; design
-* review R4.4). CP/CN: ideal differential 8 GHz drive around VREG at ANOM a side, the corner's own VCO
-* swing: benches/ilft_lock.py measures it on the VCO at code 1, VTUNE 0.6 V and sets anom below before it
-* runs this deck (0.283 V is tt's swing in the macro, for a run of this deck alone).
-* Oscillation starts from seeded trrandom current noise across the ILFT tank (about 4kT/Rp), never a kick.
-* Band code 1 (B0 high), VTUNE 0.6 V, for the transients.
+* ilft_core on its coil (141 pH and a 9 pH lead) with outbuf and 50 ohm loads (the tank sees its real load),
+* on an ideal 1.5 V rail with the bias block (NB, VB, VBI, VVAR and the steering levels from EN, as in the
+* macro; design review R4.4). CP/CN: ideal differential 8 GHz drive around VREG at ANOM a side, the corner's
+* own VCO swing: benches/ilft_lock.py measures it on the VCO at code 1, VTUNE 0.6 V and sets anom below before
+* it runs this deck (0.283 V is tt's swing in the macro, for a run of this deck alone). Oscillation starts
+* from seeded trrandom current noise across the ILFT tank (about 4kT/Rp), never a kick. Band code 1 (B0 high),
+* VTUNE 0.6 V, for the transients.
 *
 * .ac first (cheap): tank resonance, the zero of Im(Y) across TP-TN with the tails on, at every code and
 * VTUNE 0, 0.6, 1.2 V -> f_tank_c0_ghz .. f_tank_c3_ghz (VTUNE 0.6 V), code_step_pct (mean step),

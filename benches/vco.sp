@@ -1,11 +1,11 @@
 vco: vco_core on its coil, ideal 1.5 V rail, start from seeded tank noise (lo24)
-* vco_core on a 0.6 nH Q 15 coil with an ideal 1.5 V VREG and the bias block (NB, VB, VVAR and the steering
-* levels ENV/ENVB from EN, as in the macro), loaded by the ILFT core on its coil as in the macro (its
-* injection pair's 290 fF couplings and bases; design review R4.4). The op and .ac are at EN low; EN rises
-* at 0.3 ns. Oscillation grows from seeded trrandom current noise across the tank, never from
-* a kick or an asymmetry. Main case: code {code}, VTUNE {vt}, 10 ns at tmax 0.5 ps; then every code at
-* VTUNE 0, 0.6 and 1.2 V, 10 ns at tmax 1 ps (frequency within 0.01 % of 0.5 ps), for the tuning table.
-* Figures (windows: the last 3 ns of each run):
+* vco_core on its Q 15 coil (0.5327 nH and the drawn core's 67.3 pH lead, as spice/lo24.sp) with an ideal 1.5
+* V VREG and the bias block (NB, VB, VVAR and the steering levels ENV/ENVB from EN, as in the macro), loaded
+* by the ILFT core on its coil as in the macro (its injection pair's 290 fF couplings and bases; design review
+* R4.4). The op and .ac are at EN low; EN rises at 0.3 ns. Oscillation grows from seeded trrandom current
+* noise across the tank, never from a kick or an asymmetry. Main case: code {code}, VTUNE {vt}, 10 ns at tmax
+* 0.5 ps; then every code at VTUNE 0, 0.6 and 1.2 V, 10 ns at tmax 1 ps (frequency within 0.01 % of 0.5 ps),
+* for the tuning table. Figures (windows: the last 3 ns of each run):
 *  f_vco_ghz     1 / mean period of the rising zero crossings of v(CP)-v(CN)
 *  vd_v          fundamental of v(CP)-v(CN) by Fourier integral over whole periods (peak, differential)
 *  vbc_max_v     max of v(base)-v(collector) over both HBTs, whole runs, every run of the bench
@@ -31,7 +31,8 @@ vvt VTUNE 0 {vt}
 ven EN 0 pwl(0 0 0.3n 0 0.32n 1.2)
 vb0 B0 0 {vdig*(code-2*floor(code/2))}
 vb1 B1 0 {vdig*floor(code/2)}
-* The VCO's load in the macro: the ILFT core on its 150 pH coil (its injection pair's bases on CP/CN).
+* The VCO's load in the macro: the ILFT core on its coil, 141 pH and a 9 pH lead (its injection pair's bases
+* on CP/CN).
 xilft TP TN CP CN VREG VSS NB VB VBI ENV ENVB B0 B1 VTUNE VVAR ilft_core
 xli TP TN VREG coil l=141p q=15 f0=24e9 lead=9.0p
 * Seeded tank noise: differential current across the tank, Gaussian, held ts = 10 ps. A held sequence has

@@ -1,13 +1,13 @@
 vco_core_osc: the drawn vco_core alone on its coil, ideal bias, ideal 1.5 V rail (lo24)
 * The block's own row, run on the extracted core (C-only) by signoff/vco_core.toml: can the drawn core start?
-* vco_core on its 0.6 nH Q 15 coil, ideal 1.5 V VREG, NB from an ideal 100 uA into one 60 um tail unit, VB
-* 1.25 V, VVAR 0.9 V, code 2, VTUNE 0.6 V. A 1 A AC current across CP-CN; the tank's admittance
-* Y = 1/v(CP,CN) at the EN-low operating point (tails in the dummies, the pair on its trickle) and at the
-* EN-high one (the tail in the pair). At the zero of Im(Y) with EN high, f_ss_ghz, the pair's conductance
-* cancels a share of the tank's: the small-signal loop gain is A = 1 - Re(Y_on)/Re(Y_off), both at that
-* frequency (Y_on = Y_off (1 - A) for a real A); above 1 the core starts. A small-signal run, not a
-* transient: the extracted core has one MOS a finger (842), and 10 ns of transient cost about 25
-* minutes a corner (docs/failures.md, 51). Figures: f_ss_ghz, g_off_ms, g_on_ms, loop_gain.
+* vco_core on its Q 15 coil (0.5327 nH and a 67.3 pH lead), ideal 1.5 V VREG, NB from an ideal 100 uA into one
+* 60 um tail unit, VB 1.25 V, VVAR 0.9 V, code 2, VTUNE 0.6 V. A 1 A AC current across CP-CN; the tank's
+* admittance Y = 1/v(CP,CN) at the EN-low operating point (tails in the dummies, the pair on its trickle) and
+* at the EN-high one (the tail in the pair). At the zero of Im(Y) with EN high, f_ss_ghz, the pair's
+* conductance cancels a share of the tank's: the small-signal loop gain is A = 1 - Re(Y_on)/Re(Y_off), both at
+* that frequency (Y_on = Y_off (1 - A) for a real A); above 1 the core starts. A small-signal run, not a
+* transient: the extracted core has one MOS a finger (842), and 10 ns of transient cost about 25 minutes a
+* corner (docs/failures.md, 51). Figures: f_ss_ghz, g_off_ms, g_on_ms, loop_gain.
 .param code=2 vt=0.6 vvar=0.9 envon=0
 xl CP CN VREG coil l=0.5327n q=15 f0=8e9 lead=67.3p
 xdut CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR vco_core

@@ -1,5 +1,5 @@
 * ilft_core: injection-locked frequency tripler core of lo24 (first cut, schematic).
-* Tank TP/TN: the coil (about 150 pH, outside the block, centre tap on VREG) with fixed cmim, 2-bit
+* Tank TP/TN: the coil (141 pH and the drawn core's 9 pH lead, outside the block, centre tap on VREG) with fixed cmim, 2-bit
 * switched cmim, a small AC-coupled MOS varactor and the devices' parasitics: about 290 fF differential.
 * Oscillator: npn13G2 cross-coupled pair on a steered lv NMOS tail. Injection: a tail-fed npn13G2
 * differential pair driven by the VCO tank CP/CN at 8 GHz, collectors on TP/TN, after the current-biased
@@ -77,11 +77,12 @@ xqdi VREG VB EDI VSS npn13G2 Nx=10
 xmtdi EDI NB VSS VSS sg13_lv_nmos w=12u l=1u ng=2
 xmki EI NB VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 
-*** Tank capacitance (differential shares near mid-band, 290 fF): fixed cmim 184 fF (63 %), device and
-*** wiring parasitics about 44 fF (15 %), varactor 9 to 30 fF, band units 18 fF off plus about 14 fF a
-*** code step.
-*** Fixed cmim across the tank (differential): 11.04 um square since the buffer's input coupling went
-*** from 29 to 38 fF (11.08 before); the free-running ILFT moved -4 MHz at tt (code 2, VTUNE 0.6 V, trim run).
+*** Tank capacitance (differential shares near mid-band, 290 fF, as sized on the schematic): fixed cmim 184 fF
+*** (63 %), device and wiring parasitics about 44 fF (15 %), varactor 9 to 30 fF, band units 18 fF off plus
+*** about 14 fF a code step. The drawn core adds about 41 fF of wiring across the tank.
+*** Fixed cmim across the tank (differential): 9.75 um square, 144 fF: the schematic's 11.04 um (185 fF)
+*** less the drawn core's wiring, so the extracted tank resonates at the schematic's frequency
+*** (docs/failures.md 74).
 xcf TP TN cap_cmim w=9.75u l=9.75u
 *** Band units: each arm is cmim - lv NMOS switch - cmim across the tank; the switch's S/D rest at VSS
 *** through 20 kOhm rppd. B0 one unit, B1 two (twice the cmim area and switch width): about 2.7 % of

@@ -1,15 +1,16 @@
 * vco_core: 8 GHz LC VCO core of lo24 (IHP SG13G2). npn13G2 cross-coupled pair with AC-coupled bases,
 * steered lv NMOS tail with trickle, fixed cmim, 2-bit switched cmim, AC-coupled sg13_lv NMOS varactors.
 * CP/CN are the collectors and the tank. The coil is outside: the bench or lo24.sp places
-*   xl CP CN VREG coil l=0.6n q=15 f0=8e9
-* (0.6 nH, the low end of the 0.6-1 nH budget: L(df) goes as F w L / (Q Vd^2), so the smallest L gives
+*   xl CP CN VREG coil l=0.5327n q=15 f0=8e9 lead=67.3p
+* (0.6 nH in all with the drawn core's tank lead, the low end of the 0.6-1 nH budget: L(df) goes as F w L / (Q Vd^2), so the smallest L gives
 * the least phase noise at a given swing. Loaded Q is about 13 (the coil's 15 dominates), small-signal
 * Rp about 400 ohm, so 1.76 mA of tail gives Vd 0.55-0.75 V over the codes: the tail is set by the swing.)
 * cmim is 1.5 fF/um^2 + 0.04 fF/um of edge; differential values below are across CP-CN.
-* Tank mix, C = 1/(w^2 L) = 575 fF at code 0 and 683 fF at code 3 (VTUNE 0.6 V, 8.57 / 7.86 GHz):
-* fixed cmim 439 fF (76 % / 64 %); three switched units 108 fF on (16 % at code 3); varactor branch
-* 40-116 fF small-signal (7-18 %), 72 fF of it moving under the swing; off-switch residue about 8 %;
-* pair, base network and wiring (with the bench's injection-pair load) about 8 %.
+* Tank mix, C = 1/(w^2 L) = 575 fF at code 0 and 683 fF at code 3 (VTUNE 0.6 V, 8.57 / 7.86 GHz), as
+* first sized on the schematic: fixed cmim 439 fF (76 % / 64 %); three switched units 108 fF on (16 % at
+* code 3); varactor branch 40-116 fF small-signal (7-18 %), 72 fF of it moving under the swing; off-switch
+* residue about 8 %; pair, base network and wiring (with the bench's injection-pair load) about 8 %. The
+* drawn core adds about 51 fF of wiring across the tank, which the fixed cmim gives back (below).
 * Every size is fixed; the phase-noise bench scales the tail and its switches (found by their nets) through a
 * multiplier, on this schematic and on the drawn core's extracted netlist alike.
 .subckt vco_core CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR
@@ -58,7 +59,9 @@ xmtd ED NB VSS VSS sg13_lv_nmos w=12u l=1u ng=2
 * current, and with EN low the loop gain is a*gm*Rp/2 = 0.45 * 0.77 mS * 400 / 2 = 0.07 (under 0.2).
 xmtr E NB VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 
-* ---- fixed cmim across the tank: 17.05 x 17.05 um = 439 fF differential
+* ---- fixed cmim across the tank: 16.03 x 16.03 um = 388 fF differential (17.05 um, 439 fF, on the schematic
+* alone; less the drawn core's wiring: the extracted tank resonates at the schematic's frequency,
+* docs/failures.md 74)
 xcf CP CN cap_cmim w=16.03u l=16.03u
 
 * ---- switched cmim, k = 2 B1 + B0 units (k up, frequency down): a unit is 102 fF a side in series
