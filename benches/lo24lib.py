@@ -444,7 +444,8 @@ def run_fast(here, code, vtune, vreg=1.5):
 
 def ac_deck(here, name, codes, vtunes):
     """Small-signal resonances on the ideal 1.5 V rail with the bias block, EN_VCO high (tails in the pairs):
-    (a) the VCO on its coil loaded by the ILFT core on its coil with the buffer, as in fast_deck, and (b) a
+    (a) the VCO on its coil loaded by the ILFT core on its coil with the buffer, as in the macro (fast_deck
+    leaves the buffer off; its 38 fF reach the VCO only through the ILFT, inside the trim's delta), and (b) a
     second ILFT core on its coil, its injection couplings held at VREG, with the buffer into 50 ohm. A unit
     AC current across each tank in turn; each resonance is the zero of Im(Y) across that tank, Y = -1/v.
     One .ac run for every (code, VTUNE) pair, printed as "res CODE VTUNE f_vco f_ilft" (Hz)."""
