@@ -10,13 +10,14 @@ CONFIG := signoff/lo24.toml
 include layout/core.mk
 .DEFAULT_GOAL := typ
 
-# LDO start-up from enable on its own bench, then the whole macro for 60 ns from EN_VCO at tt, with the
-# rail at its operating point, printing its figures.
+# The drawn cores first (make core: the macro runs their merged extracted netlists), then LDO start-up from
+# enable on its own bench, then the whole macro for 60 ns from EN_VCO at tt, with the rail at its operating
+# point, printing its figures.
 # The job succeeds when the macro run locks: benches/typ_check.py finds the figure locked = 1 on signoff's
 # figures line of macro at tt, and fails on a missing, garbled or 0 one. Its other figures are printed and
 # judged by make check (some of its rows are still open, so signoff sim's own exit status is not the job's:
 # the pipe's status is tee's).
-typ:
+typ: core
 	$(SIGNOFF) sim $(CONFIG) ldo_start --corner tt --out build/typ/ldo_start
 	mkdir -p build/typ
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/typ/macro | tee build/typ/macro.log

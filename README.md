@@ -88,7 +88,7 @@ model_freq (not built). Issue 14 (design review R5, part 2) repairs the output s
 
 ## Two commands
 
-    make typ      # LDO start-up on its own bench, then the whole macro for 60 ns from EN_VCO at tt (trimmed)
+    make typ      # make core, LDO start-up on its own bench, then the whole macro for 60 ns from EN_VCO at tt
     make check    # the tests (pytest), make core, the cores' own sign-off, then `signoff run signoff/lo24.toml`
 
 `make check` is what CI runs: `.ci/run` installs the Python packages the project imports (numpy, pytest
