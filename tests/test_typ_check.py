@@ -100,6 +100,6 @@ def test_command_line_status(tmp_path):
 def test_make_typ_uses_it():
     """The typ target's last step is this test on the log that tee wrote, not a grep."""
     text = (ROOT / "Makefile").read_text()
-    recipe = re.search(r"(?m)^typ:\n((?:\t.*\n)+)", text).group(1).splitlines()
+    recipe = re.search(r"(?m)^typ:[^\n]*\n((?:\t.*\n)+)", text).group(1).splitlines()
     assert "tee build/typ/macro.log" in recipe[-2]
     assert recipe[-1] == "\t$(PYTHON) benches/typ_check.py build/typ/macro.log"
