@@ -11,17 +11,17 @@ are drawn in Magic (`make core`) and pass DRC, LVS and C-only extraction; every 
 their extracted netlists, with each device's fingers merged and each tank lead, computed from the drawn
 geometry, in series with its coil. The whole macro is judged that way at the five corners and under seeded
 mismatch (the rows still missed are on signoff/pending). The model, the control logic and the datasheet
-come next
-(signoff/pending lists what is open).
+come next (signoff/pending lists what is open).
 
 ```
  VDD 3.0-3.6 V ─┬──────────────────────────────────┐
  VREF 1.2 V ────┤ ldo: ldo_ota, cascoded sg13_hv    │ VREG 1.5 V (internal rail)
  EN_LDO ────────┘ PMOS pass, rsil divider, cmim ────┴───┬──────────────┬───────────────┬──────────┐
  EN_VCO ──────────────────────────────────────────► bias: tails (NB), base biases, steering ENV/ENVB
- B1 B0 VTUNE ──► vco_core ══ CP/CN ══ coil 0.6 nH       ilft_core ══ TP/TN ══ coil 150 pH
+ B1 B0 VTUNE ──► vco_core ══ CP/CN ══ coil 0.6 nH *     ilft_core ══ TP/TN ══ coil 150 pH *
                              CP/CN ──► injection pair (in ilft_core) ──► TP/TN ──► outbuf ──► OUTP, OUTN
 ```
+(* with the drawn core's tank lead: 0.5327 nH + 67.3 pH and 141 pH + 9.0 pH.)
 
 ## Results
 
