@@ -33,7 +33,8 @@ spec check passed 29 of 35 items, every failure on signoff/pending, and its faul
 (each planted fault failed its row). It took 26.4 minutes of wall time and 159 core-minutes of CPU time,
 against the plan's 200 core-minutes and 60 minutes (docs/cost.md, generated from this run; a second
 clean-clone run, of commit 5ebff28, which changes comments, docs and one row's words after 6cbde52, ended the
-same way with the same figures in 27.5 minutes and 164 core-minutes). The table is
+same way with the same figures in 27.5 minutes and 164 core-minutes, and a third, of commit 9da8d35, which
+adds `make typ`'s prerequisite and docs, in 21.7 minutes and 133 core-minutes). The table is
 copied unchanged from the file that run wrote (build/signoff/lo24/spec/table.md; not committed). Each row
 holds at all five corners unless it names fewer; "Where" is the worst corner. vco_core and ilft_core run
 as their merged extracted netlists, with each tank lead in series with its coil; the LDO, the bias block,

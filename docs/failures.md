@@ -528,4 +528,5 @@ table complete) and the CI run that README.md names, which has the same circuits
   schematics), the trim from one .ac run and fewer, shorter fast runs (77, 78). The CI run of commit 6cbde52 (`.ci/run` on a clean clone, alone on the machine,
   2026-12-21 from 19:13 UTC): 159 core-minutes and 26.4 minutes of wall time (docs/cost.md: push 41, out
   28 with its five mismatch samples, ilft_lock 22, band 20, pn 16); a second clean-clone run, of commit
-  5ebff28 (comments and docs after it), 164 core-minutes and 27.5 minutes. Met; ci_time is off the list.
+  5ebff28 (comments and docs after it), 164 core-minutes and 27.5 minutes, and a third, of commit 9da8d35,
+  133 core-minutes and 21.7 minutes. Met; ci_time is off the list.
