@@ -22,8 +22,18 @@ fm_term(here, code, vtune) -> (fm_1m_dbc, shares):
    share of the VVAR divider; and k_vt v(VT), the share of VT's resistor. At 1 MHz VT and the gates are
    coupled only through the varactors (about 0.2 pF, 0.8 MOhm), so these parts are uncorrelated: the gate
    resistors' share is the total less the other two.
-Returned: fm_1m_dbc at the output (24 GHz, 1 MHz), and shares {"gates", "vvar", "vt"} in dBc/Hz at the output,
-and the sensitivities in MHz/V at the VCO ("k_vvar_mhz_per_v", "k_vt_mhz_per_v").
+3. The rail's noise (design review R5.2): VREG's noise density at 1 MHz from the LDO's own .noise deck with
+   the rail's load (benches/ldo_noise.sp, run here at the same corner), times the VCO's pushing at 1 MHz.
+   The pushing: two more sensitivity runs with the ideal rail at 1.5 V +-20 mV (the VCO, the ILFT core and
+   the bias block all on it) give the DC pushing k_dc; the part of it that passes through the varactor gates
+   changes with frequency as the bias block's VVAR does, so an .ac run of the noise deck's circuit with the
+   rail's source at 1 V gives Hg(f) = (v(GP) + v(GN))/2 per volt of VREG, and
+       k_1m = | k_dc + k_vvar (Hg(1 MHz) - Hg(0)) |,
+   the rest of the pushing (the tank's and the pairs' own dependence on VREG) taken as flat to 1 MHz. The
+   rail's noise is independent of the tuning network's, so its share adds in power: S_f += k_1m^2 S_vreg.
+Returned: fm_1m_dbc at the output (24 GHz, 1 MHz), and shares {"gates", "vvar", "vt", "vreg"} in dBc/Hz at the
+output, the sensitivities in MHz/V at the VCO ("k_vvar_mhz_per_v", "k_vt_mhz_per_v", "k_vreg_dc_mhz_per_v",
+"k_vreg_1m_mhz_per_v") and VREG's noise ("vreg_noise_1m_nv", nV/rtHz).
 
 The ILFT's own varactor network is left out: the locked ILFT's phase follows three times the VCO's within
 its lock range (more than +-2.5 %, i.e. +-600 MHz), so its own frequency noise at 1 MHz offset is suppressed
@@ -46,13 +56,13 @@ OFFSET_HZ = 1e6
 MULTIPLY = 3
 
 
-def sens_deck(here, name, code, vtune, dvvar, dvt):
+def sens_deck(here, name, code, vtune, dvvar, dvt, dvreg=0.0):
     b1, b0 = lib.code_bits(code)
     lv, li = lib.coil_params("xlv"), lib.coil_params("xli")
-    return f"""FM sensitivity run {name}: code {code}, VTUNE {vtune:.4f} V, VVAR {dvvar:+.3f} V, VT {dvt:+.3f}
+    return f"""FM sensitivity run {name}: code {code}, VTUNE {vtune:.4f} V, VVAR {dvvar:+.3f} V, VT {dvt:+.3f}, VREG {dvreg:+.3f}
 .include {here['header']}
 .include {here['netlist']}
-vreg vreg 0 1.5
+vreg vreg 0 {1.5 + dvreg:.6f}
 ven en 0 {{vdig}}
 vb1 b1 0 {{{b1}*vdig}}
 vb0 b0 0 {{{b0}*vdig}}
@@ -76,8 +86,8 @@ write {name}.raw
 """
 
 
-def vco_ghz(here, name, code, vtune, dvvar, dvt):
-    lib.run_converging(here["dir"], name, sens_deck(here, name, code, vtune, dvvar, dvt))
+def vco_ghz(here, name, code, vtune, dvvar, dvt, dvreg=0.0):
+    lib.run_converging(here["dir"], name, sens_deck(here, name, code, vtune, dvvar, dvt, dvreg))
     raw = lib.read_raw(here["dir"] / f"{name}.raw")
     t = raw["time"]
     period, _ = lib.mean_period(t, raw["v(cp)"] - raw["v(cn)"], t[-1] - 3e-9, t[-1])
@@ -95,10 +105,22 @@ def noise_deck(here, name, code, vtune, k_vvar, k_vt):
     runs = "\n".join(f"noise v({n}) vtune lin 3 {0.9 * OFFSET_HZ:g} {1.1 * OFFSET_HZ:g}\n"
                      f"setplot noise{2 * k + 1}\nwrdata {name}_{n}.txt onoise_spectrum"
                      for k, (n, _) in enumerate(outputs))
+    # the gates' response to the rail, at DC (1 Hz) and at the offset: Hg = (v(GP) + v(GN))/2 per volt of VREG
+    runs += f"""
+alter vtune ac = 0
+alter vreg ac = 1
+ac lin 2 1 {OFFSET_HZ:g}
+let hg = (v(xvco.gp) + v(xvco.gn))/2
+let hgr = real(hg)
+let hgi = imag(hg)
+meas ac hgr0 find hgr at=1
+meas ac hgr1 find hgr at={OFFSET_HZ:g}
+meas ac hgi1 find hgi at={OFFSET_HZ:g}
+echo "hg $&hgr0 $&hgr1 $&hgi1\""""
     return f"""FM noise run {name}: code {code}, VTUNE {vtune:.4f} V, tuning network noise in Hz of the VCO
 .include {here['header']}
 .include {here['netlist']}
-vreg vreg 0 1.5
+vreg vreg 0 dc 1.5 ac 0
 ven en 0 {{vdig}}
 vb1 b1 0 {{{b1}*vdig}}
 vb0 b0 0 {{{b0}*vdig}}
@@ -127,22 +149,50 @@ def dbc(s_f):
     return 10 * math.log10(MULTIPLY ** 2 * s_f / (2 * OFFSET_HZ ** 2)) if s_f > 0 else -math.inf
 
 
+HG = re.compile(r"(?m)^hg (\S+) (\S+) (\S+)\s*$")
+LDO_NOISE_DECK = lib.ROOT / "benches" / "ldo_noise.sp"
+LDO_NOISE = re.compile(r"(?m)^vreg_noise_1m_nv\s*=\s*(\S+)\s*$")
+
+
+def vreg_noise(here):
+    """VREG's noise density at 1 MHz (V/rtHz) from benches/ldo_noise.sp, run at this corner with the run's
+    header and netlist (the deck the ldo_noise bench runs)."""
+    title, rest = LDO_NOISE_DECK.read_text().split("\n", 1)
+    deck = f"{title}\n.include {here['header']}\n.include {here['netlist']}\n{rest}"
+    log = lib.run_ngspice(here["dir"], "ldo_noise", deck)
+    found = LDO_NOISE.findall(log)
+    if len(found) != 1:
+        raise lib.BenchError("benches/ldo_noise.sp printed no single vreg_noise_1m_nv")
+    return float(found[0]) * 1e-9
+
+
 def fm_term(here, code, vtune):
     """(fm_1m_dbc, shares) at the output for the VCO at CODE and VTUNE; see the module's text."""
     tag = f"k{code}_v{int(round(vtune * 1000)):04d}"
     f = {}
-    steps = (("vvar_p", DELTA_V, 0), ("vvar_m", -DELTA_V, 0), ("vt_p", 0, DELTA_V), ("vt_m", 0, -DELTA_V))
-    for node, dvvar, dvt in steps:
-        f[node] = vco_ghz(here, f"fm_{tag}_{node}", code, vtune, dvvar, dvt) * 1e9
+    steps = (("vvar_p", DELTA_V, 0, 0), ("vvar_m", -DELTA_V, 0, 0), ("vt_p", 0, DELTA_V, 0),
+             ("vt_m", 0, -DELTA_V, 0), ("vreg_p", 0, 0, DELTA_V), ("vreg_m", 0, 0, -DELTA_V))
+    for node, dvvar, dvt, dvreg in steps:
+        f[node] = vco_ghz(here, f"fm_{tag}_{node}", code, vtune, dvvar, dvt, dvreg) * 1e9
     k_vvar = (f["vvar_p"] - f["vvar_m"]) / (2 * DELTA_V)  # Hz/V at the VCO
     k_vt = (f["vt_p"] - f["vt_m"]) / (2 * DELTA_V)
+    k_dc = (f["vreg_p"] - f["vreg_m"]) / (2 * DELTA_V)
     name = f"fm_{tag}_noise"
-    lib.run_ngspice(here["dir"], name, noise_deck(here, name, code, vtune, k_vvar, k_vt))
+    log = lib.run_ngspice(here["dir"], name, noise_deck(here, name, code, vtune, k_vvar, k_vt))
     s_all, s_vvar, s_vt = (density_at(here["dir"] / f"{name}_{n}.txt") ** 2 for n in ("fm", "fmvvar", "fmvt"))
     s_gates = max(s_all - s_vvar - s_vt, 0.0)
-    shares = {"gates": dbc(s_gates), "vvar": dbc(s_vvar), "vt": dbc(s_vt),
-              "k_vvar_mhz_per_v": k_vvar / 1e6, "k_vt_mhz_per_v": k_vt / 1e6}
-    return dbc(s_all), shares
+    hg = HG.findall(log)
+    if len(hg) != 1:
+        raise lib.BenchError(f"{name}: no single line of the gates' response to the rail (hg)")
+    hg0, hg1 = float(hg[0][0]), complex(float(hg[0][1]), float(hg[0][2]))
+    k_1m = abs(k_dc + k_vvar * (hg1 - hg0))
+    vn = vreg_noise(here)
+    s_vreg = (k_1m * vn) ** 2
+    shares = {"gates": dbc(s_gates), "vvar": dbc(s_vvar), "vt": dbc(s_vt), "vreg": dbc(s_vreg),
+              "k_vvar_mhz_per_v": k_vvar / 1e6, "k_vt_mhz_per_v": k_vt / 1e6,
+              "k_vreg_dc_mhz_per_v": k_dc / 1e6, "k_vreg_1m_mhz_per_v": k_1m / 1e6,
+              "vreg_noise_1m_nv": vn * 1e9}
+    return dbc(s_all + s_vreg), shares
 
 
 def macro_setting():
@@ -164,8 +214,9 @@ def body():
     lib.figure("code", code)
     lib.figure("vtune_v", vtune)
     lib.figure("k_vvar_mhz_per_v", shares["k_vvar_mhz_per_v"])
-    lib.figure("k_vt_mhz_per_v", shares["k_vt_mhz_per_v"])
-    for part in ("gates", "vvar", "vt"):
+    for name in ("k_vt_mhz_per_v", "k_vreg_dc_mhz_per_v", "k_vreg_1m_mhz_per_v", "vreg_noise_1m_nv"):
+        lib.figure(name, shares[name])
+    for part in ("gates", "vvar", "vt", "vreg"):
         lib.figure(f"fm_{part}_dbc", shares[part])
     lib.figure("fm_1m_dbc", total)
 

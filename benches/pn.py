@@ -13,7 +13,8 @@
    thesis's equation 2.43 factor beside it, from the measured coupling n and tail current.
 3. One macro run of 30 ns: locked, vbc_max_v, and Vd, the fundamental of v(CP,CN) over whole VCO periods in
    the last 20 ns; Psig = Vd^2/(2 Rp), Rp at the unity-gain tail.
-4. The FM term of the tuning network's resistor noise (benches/fm_noise.py, design review R4.1): fm_1m_dbc
+4. The FM term (benches/fm_noise.py): the tuning network's resistor noise (design review R4.1) and the
+   rail's, VREG's noise from the LDO's own .noise deck times the VCO's pushing at 1 MHz (R5.2): fm_1m_dbc
    and its parts, at the same code and VTUNE.
 pn_1m_dbc (the specification's estimate: Leeson at the VCO plus 20 log 3) and pn_total_1m_dbc (that plus
 the FM term, the project's rows) are printed only when locked and with vbc_max_v at most 0.4 V. The noise
@@ -260,8 +261,10 @@ def body():
             lib.figure(f"share_{source.replace('.', '_')}_pct", 100 * share, 3)
     fm_dbc, fm_parts = fm_noise.fm_term(here, code, vt)
     lib.figure("fm_1m_dbc", fm_dbc)
-    for part in ("gates", "vvar", "vt"):
+    for part in ("gates", "vvar", "vt", "vreg"):
         lib.figure(f"fm_{part}_1m_dbc", fm_parts[part])
+    for name in ("k_vreg_dc_mhz_per_v", "k_vreg_1m_mhz_per_v", "vreg_noise_1m_nv"):
+        lib.figure(name, fm_parts[name])
     value = pn.estimate(f_unity, p_sig, 1 / t_vco, q, here["temp"], got["locked"], got["vbc_max_v"])
     if value is None:
         print("pn: not locked, or forward Vbc over 0.4 V: no estimate", file=sys.stderr)
