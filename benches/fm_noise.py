@@ -109,13 +109,13 @@ def noise_deck(here, name, code, vtune, k_vvar, k_vt):
     runs += f"""
 alter vtune ac = 0
 alter vreg ac = 1
-ac lin 2 1 {OFFSET_HZ:g}
+ac dec 1 1 {OFFSET_HZ:g}
 let hg = (v(xvco.gp) + v(xvco.gn))/2
 let hgr = real(hg)
 let hgi = imag(hg)
-meas ac hgr0 find hgr at=1
-meas ac hgr1 find hgr at={OFFSET_HZ:g}
-meas ac hgi1 find hgi at={OFFSET_HZ:g}
+let hgr0 = hgr[0]
+let hgr1 = hgr[length(hgr) - 1]
+let hgi1 = hgi[length(hgi) - 1]
 echo "hg $&hgr0 $&hgr1 $&hgi1\""""
     return f"""FM noise run {name}: code {code}, VTUNE {vtune:.4f} V, tuning network noise in Hz of the VCO
 .include {here['header']}

@@ -265,6 +265,8 @@ def body():
         lib.figure(f"fm_{part}_1m_dbc", fm_parts[part])
     for name in ("k_vreg_dc_mhz_per_v", "k_vreg_1m_mhz_per_v", "vreg_noise_1m_nv"):
         lib.figure(name, fm_parts[name])
+    # the VVAR driver's noise against the gate resistors' (design review R5.1: the driver's must stay under)
+    lib.figure("fm_vvar_below_gates_db", fm_parts["gates"] - fm_parts["vvar"])
     value = pn.estimate(f_unity, p_sig, 1 / t_vco, q, here["temp"], got["locked"], got["vbc_max_v"])
     if value is None:
         print("pn: not locked, or forward Vbc over 0.4 V: no estimate", file=sys.stderr)
