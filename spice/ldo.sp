@@ -7,8 +7,8 @@
 * VREG to G would make G a divider between VDD and VREG and give away the rejection above crossover.
 * Cascode (design review R3.1): P2's gate VC hangs a fixed drop below VDD and is filtered by a cap to VDD,
 * so both gates ride VDD and the stack passes only about gds1*gds2/gm2 of the supply. (A gate filtered to
-* VSS leaves P1's gds1*VDD in: the cascode alone does not reject, its gate reference does; planted as a
-* test bug, it took psr_min from 19-25 dB to 14-15 dB.)
+* VSS leaves P1's gds1*VDD in: the cascode alone does not reject, its gate reference does; with it psr_min
+* falls from 24.6-26.2 dB to 19.4-20.6 dB.)
 * lb = 1 (loop bench only): P2's drain is left on the inner node vo, which benches/ldo_loop.sp joins to
 * VREG through its probe (xdut.vo); lb = 0 everywhere else.
 .subckt ldo VDD VSS VREF EN VREG lb=0
@@ -20,7 +20,8 @@ xota VDD VSS fb reff g eno ldo_ota
 * crossover, an inductance C_G/(gm_pass*gm_ota*beta), which rings with the rail's 234 pF (Zout peaked at
 * 16 ohm near 28 MHz with 3000u). Half the width halves C_G and loses only about a third of gm_pass: the
 * macro's start-up load bump (0.6 mA at 5 ns) then leaves 0.76 instead of 1.25 mV at 24 ns at tt (LDO with
-* that load alone), at the cost of 0.2 V more Vsg (VREG 3 mV low from the OTA mirror's Vsd at tt)
+* that load alone), at the cost of 0.2 V more Vsg (VREG 3 mV low from the OTA mirror's Vsd at tt with the
+* first OTA's 80 uA tail)
 xp1 x g VDD VDD sg13_hv_pmos w=1500u l=0.45u ng=150
 * P2: cascode, body at its source x (no body effect: headroom at VDD 3.0 V)
 .if (lb == 0)
@@ -73,8 +74,13 @@ xmrsw rr rstb VSS VSS sg13_hv_nmos w=2u l=0.5u
 xmpc nb3 pr VDD VDD sg13_hv_pmos w=8u l=2u
 xndh nb3 nb3 nb2 VSS sg13_hv_nmos w=2u l=0.5u
 xndm nb2 nb2 nb1 VSS sg13_lv_nmos w=4u l=0.25u
-xndl nb1 nb1 VSS VSS sg13_lv_nmos w=4u l=4u
+* NDL, MS, MNP: l = 6 um, less gm at the same current (MS's noise into G); S rises with their Vgs, and Mch
+* keeps 160 mV over Vdsat at the least G (ss_hot, 40 mA; 225 mV with 4 um)
+xndl nb1 nb1 VSS VSS sg13_lv_nmos w=4u l=6u
 xmpdc nb1 rst VSS VSS sg13_lv_nmos w=1u l=0.5u
+* NB2 held to VSS, 9.6 pF: Mcb's gate noise (the chain's) moves S, which Cc couples into G, and a gate held
+* only by the chain's diodes gives away rejection near the loop's crossover (psr_min 13.7-14.6 dB without it)
+xcn2 nb2 VSS cap_cmim w=80u l=80u
 * current buffer, 84 copies of the chain (0.7-1.2 mA): Mcb (lv, weak inversion, gm 13-21 mS) is the
 * common-gate stage, source S, under a narrow hv cascode Mch whose drain is G. Only Mch's small drain
 * capacitance to VSS sits on G: capacitance from G to VSS lets G lag VDD and costs supply rejection.
@@ -88,19 +94,24 @@ xmpdc nb1 rst VSS VSS sg13_lv_nmos w=1u l=0.5u
 * 5.9 pF; 5.4 pF keeps 16.3 dB. 84 copies (40 with Cc 4.2 pF) keep the CB's pole as far above the crossover.
 xmch g nb3 sc VSS sg13_hv_nmos w=168u l=0.5u ng=84
 xmcb sc nb2 s VSS sg13_lv_nmos w=336u l=0.25u ng=84
-xms s nb1 VSS VSS sg13_lv_nmos w=336u l=4u ng=84
+xms s nb1 VSS VSS sg13_lv_nmos w=336u l=6u ng=84
 xcc VREG s cap_cmim w=60u l=60u
-* balance: a 1/10.5 replica of the CB stack (MNC, MNM, MNP: eight copies of the chain) feeds the PMOS diode
-* MPD, and MPB, 10.5 times MPD, sources the same current into G: the OTA carries no DC load. MPD's Vsg (about 1.1 V)
-* is near MPB's Vsd (the pass device's Vsg), so channel-length modulation cancels too. Several copies, not one:
-* the replica's mismatch against the sink is the largest part of VREG's offset (OTA gm 0.6 mS: 1 uA
-* of imbalance is 2 mV of VREG); with a 40-copy sink one copy gave sigma 10.6 mV over 20 seeded samples at tt,
-* four 6.1 mV; the 84-copy sink keeps the same ratio with eight.
-xmnc pbc nb3 dc VSS sg13_hv_nmos w=16u l=0.5u ng=8
-xmnm dc nb2 dp VSS sg13_lv_nmos w=32u l=0.25u ng=8
-xmnp dp nb1 VSS VSS sg13_lv_nmos w=32u l=4u ng=8
-xmpd pbc pbc VDD VDD sg13_hv_pmos w=64u l=2u ng=8
-xmpb g pbc VDD VDD sg13_hv_pmos w=672u l=2u ng=84
+* balance: a full-size replica of the CB stack (MNC, MNM, MNP: 84 copies of the chain, as Mch, Mcb, MS)
+* feeds the PMOS diode MPD, and MPB, equal to MPD, sources the same current into G: the OTA carries no DC
+* load. One to one, not a 1/10.5 replica mirrored up: the mirror multiplied the replica's own noise by 10.5,
+* 83 % of VREG's noise at 1 MHz (design review R5.2); 84 copies cost 0.7-1.2 mA more from VDD. The chain's
+* noise reaches G through MS and through the balance alike and cancels. MPD's Vsg (about 1.1 V) is near
+* MPB's Vsd (the pass device's Vsg), so channel-length modulation cancels too. The replica's mismatch against
+* the sink is the largest part of VREG's offset (OTA gm 1.2 mS: 1 uA of imbalance is 1 mV of VREG).
+xmnc pbc nb3 dc VSS sg13_hv_nmos w=168u l=0.5u ng=84
+xmnm dc nb2 dp VSS sg13_lv_nmos w=336u l=0.25u ng=84
+xmnp dp nb1 VSS VSS sg13_lv_nmos w=336u l=6u ng=84
+* MPD, MPB: source degeneration, 84 rppd units each (300 ohm, 0.24-0.32 V): the pair's noise current falls
+* by about 2.5 in power; MPB keeps 0.47 V over Vdsat at the highest G (ff_hot, 21 mA)
+xmpd pbc pbc spd VDD sg13_hv_pmos w=672u l=2u ng=84
+xrdd VDD spd VSS rppd w=0.5u l=50u m=84
+xmpb g pbc spb VDD sg13_hv_pmos w=672u l=2u ng=84
+xrdb VDD spb VSS rppd w=0.5u l=50u m=84
 * --- enable and start-up logic (VDD level, rhigh loads of 1.4 uA while pulled low) ---
 * POR: VDD sense through rhigh (0.4 VDD, 2.4 uA); it releases above about 1.6-2.0 V
 xrp1 VDD pt VSS rhigh w=0.5u l=540u
@@ -117,15 +128,18 @@ xmq1 q EN q1 VSS sg13_hv_nmos w=4u l=0.5u
 xmq2 q1 reff VSS VSS sg13_hv_nmos w=4u l=1u
 xmqp eno q VDD VDD sg13_hv_pmos w=2u l=0.5u
 xmqn eno q VSS VSS sg13_hv_nmos w=1u l=0.5u
-* --- soft start: VREF through a series switch and 1 Mohm rhigh into 1.5 pF (tau about 1.5 us at tt, 2 us
-* at ss_cold). While RST is high the switch opens (VREF draws nothing) and REFF is held at VSS. REFF is
-* a high-impedance node that G (riding VDD) reaches through the OTA input's Cgd: its cap must stay large
-* (with 0.43 pF the rejection at 1 MHz fell by 4 dB).
+* --- soft start: VREF through a series switch and 540 kohm rhigh into 3 pF (tau about 1.6 us at tt). Above
+* the RC's corner (100 kHz) the resistor's noise at REFF goes as sqrt(4kT/R)/(2 pi f C): half the resistor
+* and twice the cap take it to 0.7 at 1 MHz (design review R5.2). The cap is bounded by the open-VREF case:
+* VREF's leakage must still raise VREG within ldo_open's 40 us when the pull-down is missing (with 6 pF and
+* 270 kohm VREG stayed at 0 at tt without it). While RST is high the switch opens
+* (VREF draws nothing) and REFF is held at VSS. REFF is a high-impedance node that G (riding VDD) reaches
+* through the OTA input's Cgd: its cap must stay large (with 0.43 pF the rejection at 1 MHz fell by 4 dB).
 xmrip rstb rst VDD VDD sg13_hv_pmos w=2u l=0.5u
 xmrin rstb rst VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmss VREF rstb vrs VSS sg13_hv_nmos w=2u l=0.5u
-xrss vrs reff VSS rhigh w=0.5u l=340u
-xcss reff VSS cap_cmim w=31.6u l=31.6u
+xrss vrs reff VSS rhigh w=0.5u l=170u
+xcss reff VSS cap_cmim w=45u l=45u
 xmrs reff rst VSS VSS sg13_hv_nmos w=1u l=0.5u
 * --- weak pull-down on VREF while enabled (open VREF gives VREG = 0), a fraction of 1 uA ---
 xmpv VREF EN VSS VSS sg13_hv_nmos w=0.5u l=40u

@@ -5,9 +5,10 @@
 * All devices sg13_hv: OUT and the mirror sit up to VDD.
 .subckt ldo_ota VDD VSS INP INN OUT EN
 * --- the five transistors ---
-* input pair: inputs at 1.2 V; weak inversion at 30-45 uA a side (gm 0.4-0.8 mS), so the tail node stays
-* near 0.35-0.5 V. gm sets how fast the LDO wins back the last millivolt after a load step: the current
-* buffer holds VREG within I/(gm_pass Cc/C_G) at once, and the OTA removes that rest with Cc/(beta gm)
+* input pair: inputs at 1.2 V; near weak inversion at 85-140 uA a side (gm 0.84-1.53 mS), so the tail node
+* stays near 0.29-0.40 V (M5 keeps 70 mV over Vdsat at ss_cold). gm sets how fast the LDO wins back the
+* last millivolt after a load step: the current buffer holds VREG within I/(gm_pass Cc/C_G) at once, and
+* the OTA removes that rest with Cc/(beta gm)
 * (about 9 ns at tt; the first cut's 10 uA a side took over 20 ns, and en_recover was missed at three
 * corners). Wide and long for matching (the offset is untrimmed): the kit's hv NMOS mismatch is
 * 7 mV um / sqrt(WL), 0.8 mV here.
@@ -18,9 +19,10 @@ xm2 OUT INN tail VSS sg13_hv_nmos w=80u l=1u ng=8
 * Vsg of 1.46 V left the mirror unbalanced by channel-length modulation and VREG 4 mV high at tt
 xm3 d1 d1 VDD VDD sg13_hv_pmos w=32u l=2u ng=8
 xm4 OUT d1 VDD VDD sg13_hv_pmos w=32u l=2u ng=8
-* tail: 80 uA, four copies of the reference diode (more gm moves the loop's slow zero toward its crossover
-* and costs phase margin: 80 uA is the compromise)
-xm5 tail nb VSS VSS sg13_hv_nmos w=32u l=2u ng=8
+* tail: twelve times the reference diode's width (about 220 uA at tt). The pair's gm is the loop's
+* transconductance back into the pass gate, so noise currents into G reach VREG divided by it (design review
+* R5.2); more gm moves the loop's slow zero toward its crossover (the loop keeps 63.7 deg at least)
+xm5 tail nb VSS VSS sg13_hv_nmos w=96u l=2u ng=12
 * --- tail bias: VDD -> PMOS switch -> rppd (126 k) -> diode (about 20 uA at 3.3 V) ---
 xmsw vr enb VDD VDD sg13_hv_pmos w=4u l=0.5u
 xrref vr nb VSS rppd w=0.5u l=245u
