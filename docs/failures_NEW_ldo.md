@@ -51,3 +51,17 @@ plain ngspice decks in build/scratch with the same kit header and the benches' l
   slowly to pass the OTA's enable threshold within ldo_open's 40 us. Fix: 540 kohm into 3 pF (the resistor's
   noise at 1 MHz 0.7 of the first cut's 1 Mohm into 1.5 pF, not 0.5): vreg_open 0.48-1.02 V with the fault
   (tt, ss_cold, ff_hot, signoff sim ldo_open on the patched copy).
+- Result (signoff sim at the five corners in the work tree of commit 4a40907, branch h_ldo, tt ss_hot ss_cold
+  ff_hot ff_cold): VREG's noise at 1 MHz 21.9, 27.5, 19.5, 26.6 and 18.6 nV/rtHz (133, 154, 137, 124 and 110
+  at 10 kHz), the same to 0.01 nV/rtHz with 35 mA of load (--at iload=35m). At tt and 1 MHz the noise power is
+  the soft start's resistor 24.4 %, MS 20.9 %, MNP 20.7 %, the OTA's pair 11.9 %, the degeneration units of
+  MPB and MPD 11.7 %, MPB and MPD 6.2 % (the bias block's devices 0.04 nV/rtHz in all). psr_10k 53.3-57.5 dB,
+  psr_1m 41.8-42.3 dB, psr_min 24.6-26.2 dB; pm_deg at least 64.2 (ff_hot, 10 mA); en_settle_ns 1; vreg_peak_v
+  at most 1.5035 V; vreg_open_v at most 1.2e-07 V; over 20 seeded samples at tt (ldo_dc --samples 20) VREG
+  1.4994-1.5050 V, sigma 1.69 mV (1.4845-1.5103 V, sigma 7.26 mV on commit 699c7a5). The LDO draws about 1.0
+  mA more from VDD (26.2 mA at tt with the 21 mA sink, scratch operating point). Faults on patched copies of
+  the commit: ldo_noise_replica_shrunk 43.0, 56.3, 40.6, 47.6 and 34.3 nV/rtHz (the row missed at four
+  corners); ldo_cb_gate_cap_removed psr_min 13.7 dB at ss_hot; ldo_comp_shrunk pm 15.2 deg at tt;
+  ldo_vref_pulldown_removed vreg_open 0.48-1.02 V at the five corners. Not rerun: the macro benches (push's
+  rail_window reads the rail's recovery); in a scratch .ac of VREG's output impedance with the rail's load the
+  peak fell from 9.8 to 9.1 ohm at tt and from 10.8 to 9.9 ohm at ss_hot.
