@@ -18,8 +18,9 @@ bias: the lo24 bias block on an ideal 1.5 V rail, loaded by the cores it biases
 VREG vreg 0 1.5
 VBR vreg vregb 0
 VRC vrc 0 1.5
+VREF vref 0 1.2
 VEN en 0 pwl(0 {e0} 100n {e0} 101n {e1} 600n {e1} 601n {e2})
-xb vregb 0 en nb vb vbi vvar env envb bias
+xb vregb 0 vref en nb vb vbi vvar env envb bias
 * one unit: TU at NB under a steering switch at ENV (drain VREG) and its dummy at ENVB
 VTU vreg vtu 0
 xtu1 t1 nb 0 0 sg13_lv_nmos w=60u l=1u ng=12

@@ -2,7 +2,8 @@
 
 The varactors of vco_core move the frequency with the voltages of their gates GP, GN (each at VVAR through
 its bias resistor) and of their common node VT (at VTUNE through a resistor). The thermal noise of those
-resistors, and of the bias block's VVAR divider, is FM noise of the carrier:
+resistors, and of the bias block's VVAR driver (its filtered divider of VREF and its follower), is FM noise
+of the carrier:
 
     L(fm) = S_f(fm) / (2 fm^2),   S_f = the density of the frequency's fluctuation (Hz^2/Hz),
 
@@ -19,7 +20,7 @@ fm_term(here, code, vtune) -> (fm_1m_dbc, shares):
 2. One .noise run (no KLU) of the same circuit at its operating point with EN_VCO high, at 0.9, 1.0 and
    1.1 MHz, with three outputs: FM = k_vvar/2 (v(GP) + v(GN)) + k_vt v(VT), a behavioural node in Hz, whose
    density is S_f with every resistor of the network, and their correlations, in it; k_vvar v(VVAR), the
-   share of the VVAR divider; and k_vt v(VT), the share of VT's resistor. At 1 MHz VT and the gates are
+   share of the VVAR driver; and k_vt v(VT), the share of VT's resistor. At 1 MHz VT and the gates are
    coupled only through the varactors (about 0.2 pF, 0.8 MOhm), so these parts are uncorrelated: the gate
    resistors' share is the total less the other two.
 Returned: fm_1m_dbc at the output (24 GHz, 1 MHz), and shares {"gates", "vvar", "vt"} in dBc/Hz at the output,
@@ -53,12 +54,13 @@ def sens_deck(here, name, code, vtune, dvvar, dvt):
 .include {here['header']}
 .include {here['netlist']}
 vreg vreg 0 1.5
+vref vref 0 1.2
 ven en 0 {{vdig}}
 vb1 b1 0 {{{b1}*vdig}}
 vb0 b0 0 {{{b0}*vdig}}
 vtune vtune 0 {vtune:.6f}
 vtv vtv 0 {vtune + dvt:.6f}
-xbias vreg 0 en nb vb vbi vvar env envb bias
+xbias vreg 0 vref en nb vb vbi vvar env envb bias
 vvs vvarv vvar {dvvar:.6f}
 xvco cp cn vreg 0 nb vb env envb b0 b1 vtv vvarv vco_core
 xlv cp cn vreg coil {lv}
@@ -99,11 +101,12 @@ def noise_deck(here, name, code, vtune, k_vvar, k_vt):
 .include {here['header']}
 .include {here['netlist']}
 vreg vreg 0 1.5
+vref vref 0 1.2
 ven en 0 {{vdig}}
 vb1 b1 0 {{{b1}*vdig}}
 vb0 b0 0 {{{b0}*vdig}}
 vtune vtune 0 dc {vtune:.6f} ac 1
-xbias vreg 0 en nb vb vbi vvar env envb bias
+xbias vreg 0 vref en nb vb vbi vvar env envb bias
 xvco cp cn vreg 0 nb vb env envb b0 b1 vtune vvar vco_core
 xlv cp cn vreg coil {lv}
 xilft tp tn cp cn vreg 0 nb vb vbi env envb b0 b1 vtune vvar ilft_core

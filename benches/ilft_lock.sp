@@ -44,7 +44,8 @@ ro1 OUTP 0 50
 ro2 OUTN 0 50
 
 vreg VREG 0 1.5
-xbias VREG 0 EN NB VB VBI VVAR ENV ENVB bias
+vref VREF 0 1.2
+xbias VREG 0 VREF EN NB VB VBI VVAR ENV ENVB bias
 ven EN 0 {envon*vdig}
 vb0 B0 0 {vdig*b0sel}
 vb1 B1 0 {vdig*b1sel}

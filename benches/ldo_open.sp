@@ -13,9 +13,11 @@ RREF vrefs vref 10meg
 VEN en 0 pwl(0 0 5u 0 5.001u {vdig})
 VENV envco 0 {vdig}
 xdut vdd 0 vref en vreg ldo
-xbias vreg 0 envco nb vb vbi vvar env envb bias
+xbias vreg 0 vref envco nb vb vbi vvar env envb bias
 Bload vreg 0 I = 21m*(1-exp(-max(v(vreg),0)/0.05))
-.option method=gear
+* rshunt 1e12 (1.2 pA from the VREF pin, against the 10 Mohm path's 120 nA): with the bias block's VVAR
+* divider and cascode gates on the pin, the operating point at VDD 0 failed at ff_cold without it
+.option method=gear rshunt=1e12
 * Maximum step 10 ns: gear's error control takes the edges in small steps; at tt the figures agreed with a
 * 2 ns maximum within 2 ns of t_start and 1 uV of VREG, in 0.26 of the time (docs/failures.md, 55).
 .control

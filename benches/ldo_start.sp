@@ -13,7 +13,7 @@ RREF vrefs vref {rref}
 VEN en 0 pwl(0 0 {ten} 0 {ten+1n} {vdig})
 VENV envco 0 {vdig}
 xdut vdd 0 vref en vreg ldo
-xbias vreg 0 envco nb vb vbi vvar env envb bias
+xbias vreg 0 vref envco nb vb vbi vvar env envb bias
 Bload vreg 0 I = 21m*(1-exp(-max(v(vreg),0)/0.05))
 .option method=gear
 * Maximum step 10 ns: gear's error control takes the edges in small steps; at tt the figures agreed with a

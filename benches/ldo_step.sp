@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 VREF vref 0 1.2
 VEN en 0 {vdig}
 xdut vdd 0 vref en vreg ldo
-xbias vreg 0 en nb vb vbi vvar env envb bias
+xbias vreg 0 vref en nb vb vbi vvar env envb bias
 * the standing sink: 21 mA at the rail, zero at 0 V. With an ideal sink the operating point's search drove
 * VREG far below VSS and failed at ss_cold; now it converges from zero at every corner, with no nodesets
 Bload vreg 0 I = 21m*(1-exp(-max(v(vreg),0)/0.05))

@@ -408,11 +408,12 @@ def fast_deck(here, name, code, vtune, vreg=1.5):
 .include {here['header']}
 .include {here['netlist']}
 vreg vreg 0 {vreg}
+vref vref 0 1.2
 ven en 0 {{vdig}}
 vb1 b1 0 {{{b1}*vdig}}
 vb0 b0 0 {{{b0}*vdig}}
 vtune vtune 0 {vtune:.6f}
-xbias vreg 0 en nb vb vbi vvar env envb bias
+xbias vreg 0 vref en nb vb vbi vvar env envb bias
 * the VCO with the ILFT core as its load
 xvco cp cn vreg 0 nb vb env envb b0 b1 vtune vvar vco_core
 xlv cp cn vreg coil {lv}
@@ -473,11 +474,12 @@ echo "res {code} {vtune:.6f} ilft $&fi\"""")
 .include {here['header']}
 .include {here['netlist']}
 vreg vreg 0 1.5
+vref vref 0 1.2
 ven en 0 {{vdig}}
 vb1 b1 0 0
 vb0 b0 0 0
 vtune vtune 0 0.6
-xbias vreg 0 en nb vb vbi vvar env envb bias
+xbias vreg 0 vref en nb vb vbi vvar env envb bias
 * (a) the VCO with the ILFT core as its load
 xvco cp cn vreg 0 nb vb env envb b0 b1 vtune vvar vco_core
 xlv cp cn vreg coil {lv}

@@ -40,8 +40,10 @@ ini xdut.tp xdut.tn dc 0 trrandom(2 20p 0 0.99u 0)
 .control
 * Where the DC solution fails, ngspice falls back to an operating point by transient, 10 us by default: VVAR
 * (60 pF behind 192 kohm, 11.5 us) was then left at 0.834 V instead of 0.900 V, and the VCO ran 0.75 % high
-* in a push run at ff_cold, 3.6 V (docs/failures.md, 65). 200 us settles every node of the macro.
-optran 1 1 1 100n 200u 0
+* in a push run at ff_cold, 3.6 V (docs/failures.md, 65). VVAR's filter of VREF now has 30-45 us (the bias
+* block; with 200 us, a cut at 40-60 us left push's 3.0 V run at ss_cold 51 MHz high): 1 ms settles every
+* node of the macro.
+optran 1 1 1 100n 1m 0
 tran 1p 60n 0 1p
 write macro.raw
 .endc

@@ -103,11 +103,12 @@ def ol_deck(here, name, code, vt, tscale, analysis):
 .include {here['netlist']}
 {open_loop_cell(here['netlist'].read_text())}
 vreg vreg 0 1.5
+vref vref 0 1.2
 ven en 0 {{vdig}}
 vb1 b1 0 {{{b1}*vdig}}
 vb0 b0 0 {{{b0}*vdig}}
 vtune vtune 0 {vt:.6f}
-xbias vreg 0 en nb vb vbi vvar env envb bias
+xbias vreg 0 vref en nb vb vbi vvar env envb bias
 * copy A: the loop broken at its bases, driven differentially around VREG
 xa cpa cna vreg 0 nb vb env envb b0 b1 vtune vvar inp inn vco_core_ol tscale={tscale:.6f}
 xla cpa cna vreg coil {lv}

@@ -9,7 +9,7 @@ VDD vdd 0 dc {vdd} ac 1
 VREF vref 0 1.2
 VEN en 0 {vdig}
 xdut vdd 0 vref en vreg ldo
-xbias vreg 0 en nb vb vbi vvar env envb bias
+xbias vreg 0 vref en nb vb vbi vvar env envb bias
 Bload vreg 0 I = 21m*(1-exp(-max(v(vreg),0)/0.05))
 .control
 ac dec 50 10 100meg

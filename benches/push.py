@@ -8,7 +8,8 @@ spur's pattern (lo24lib.mean_period). A shift is printed only when both runs are
 R2.4, R4.5): locked over the last 20 ns and over the first 20 ns of the window; VREG within 0.5 mV of its
 operating point over the whole window; the window's two halves (501 cycles each) agree within 0.1 MHz.
 Cross-check (R4.5): DC line regulation (VREG at the operating point, 3.6 against 3.0 V) times pushing
-(the VCO on an ideal rail at the trimmed point, VREG 1.50 and 1.52 V, times 3), beside the shift.
+(the VCO on an ideal rail at the trimmed point, VREG 1.50 and 1.52 V, times 3), beside the shift. The
+pushing's magnitude, pushing_abs_mhz_per_mv, is the row pushing (the plan's 0.45 MHz/mV, R5.1).
 The runs are in band at each corner's own code and VTUNE, so they also give the macro's rail and SOA rows
 (R4.2): vce_on_max_v and vbc_max_v over both runs from 1 ns after EN_VCO, vreg_dev_mv over the windows,
 iload_step_ua (the larger of the two runs: mean I(VDD) over the last 20 ns against the operating point).
@@ -99,6 +100,7 @@ def body():
     lib.figure("vreg_dev_mv", w["dev"])
     lib.figure("line_reg_mv", line_mv)
     lib.figure("pushing_mhz_per_mv", pushing)
+    lib.figure("pushing_abs_mhz_per_mv", abs(pushing))  # the row's figure: a lone max judges a magnitude
     lib.figure("shift_est_mhz", abs(line_mv * pushing))
     for name in ("vce_on_max_v", "vbc_max_v", "iload_step_ua"):
         lib.figure(name, w[name])

@@ -15,11 +15,12 @@ tails: headroom of every RF tail and steering switch at the pairs' emitter level
 *   tail_margin_min_mv  the least of them all (inj_s_dc_mv excepted): the row
 .param en={vdig}
 VREG vreg 0 1.5
+VREF vref 0 1.2
 VEN en 0 {en}
 VB1 b1 0 {vdig}
 VB0 b0 0 0
 VTUNE vtune 0 0.57
-xbias vreg 0 en nb vb vbi vvar env envb bias
+xbias vreg 0 vref en nb vb vbi vvar env envb bias
 xvco cp cn vreg 0 nb vb env envb b0 b1 vtune vvar vco_core
 xlv cp cn vreg coil l=0.5327n q=15 f0=8e9 lead=67.3p
 xilft tp tn cp cn vreg 0 nb vb vbi env envb b0 b1 vtune vvar ilft_core

@@ -25,7 +25,8 @@ xl CP CN VREG coil l={lcoil} q=15 f0=8e9 lead=67.3p
 xdut CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR vco_core
 vvss VSS 0 0
 vvreg VREG 0 1.5
-xbias VREG VSS EN NB VB VBI VVAR ENV ENVB bias
+vvref VREF 0 1.2
+xbias VREG VSS VREF EN NB VB VBI VVAR ENV ENVB bias
 vvt VTUNE 0 {vt}
 * EN steps at 0.3 ns (the .control block restores this step after its EN-high op)
 ven EN 0 pwl(0 0 0.3n 0 0.32n 1.2)

@@ -1,27 +1,30 @@
 * bias: bias block of lo24, powered from VREG (1.5 V). Leaf.
-* NB   gate of the lv NMOS tail mirror: 600 uA (typ) from a resistor into six diode-connected tail units TU
-*      (60 um / 1 um at 100 uA: 1.7 uA/um, so that every tail keeps 50 mV over Vdsat at the pairs'
-*      emitters, R4.3).
+* NB   gate of the lv NMOS tail mirror: 1.8 mA (typ) from a resistor into eighteen diode-connected tail
+*      units TU (60 um / 1 um at 100 uA: 1.7 uA/um, so that every tail keeps 50 mV over Vdsat at the
+*      pairs' emitters, R4.3); 1/gm about 36 ohm, so NB's 100 pF settle in about 4 ns (R5.1).
 * VB, VBI  base biases, 1.25 V and 1.18 V nominal (VREG minus a drop set by an NB copy in rppd), each from its
 *      own PMOS source follower, 200 uA (VB) and 300 uA (VBI), output resistance about 200 ohm, 4.8 pF:
 *      a 10 uA step settles to 1 mV within 4 ns at every corner.
-* VVAR varactor gate bias, 0.6 VREG = 0.9 V (rhigh divider, no DC load), decoupled with cmim.
+* VVAR varactor gate bias, 0.75 VREF = 0.90 V: an rhigh divider of the user's VREF (60 nA, 8 pF), through
+*      a unity-gain OTA follower on VREG (output 59-106 ohm, 38 pF), not a divider of VREG (R5.1).
 * ENV, ENVB steering gate levels: EN high: ENV = VCAS, ENVB = 0; EN low: the reverse. VCAS is set from a
 *      steering-switch replica so that the ON switch holds its tail's drain 55-90 mV over the tail's Vdsat
 *      at every corner; an NMOS follower drives it (the ON steering gates of the three steered tails, the
 *      VCO's, the ILFT pair's and the injection pair's, are about 20 pF; the buffer's tail is not steered).
 * EN is EN_VCO at 0/vdig (1.08-1.32 V). Everything except the steering stays on with EN low (trickle).
-* Current from VREG: about 1.6 mA at tt (reference 600 uA, the base-bias followers 200 and 300 uA, the VCAS
-* followers 100 uA each, 20-30 uA branches elsewhere), not counting the tails.
-.subckt bias VREG VSS EN NB VB VBI VVAR ENV ENVB
-* --- reference: (VREG - Vgs)/1.95 k = 600 uA into six diode-connected TU (Vgs 0.32 V at tt). NB carries the
-* gates of every tail, about 100 pF, and the steering edges and the pairs' swing couple charge into it
-* through the tails' drains; with one TU (1/gm about 370 ohm, 37 ns with that capacitance) NB sat 0.3 mV
-* high through the measuring windows and every tail drew about 1 % more locked than at EN_VCO low (the rail's
-* load step, R4.3); six TU cut both to a sixth (the macro's load step at tt: 61 uA with three TU; 98 uA
-* in an earlier cut with one) ---
-xrref VREG NB VSS rppd w=1u l=7.33u
-xtu NB NB VSS VSS sg13_lv_nmos w=360u l=1u ng=72
+* VREF is the user's 1.20 V reference (the LDO's too): the VVAR divider draws 60 nA from it, and it holds
+*      the VVAR OTA's cascode gates (no DC load).
+* Current from VREG: about 4.1 mA at tt (reference 1.8 mA, the VVAR follower 1.4 mA, the base-bias followers
+* 200 and 300 uA, the VCAS followers 100 uA each, 20-30 uA branches elsewhere), not counting the tails.
+.subckt bias VREG VSS VREF EN NB VB VBI VVAR ENV ENVB
+* --- reference: (VREG - Vgs)/650 ohm = 1.8 mA into eighteen diode-connected TU (Vgs 0.32 V at tt). NB
+* carries the gates of every tail, about 100 pF, and the steering edges and the pairs' swing couple charge
+* into it through the tails' drains: it must settle before push's window opens, about 24 ns after EN_VCO.
+* Eighteen TU: 1/gm about 36 ohm, 4 ns with that capacitance (six TU: 11 ns, and the output frequency crept
+* up through the window, R5.1). Same density as the tails, so NB and the law (VREG - Vgs)/R are unchanged;
+* the resistor is the old one three times as wide (7.27 um long: 100 uA a unit, as before) ---
+xrref VREG NB VSS rppd w=3u l=7.27u
+xtu NB NB VSS VSS sg13_lv_nmos w=1080u l=1u ng=216
 * 25 uA units: quarter-TU copies from NB (three 5u fingers of the TU's twelve)
 xmpbn pb NB VSS VSS sg13_lv_nmos w=15u l=1u ng=3
 xmpbp pb pb VREG VREG sg13_lv_pmos w=10u l=1u ng=2
@@ -57,20 +60,39 @@ xmoi VSS vini VBI VREG sg13_lv_pmos w=520u l=0.5u ng=104
 xmbi VBI pb VREG VREG sg13_lv_pmos w=120u l=1u ng=24
 xcvi vini VREG cap_cmim w=60u l=60u
 xcbi VBI VSS cap_cmim w=56u l=56u
-* --- VVAR = 0.6 VREG = 0.9 V: 320 k over 480 k rhigh (1.9 uA), 60 pF. At 0.75 V (VREG/2) nine tenths of
-* each code's tuning sat at VTUNE 0-0.6 V (the NMOS varactors' threshold); 0.9 V moves the steep part to
-* 0.3-0.9 V, so VTUNE 0.6 V sits mid-range and the trim search's code choice holds. VVAR moves both VCO
-* varactor gates: above the divider's pole its noise density goes as sqrt(4kT/R)/(2 pi f C), so the cap is
-* what sets the FM noise (design review R4.1): 20 pF (5 pF in the first cut) put VVAR's share 12 dB lower,
-* 60 pF about 9.5 dB more.
-* The cap also holds VVAR against the varactor gates' charge: when the VCO starts, the swing rectified on
-* the gates (through 2 k each) pulled 1.9 mV from 20 pF, and the recovery moved VVAR 0.35 mV through push's
-* window at ff_cold (the output fell 1.1 MHz, halves 0.67 MHz, on an ideal rail); 60 pF takes both to about
-* a third (0.7 mV, halves 0.27 MHz). A driven VVAR would take the rest. VVAR then follows VREG with 11.5 us
-* (about 90 us to within 1 mV after the rail comes up). ---
-xrv1 VREG VVAR VSS rhigh w=0.5u l=108u
-xrv2 VVAR VSS VSS rhigh w=0.5u l=162u
-xcv VVAR VSS cap_cmim w=199u l=199u
+* --- VVAR = 0.75 VREF = 0.90 V. 0.9 V puts the NMOS varactors' steep part at VTUNE 0.3-0.9 V, so VTUNE
+* 0.6 V sits mid-range. Both VCO varactor gates hang on VVAR (through 2 k each), at 2-3 MHz/mV of the output:
+* a divider of VREG made VVAR most of the supply pushing (R5.1), so VVAR comes from the user's VREF.
+* Divider: four equal rhigh units (about 5 Mohm each), one over three: the ratio holds over process and
+* temperature, and it draws 40-90 nA from VREF, whose pin takes under 1 uA in all. An open VREF (the
+* LDO budget's 10 Mohm path to 1.2 V) still sits near 0.8 V on it, so the LDO's own pull-down is what
+* holds the open pin low. 8 pF at the tap with the divider's 3.75 Mohm: 30 us (45 us at ss_cold), so the
+* divider's noise falls as sqrt(4kT R)/(2 pi f tau) above 5 kHz, 1.3 nV/rtHz at 1 MHz, and VREF's own
+* noise with it; VVAR settles to 10 uV within the macro deck's 1 ms transient operating point. ---
+xrd1 VREF vvin VSS rhigh w=0.5u l=1550u
+xrd2 vvin vd2 VSS rhigh w=0.5u l=1550u
+xrd3 vd2 vd3 VSS rhigh w=0.5u l=1550u
+xrd4 vd3 VSS VSS rhigh w=0.5u l=1550u
+xcvf vvin VSS cap_cmim w=73u l=73u
+* --- the follower: a five-transistor OTA with VVAR on its inverting input, each input device under a
+* cascode at VREF. Its output conductance is about the pair's gm (9-17 mS over the corners), and its noise
+* reaches both varactor gates unfiltered at 1 MHz, so the pair is wide (weak inversion, 0.5 uA/um) and
+* carries 1.4 mA: 2.2-3.5 nV/rtHz at VVAR at 1 MHz over the corners with the divider's, under the gate
+* resistors' 4-5 nV/rtHz share (benches/fm_noise.py). 38 pF on VVAR: the varactor gates' start-up charge
+* (a few tens of fC) moves VVAR about a millivolt, and the follower restores it in 2.5-4.5 ns (59-106 ohm
+* x 42 pF), long before push's window. Single stage, its other poles at the mirror's gate and the
+* cascodes' sources (hundreds of MHz): the output impedance does not peak at any corner. The cascodes: the
+* pair's gm/gds is only about 24, and the mirror's diode moves with VREG; under cascodes at VREF, VREG
+* reaches VVAR at -43 to -50 dB, and both input drains sit at one level, so VVAR is 0.900-0.902 V at every
+* corner. ---
+xmvt vvt NB VSS VSS sg13_lv_nmos w=720u l=1u ng=144
+xmv1 vvc1 vvin vvt VSS sg13_lv_nmos w=720u l=0.5u ng=144
+xmvc1 vvm VREF vvc1 VSS sg13_lv_nmos w=240u l=0.5u ng=48
+xmv2 vvc2 VVAR vvt VSS sg13_lv_nmos w=720u l=0.5u ng=144
+xmvc2 VVAR VREF vvc2 VSS sg13_lv_nmos w=240u l=0.5u ng=48
+xmv3 vvm vvm VREG VREG sg13_lv_pmos w=480u l=1u ng=96
+xmv4 VVAR vvm VREG VREG sg13_lv_pmos w=480u l=1u ng=96
+xcv VVAR VSS cap_cmim w=160u l=160u
 * --- VCAS: 30 uA through a follower replica (MFR) over a dense steering-switch replica (MSR, 2 um at 30
 * uA: 15 uA/um against the switches' 1.7 uA/um) over 0.9 k; the follower MF, matched to MFR and wide (weak
 * inversion), copies the chain's node to VCAS and sources mA when a steering gate pulls VCAS down. The ON

@@ -10,7 +10,7 @@
 * (second review, case 1).
 .subckt lo24 VDD VSS VREF EN_LDO EN_VCO B1 B0 VTUNE OUTP OUTN
 xldo VDD VSS VREF EN_LDO VREG ldo
-xbias VREG VSS EN_VCO NB VB VBI VVAR ENV ENVB bias
+xbias VREG VSS VREF EN_VCO NB VB VBI VVAR ENV ENVB bias
 * VCO: 8 GHz tank on a 0.5327 nH coil (Q 15 at 8 GHz) and a 67.3 pH lead, centre tap fed from VREG
 * through a filter
 xvco CP CN VREG VSS NB VB ENV ENVB B0 B1 VTUNE VVAR vco_core
