@@ -83,7 +83,7 @@ xcvf vvin VSS cap_cmim w=73u l=73u
 * x 42 pF), long before push's window. Single stage, its other poles at the mirror's gate and the
 * cascodes' sources (hundreds of MHz): the output impedance does not peak at any corner. The cascodes: the
 * pair's gm/gds is only about 24, and the mirror's diode moves with VREG; under cascodes at VREF, VREG
-* reaches VVAR at -43 to -50 dB, and both input drains sit at one level, so VVAR is 0.900-0.902 V at every
+* reaches VVAR at -44 to -50 dB, and both input drains sit at one level, so VVAR is 0.900-0.902 V at every
 * corner. ---
 xmvt vvt NB VSS VSS sg13_lv_nmos w=720u l=1u ng=144
 xmv1 vvc1 vvin vvt VSS sg13_lv_nmos w=720u l=0.5u ng=144
