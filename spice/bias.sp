@@ -69,10 +69,12 @@ xcbi VBI VSS cap_cmim w=56u l=56u
 * holds the open pin low. 8 pF at the tap with the divider's 3.75 Mohm: 30 us (45 us at ss_cold), so the
 * divider's noise falls as sqrt(4kT R)/(2 pi f tau) above 5 kHz, 1.3 nV/rtHz at 1 MHz, and VREF's own
 * noise with it; VVAR settles to 10 uV within the macro deck's 1 ms transient operating point. ---
-xrd1 VREF vvin VSS rhigh w=0.5u l=1550u
-xrd2 vvin vd2 VSS rhigh w=0.5u l=1550u
-xrd3 vd2 vd3 VSS rhigh w=0.5u l=1550u
-xrd4 vd3 VSS VSS rhigh w=0.5u l=1550u
+* (each unit is written from its lower node: with the top unit the other way round, ldo_start's 1 us VDD
+* ramp at ff_cold stopped on "timestep too small" at VREF)
+xrd1 vvin VREF VSS rhigh w=0.5u l=1550u
+xrd2 vd2 vvin VSS rhigh w=0.5u l=1550u
+xrd3 vd3 vd2 VSS rhigh w=0.5u l=1550u
+xrd4 VSS vd3 VSS rhigh w=0.5u l=1550u
 xcvf vvin VSS cap_cmim w=73u l=73u
 * --- the follower: a five-transistor OTA with VVAR on its inverting input, each input device under a
 * cascode at VREF. Its output conductance is about the pair's gm (9-17 mS over the corners), and its noise
