@@ -53,3 +53,17 @@ reference, VREG and VREF ideal. Bench runs are `signoff sim signoff/lo24.toml BE
    the same case ran with the divider's top on an ideal 1.2 V source, or with reltol 1e-4). Fix: each rhigh
    unit of the divider written from its lower node, which the kit's resistor model, symmetric at DC, takes
    without the stop.
+
+Figures after the change (`signoff sim signoff/lo24.toml BENCH --corner C --samples 0`, worktree h_vvar at
+commit 6f8df59; f8e3347 only rewrites the divider units from their lower node, and ldo_start, ldo_open
+and fm were run again on it with the same figures):
+- push, pushing_abs_mhz_per_mv: tt 0.030 (+), ss_hot 0.111 (-), ss_cold 0.138 (-), ff_hot 0.046 (-),
+  ff_cold 0.062 (-); with the VVAR divider of VREG put back (the fault patch) 1.486 at tt.
+- push, shift_mhz: tt 0.034 (halves 0.068, VREG 0.485 mV), ss_hot 0.039 (0.046, 0.317), ss_cold 0.081
+  (0.042, 0.475; run at 6f8df59's circuit before its comment edits); none at ff_hot (VREG 0.534 mV, halves
+  0.026) and ff_cold (VREG 0.630 mV, halves 0.112); load_step at most 30.3 uA (ff_cold).
+- fm_noise (code 2, VTUNE 0.573 V): VVAR's share -106.9 against the gates' -103.4 dBc/Hz at tt, -103.8
+  against -100.5 at ss_hot; pn's total -97.83 at tt and -93.25 at ss_hot (-98.87 and -94.51 in the CI run
+  of 6cbde52), VVAR's share there 3.5 and 3.3 dB under the gates'.
+- bias: vb_settle 0 / 3.19 / 0 ns, vbi_settle 0 / 3.54 / 0 ns (tt, ss_hot, ff_cold); tails:
+  tail_margin_min_mv 55.7 / 51.6 / 58.6; macro at tt: locked, pin_mw 70.07 (61.64 in the CI run).
