@@ -10,10 +10,11 @@
 * The 8 GHz content of TP/TN is the injection pair's fundamental; the tuned load passes 24 GHz and shunts 8
 * GHz (its impedance there is about a third of that at 24 GHz), which is what keeps the 8 GHz spur down.
 .subckt outbuf TP TN OUTP OUTN VREG VSS NB VB ENV ENVB
-*** Input coupling: 38 fF (5 um square). Each base at 0.89 VREG (1.33 V) from a divider of rppd, 1.0 k over
-*** 8.4 k (Thevenin 0.9 k, 160 uA a side): the base current (26 uA at ss_hot) drops under 30 mV
-*** in it, and the emitters E sit 0.37 V (ss_cold) to 0.48 V (ff_hot) up, room for the tail and its
-*** cascode each 50 mV over Vdsat. The collectors sit at VREG, so the forward Vbc stays under 0.1 V.
+*** Input coupling: 38 fF (5 um square). Each base at 0.88 VREG (1.32 V) from a divider of rppd, 1.16 k
+*** over 8.37 k (Thevenin 1.0 k, 160 uA a side): the base current (26 uA at ss_hot) drops under 30 mV
+*** in it, and the emitters E sit 0.37 V (ss_cold), 0.41 V (tt) and 0.45 V (ss_hot) up at DC, room for
+*** the tail and its cascode each 50 mV over Vdsat (benches/tails.sp). The collectors sit at VREG, so the
+*** pair's forward Vbc stays small: 0.14 V at the largest swing (swing, ff_cold).
 *** A divider of one material keeps the ratio over corners; collectors and bases both follow VREG.
 xcip TP BP cap_cmim w=5u l=5u
 xcin TN BN cap_cmim w=5u l=5u
@@ -52,8 +53,9 @@ xmt T NB VSS VSS sg13_lv_nmos w=7200u l=1u ng=1440
 *** Cascode gate VCG: a quarter-TU copy of NB (25 uA) mirrored by PMOS into a dense replica of the cascode
 *** (2.2 um / 0.5 um, about 20 times its current density) over 0.2 k of rppd. T = VCG - Vgs(MC) is the
 *** replica's Vgs excess over MC's plus the resistor's drop; the excess grows with temperature as the
-*** tail's Vdsat does, so T sits over the tail's Vdsat and MC keeps its margin at every corner
-*** (benches/tails.sp). 2.4 pF holds VCG against MC's gate-channel coupling.
+*** tail's Vdsat does, so the tail keeps 53 mV (ss_cold) to 60 mV (ff_cold) over its Vdsat and MC 71 mV
+*** (ss_hot) to 109 mV (ss_cold) over its own (benches/tails.sp at tt, ss_hot, ss_cold, ff_cold). 2.4 pF
+*** holds VCG against MC's gate-channel coupling.
 xmgn PG NB VSS VSS sg13_lv_nmos w=15u l=1u ng=3
 xmgp PG PG VREG VREG sg13_lv_pmos w=10u l=1u ng=2
 xmgs VCG PG VREG VREG sg13_lv_pmos w=10u l=1u ng=2
