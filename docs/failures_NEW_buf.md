@@ -46,12 +46,12 @@ candidates, and out judges them.
 - With attempt 1, the rows that the buffer touches (`signoff sim signoff/lo24.toml BENCH --corner CORNER
   --samples 0`, worktree h_buf): ilft_lock lock_lo_pct and lock_hi_pct 2.5 (the search's budget) and
   lock25_m20 1 at all five corners (f_free 48 MHz lower at tt, 24.767 GHz); tails 56.8 mV tt, 51.8 ss_hot
-  (the injection pair's switch, as before), 52.9 ss_cold (the buffer's tail), 59.8 ff_cold; swing at
-  ff_cold vce_on_max_v 1.351 V (the buffer's pair) and vbc_max_v 0.319 V; push (vce_on_max_v, vbc_max_v,
+  (the injection pair's switch, as before), 52.9 ss_cold (the buffer's tail), 59.8 ff_cold; swing at ff_cold
+  vce_on_max_v 1.351 V (the buffer's pair) and vbc_max_v 0.319 V; push (vce_on_max_v, vbc_max_v,
   iload_step_ua, vreg_dev_mv) at tt 1.263 V, 0.184 V, 19.6 uA, 0.388 mV (shift 1.317 MHz); ss_hot 1.173,
   0.131, 8.9, 0.254; ss_cold 1.276, 0.101, 13.7, 0.383; ff_hot 1.221, 0.247, 23.3, 0.432 (rail_window met,
-  0.501 before); ff_cold 1.353, 0.221, 28.4, 0.612 (rail_window still missed, 0.710 before); relock at ff_cold vce 1.354 V,
-  locked; band cover at ss_hot 14.9
-  MHz (12 before), at ff_cold 475.8 MHz; macro at tt pin_mw 73.72 (61.64 before); out at tt with 5 mismatch samples
-  (`--samples 5`): spur16 at most -41.63 dBc. ilft_lock's mute_dbm (EN low with the ideal drive left on) rose
-  from -42.5 to -38.1 dBm at tt with the buffer's gain; it reads no row.
+  0.501 before); ff_cold 1.353, 0.221, 28.4, 0.612 (rail_window still missed, 0.710 before); relock at
+  ff_cold vce 1.354 V, locked; band cover at ss_hot 14.9 MHz (12 before), at ff_cold 475.8 MHz; macro at tt
+  pin_mw 73.72 (61.64 before); out at tt with 5 mismatch samples (`--samples 5`): spur16 at most -41.63 dBc.
+  ilft_lock's mute_dbm (EN low with the ideal drive left on) rose from -42.5 to -38.1 dBm at tt with the
+  buffer's gain; it reads no row.
