@@ -30,11 +30,11 @@ candidates, and out judges them.
    unit at ff_cold on the scratch deck, ICMAX 3.5), coupling kept at 38 fF.
 3. At 12 mA the buffer's emitters fell by 41 mV at ss_hot (0.438 to 0.397 V driven, scratch deck): the base
    current grew in the divider's 1.1 k Thevenin resistance and Vbe rose, which takes the cascode's margin
-   (buf_c 61 mV at ss_hot before). Fix: bases at 0.88 VREG (rppd 2.0 / 16.2 um, 1.16 k over 8.37 k,
-   Thevenin 1.0 k, 160 uA a side) in place of 0.86 VREG (1.25 k over 7.6 k); the collectors now sit at VREG, so the forward Vbc stays small (buffer at
-   most 0.095 V, out at ff_cold). tails (`signoff sim signoff/lo24.toml tails --corner ss_cold` and
-   `--corner ss_hot`, worktree h_buf): buf_t 52.9 and buf_c 108.6 mV at ss_cold, 56.5 and 70.7 at ss_hot;
-   the row's least is still the injection pair's switch (51.75 mV at ss_hot).
+   (buf_c 61 mV at ss_hot before). Fix: bases at 0.88 VREG (rppd 2.0 / 16.2 um, 1.16 k over 8.37 k, Thevenin
+   1.0 k, 160 uA a side) in place of 0.86 VREG (1.25 k over 7.6 k); the collectors now sit at VREG, so the
+   forward Vbc stays small (buffer at most 0.095 V, out at ff_cold). tails (`signoff sim signoff/lo24.toml
+   tails --corner ss_cold` and `--corner ss_hot`, worktree h_buf): buf_t 52.9 and buf_c 108.6 mV at ss_cold,
+   56.5 and 70.7 at ss_hot; the row's least is still the injection pair's switch (51.75 mV at ss_hot).
 
 ## Attempts at missed limits: pout and spur_8g (design review R5.3)
 - Start (CI run of 6cbde52, extracted cores): pout -13.14 dBm ss_hot, -12.14 ss_cold, -10.73 tt, -10.17
