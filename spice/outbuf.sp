@@ -33,7 +33,7 @@ xq2 C2 BN E VSS npn13G2 Nx=4
 *** drawn cores, fed by its own straps), about 110 um outer diameter as a two-turn octagon on TopMetal2
 *** (modified Wheeler estimate). Each half, 0.3 nH, resonates at 24 GHz with about 150 fF a side: the
 *** device's collector, the DC block's bottom plate and the tuning cmim below. A small coil with more
-*** capacitance keeps the 8 GHz impedance low (16 ohm a side against 47 ohm at 24 GHz).
+*** capacitance keeps the 8 GHz impedance low (by hand: 16 ohm a side, against 47 ohm at 24 GHz).
 xlb C1 C2 VREG coil l=0.6n q=15 f0=24e9 lead=0
 *** Tuning: 96 fF cmim a side (8 um square).
 xctp C1 VSS cap_cmim w=8u l=8u
