@@ -8,8 +8,9 @@ spur's pattern (lo24lib.mean_period). A shift is printed only when both runs are
 R2.4, R4.5): locked over the last 20 ns and over the first 20 ns of the window; VREG within 0.5 mV of its
 operating point over the whole window; the window's two halves (501 cycles each) agree within 0.1 MHz.
 Cross-check (R4.5): DC line regulation (VREG at the operating point, 3.6 against 3.0 V) times pushing
-(the VCO on an ideal rail at the trimmed point, VREG 1.50 and 1.52 V, times 3), beside the shift. The
-pushing's magnitude, pushing_abs_mhz_per_mv, is the row pushing (the plan's 0.45 MHz/mV, R5.1).
+(the VCO on an ideal rail at the trimmed point, VREG 1.50 and 1.52 V, times 3: lo24lib.pushing), beside the
+shift. The row pushing (the plan's 0.45 MHz/mV, R5.1) reads the same measure from benches/pushing.py, a
+bench of the trim and those two runs alone, so that its fault reruns minutes, not push's macro runs.
 The runs are in band at each corner's own code and VTUNE, so they also give the macro's rail and SOA rows
 (R4.2): vce_on_max_v and vbc_max_v over both runs from 1 ns after EN_VCO, vreg_dev_mv over the windows,
 iload_step_ua (the larger of the two runs: mean I(VDD) over the last 20 ns against the operating point).
@@ -24,7 +25,6 @@ CYCLES = 1002
 START_NS = 22
 VREG_DEV_MV = 0.5
 HALVES_MHZ = 0.1
-PUSH_DV = 0.02  # VREG step of the pushing cross-check, V
 
 
 def window(t, out, vco, vreg, name, cycles=CYCLES):
@@ -87,9 +87,7 @@ def body():
     code, points = lib.trim(here)
     vt = lib.vtune_for(points, lib.MID_GHZ)
     low, high = one(here, code, vt, 3.0), one(here, code, vt, 3.6)
-    f_lo = lib.run_fast(here, code, vt)
-    f_hi = lib.run_fast(here, code, vt, vreg=1.5 + PUSH_DV)
-    pushing = 3 * (f_hi - f_lo) * 1e3 / (PUSH_DV * 1e3)  # MHz of output per mV of VREG
+    pushing = lib.pushing(here, code, vt)  # MHz of output per mV of VREG
     line_mv = (high["vreg_op"] - low["vreg_op"]) * 1e3
     w = worst(low, high)
     lib.figure("code", code)
@@ -100,7 +98,6 @@ def body():
     lib.figure("vreg_dev_mv", w["dev"])
     lib.figure("line_reg_mv", line_mv)
     lib.figure("pushing_mhz_per_mv", pushing)
-    lib.figure("pushing_abs_mhz_per_mv", abs(pushing))  # the row's figure: a lone max judges a magnitude
     lib.figure("shift_est_mhz", abs(line_mv * pushing))
     for name in ("vce_on_max_v", "vbc_max_v", "iload_step_ua"):
         lib.figure(name, w[name])
