@@ -169,6 +169,13 @@ def vreg_noise(here):
     return float(found[0]) * 1e-9
 
 
+def pushing_at_offset(k_dc, k_vvar, hg0, hg1):
+    """The VCO's pushing at the offset (Hz/V): the DC pushing K_DC with the part through the varactor gates
+    moved from their DC response HG0 to their response HG1 at the offset (complex, per volt of VREG);
+    K_VVAR is the VCO's sensitivity to both gates together."""
+    return abs(k_dc + k_vvar * (hg1 - hg0))
+
+
 def fm_term(here, code, vtune):
     """(fm_1m_dbc, shares) at the output for the VCO at CODE and VTUNE; see the module's text."""
     tag = f"k{code}_v{int(round(vtune * 1000)):04d}"
@@ -187,8 +194,7 @@ def fm_term(here, code, vtune):
     hg = HG.findall(log)
     if len(hg) != 1:
         raise lib.BenchError(f"{name}: no single line of the gates' response to the rail (hg)")
-    hg0, hg1 = float(hg[0][0]), complex(float(hg[0][1]), float(hg[0][2]))
-    k_1m = abs(k_dc + k_vvar * (hg1 - hg0))
+    k_1m = pushing_at_offset(k_dc, k_vvar, float(hg[0][0]), complex(float(hg[0][1]), float(hg[0][2])))
     vn = vreg_noise(here)
     s_vreg = (k_1m * vn) ** 2
     shares = {"gates": dbc(s_gates), "vvar": dbc(s_vvar), "vt": dbc(s_vt), "vreg": dbc(s_vreg),

@@ -335,6 +335,26 @@ def test_dbc_against_a_tone_of_fm():
     assert fm_noise.dbc(df ** 2 / 2) == pytest.approx(sideband_dbc, abs=1e-3)
 
 
+def test_pushing_at_offset_by_hand():
+    """The rail's FM term (R5.2): DC pushing -525.6 MHz/V at the VCO, of which the gates carry k_vvar x Hg(0)
+    = -938.8 x 0.5996 = -562.9 (a divider of VREG); at 1 MHz the gates see Hg = 0.0460 + 0.0069j, so the
+    pushing there is |-525.6 + -938.8 x (0.0460 + 0.0069j - 0.5996)| = |-5.9 - 6.5j| = 8.7 MHz/V (read by
+    hand). With the gates' response flat (a driven VVAR), the DC pushing is the offset's."""
+    got = fm_noise.pushing_at_offset(-525.6e6, -938.8e6, 0.5996, complex(0.0460, 0.0069))
+    assert got == pytest.approx(math.hypot(-525.6e6 + 938.8e6 * (0.5996 - 0.0460), 938.8e6 * 0.0069), rel=1e-9)
+    assert got / 1e6 == pytest.approx(8.77, abs=0.05)
+    assert fm_noise.pushing_at_offset(-30e6, -938.8e6, 0.001, complex(0.001, 0.0)) == pytest.approx(30e6)
+
+
+def test_pushing_measure_by_hand(monkeypatch):
+    """lo24lib.pushing: the VCO at 8.040000 and 8.040010 GHz on rails 1.50 and 1.52 V is 10 kHz per 20 mV at
+    the VCO, 30 kHz at the output: 0.0015 MHz/mV. The second run is the one at 1.52 V (a swapped pair flips
+    the sign)."""
+    runs = {1.5: 8.040000, 1.52: 8.040010}
+    monkeypatch.setattr(lib, "run_fast", lambda here, code, vtune, vreg=1.5: runs[round(vreg, 4)])
+    assert lib.pushing({}, 1, 0.6) == pytest.approx(0.0015, rel=1e-6)
+
+
 def test_soa_passes_over_a_shorted_dummy():
     """A drawn dummy HBT with collector, base and emitter on one net (the extracted cores' dummies beside the
     pairs) carries no collector current and no junction voltage: it is passed over, not a failure, and the
