@@ -194,6 +194,31 @@ crossings, and band and ilft_lock at the two supply crossings. hbt follows the p
 - vco was not run at the crossings (no row uses it; the VCO ran in band's and ilft_lock's runs there).
 
 
+### The crossings on issue 14's circuits
+Run at commit 14a5958, whose circuits are those of the merge c36ec0f (issue 14's bias block with VVAR from VREF and NB from 18 tail units,
+the buffer's tuned load; 2026-12-21 from 22:53 UTC, `signoff sim build/cross/cross.toml BENCH --corner C
+--samples 0`, a scratch configuration of signoff/lo24.toml with the six crossings above added as corners,
+not committed; other runs shared the machine): bias, tails and pushing at the six crossings, band and
+ilft_lock at the two supply crossings. The LDO's decks at the crossings: below, on the LDO as merged last.
+
+| Crossing | bias (vb_settle, vbi_settle) | tails (tail_margin) | pushing | band, ilft_lock |
+|---|---|---|---|---|
+| ff_hot_lv | 2.07, 0 ns | 65.1 mV | 0.049 MHz/mV | code 3, cover 418.9 MHz; lock 2.5 % each side, at -20 % drive |
+| ss_cold_hv | 0, 0 ns | 52.9 mV | 0.138 MHz/mV | code 0, cover 475.7 MHz; lock 2.5 % each side, at -20 % drive |
+| ss_bcs_cold | 1.10, 0 ns | 56.8 mV | 0.026 MHz/mV | not run |
+| ss_bcs_hot | 2.31, 0 ns | 62.0 mV | 0.024 MHz/mV | not run |
+| ff_wcs_cold | 0, 0 ns | 55.7 mV | 0.165 MHz/mV | not run |
+| ff_wcs_hot | 2.85, 3.35 ns | **26.4 mV** (row: at least 50) | 0.144 MHz/mV | not run |
+
+- ff_wcs_hot still misses tail_margin, by more than before (32.1 mV on the second pass' circuits): the
+  injection pair's steering switch while driven (inj_s_mv 26.4 mV), with the injection switch's dummy side
+  (d_inj_s_mv 47.5 mV, EN_VCO low) and the buffer's cascode (buf_c_mv 46.1 mV; the buffer's tail is now
+  12 mA) also under 50. Listed: signoff/pending crossing_ff_wcs_hot.
+- Tried there and not kept: VBI 18 mV higher (the bias block's VBI tap resistor 45.2 to 42.4 um) lifts the
+  driven injection switch to 44.0 mV at ff_wcs_hot and from 51.8 to 67.9 mV at ss_hot, but the dummy side
+  and the buffer's cascode do not move, and the injection pair's forward Vbc at +20 % drive was not rerun
+  at every corner (`signoff sim` of tails at ff_wcs_hot and ss_hot, commit 14a5958 with that one change).
+
 ## Mismatch
 signoff runs a row with `samples = N` at tt N more times, each with its own seed (`.option seed=N`) and
 with every model library switched to its mismatch section (signoff's header: `mos_tt_mismatch`,
