@@ -84,18 +84,18 @@ xcn2 nb2 VSS cap_cmim w=80u l=80u
 * current buffer, 84 copies of the chain (0.7-1.2 mA): Mcb (lv, weak inversion, gm 13-21 mS) is the
 * common-gate stage, source S, under a narrow hv cascode Mch whose drain is G. Only Mch's small drain
 * capacitance to VSS sits on G: capacitance from G to VSS lets G lag VDD and costs supply rejection.
-* MS: the sink, 84 copies of NDL. Cc (5.4 pF) takes VREG's AC current into S.
-* Mcb's pole gm_cb/Cc (about 500 MHz at tt) sets the phase margin at 40 mA: with 16 copies (110 MHz) it left
-* no room for the faster OTA that en_recover needs. Cc against C_G (about 2.5 pF) sets the pass stage's
-* output conductance gm_pass*Cc/C_G, hence the load-step droop and the rail's recovery after the
-* oscillators' start (push's window, rail_window): Cc 4.2 to 5.4 pF with the damper took the overshoot at
-* 24 ns from 0.76 to 0.36 mV at tt (LDO with the macro's start-up load alone). Cc is bounded by rejection:
-* the loop's output-impedance peak moves up with it, and psr_min at ss_hot (at 91 MHz) fell to 14.4 dB with
-* 5.9 pF; 5.4 pF keeps 16.3 dB. 84 copies (40 with Cc 4.2 pF) keep the CB's pole as far above the crossover.
+* MS: the sink, 84 copies of NDL. Cc (12.7 pF) takes VREG's AC current into S.
+* Mcb's pole gm_cb/Cc sets the phase margin at 40 mA: with 16 copies it left no room for the faster OTA that
+* en_recover needs. Cc against C_G (about 2.5 pF) sets the pass stage's output conductance gm_pass*Cc/C_G,
+* hence the load-step droop and the rail's recovery after the oscillators' start (push's window): 12.7 pF
+* against 5.4 pF takes the overshoot after the start-up dip from 0.67 to 0.16 mV at tt, and VREG returns
+* slowly (Cc/(beta gm)) without the overshoot's fall, which the varactor gates' 2 kohm turned into a step
+* between the window's halves. Cc is bounded by the phase margin, the CB's pole falling with it: ldo_loop's
+* least 49 deg with 12.7 pF, 43 deg with 15 pF. 84 copies keep the CB's pole above the crossover.
 xmch g nb3 sc VSS sg13_hv_nmos w=168u l=0.5u ng=84
 xmcb sc nb2 s VSS sg13_lv_nmos w=336u l=0.25u ng=84
 xms s nb1 VSS VSS sg13_lv_nmos w=336u l=6u ng=84
-xcc VREG s cap_cmim w=60u l=60u
+xcc VREG s cap_cmim w=92u l=92u
 * balance: a full-size replica of the CB stack (MNC, MNM, MNP: 84 copies of the chain, as Mch, Mcb, MS)
 * feeds the PMOS diode MPD, and MPB, equal to MPD, sources the same current into G: the OTA carries no DC
 * load. One to one, not a 1/10.5 replica mirrored up: the mirror multiplied the replica's own noise by 10.5,
