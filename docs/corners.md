@@ -219,6 +219,13 @@ ilft_lock at the two supply crossings. The LDO's decks at the crossings: below, 
   and the buffer's cascode do not move, and the injection pair's forward Vbc at +20 % drive was not rerun
   at every corner (`signoff sim` of tails at ff_wcs_hot and ss_hot, commit 14a5958 with that one change).
 
+The LDO's decks at the six crossings, on the LDO as merged last (commit 83ba0da: issue 14's noise repair
+and Cc 12.7 pF; 2026-12-21 from 23:50 UTC, the same scratch configuration): nothing stops working or
+misses a row. psr_10k at least 52.8 dB, psr_all 23.4 to 28.3 dB, psr_1m at least 40.5 dB, ldo_pm 46.1
+(ss_cold_hv, the least: the larger Cc costs phase margin, docs/failures.md) to 57.0 deg, en_recover 1 ns,
+vreg_noise 17.1 to 29.3 nV/rtHz (ss_bcs_hot the most); at the two supply crossings vreg_peak at most
+1.5018 V and vreg_open at most 1.0e-7 V.
+
 ## Mismatch
 signoff runs a row with `samples = N` at tt N more times, each with its own seed (`.option seed=N`) and
 with every model library switched to its mismatch section (signoff's header: `mos_tt_mismatch`,
