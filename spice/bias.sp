@@ -6,7 +6,7 @@
 *      own PMOS source follower, 200 uA (VB) and 300 uA (VBI), output resistance about 200 ohm, 4.8 pF:
 *      a 10 uA step settles to 1 mV within 4 ns at every corner.
 * VVAR varactor gate bias, 0.75 VREF = 0.90 V: an rhigh divider of the user's VREF (60 nA, 8 pF), through
-*      a unity-gain OTA follower on VREG (output 59-106 ohm, 38 pF), not a divider of VREG (R5.1).
+*      a unity-gain OTA follower on VREG (output 59-106 ohm, 19 pF), not a divider of VREG (R5.1).
 * ENV, ENVB steering gate levels: EN high: ENV = VCAS, ENVB = 0; EN low: the reverse. VCAS is set from a
 *      steering-switch replica so that the ON switch holds its tail's drain 55-90 mV over the tail's Vdsat
 *      at every corner; an NMOS follower drives it (the ON steering gates of the three steered tails, the
@@ -80,13 +80,14 @@ xcvf vvin VSS cap_cmim w=73u l=73u
 * cascode at VREF. Its output conductance is about the pair's gm (9-17 mS over the corners), and its noise
 * reaches both varactor gates unfiltered at 1 MHz, so the pair is wide (weak inversion, 0.5 uA/um) and
 * carries 1.4 mA: 2.2-3.5 nV/rtHz at VVAR at 1 MHz over the corners with the divider's, under the gate
-* resistors' 4-5 nV/rtHz share (benches/fm_noise.py). 38 pF on VVAR: the varactor gates' start-up charge
-* (a few tens of fC) moves VVAR about a millivolt, and the follower restores it in 2.5-4.5 ns (59-106 ohm
-* x 42 pF), long before push's window. Single stage, its other poles at the mirror's gate and the
-* cascodes' sources (hundreds of MHz): the output impedance does not peak at any corner. The cascodes: the
-* pair's gm/gds is only about 24, and the mirror's diode moves with VREG; under cascodes at VREF, VREG
-* reaches VVAR at -44 to -50 dB, and both input drains sit at one level, so VVAR is 0.900-0.902 V at every
-* corner. ---
+* resistors' 4-5 nV/rtHz share (benches/fm_noise.py). 19 pF on VVAR: the varactor gates' start-up charge
+* (a few tens of fC) moves VVAR about a millivolt, and the follower restores it with 59-106 ohm x 23 pF;
+* with 38 pF its tail (about 5 ns at ss_hot) left VVAR 25 uV low at 24 ns, in push's window (at 2.8 MHz/mV
+* of the output). Single stage, its other poles at the mirror's gate and the cascodes' sources (hundreds of
+* MHz): the output impedance peaks at most 5 % over its low-frequency value (ff_cold, 89 MHz). The
+* cascodes: the pair's gm/gds is only about 24, and the mirror's diode moves with VREG; under cascodes at
+* VREF, VREG reaches VVAR at -44 to -50 dB, and both input drains sit at one level, so VVAR is 0.900-0.902 V
+* at every corner. ---
 xmvt vvt NB VSS VSS sg13_lv_nmos w=720u l=1u ng=144
 xmv1 vvc1 vvin vvt VSS sg13_lv_nmos w=720u l=0.5u ng=144
 xmvc1 vvm VREF vvc1 VSS sg13_lv_nmos w=240u l=0.5u ng=48
@@ -94,7 +95,7 @@ xmv2 vvc2 VVAR vvt VSS sg13_lv_nmos w=720u l=0.5u ng=144
 xmvc2 VVAR VREF vvc2 VSS sg13_lv_nmos w=240u l=0.5u ng=48
 xmv3 vvm vvm VREG VREG sg13_lv_pmos w=480u l=1u ng=96
 xmv4 VVAR vvm VREG VREG sg13_lv_pmos w=480u l=1u ng=96
-xcv VVAR VSS cap_cmim w=160u l=160u
+xcv VVAR VSS cap_cmim w=113u l=113u
 * --- VCAS: 30 uA through a follower replica (MFR) over a dense steering-switch replica (MSR, 2 um at 30
 * uA: 15 uA/um against the switches' 1.7 uA/um) over 0.9 k; the follower MF, matched to MFR and wide (weak
 * inversion), copies the chain's node to VCAS and sources mA when a steering gate pulls VCAS down. The ON
