@@ -46,7 +46,8 @@ recorded load current.
   ff_cold (62.3 against 59.4 ohm, at 89 MHz), 1.1 % at ff_hot, 0.5 % at tt, under 0.1 % at ss_cold, not at
   ss_hot (scratch .ac of the bias block on an ideal rail; with 38 pF no peak at any corner). push with both
   changes (the worse of its two runs): tt halves 0.077 MHz, VREG within 0.226 mV, shift_mhz 0.018; ss_hot
-  0.072, 0.168 mV, 0.105; ss_cold 0.072, 0.196 mV, 0.003; ff_cold 0.066, 0.314 mV, 0.061; ff_hot 0.054, 0.293 mV, 0.056.
+  0.072, 0.168 mV, 0.105; ss_cold 0.072, 0.196 mV, 0.003; ff_cold 0.066, 0.314 mV, 0.061; ff_hot 0.054,
+  0.293 mV, 0.056.
   pn at ss_hot: vvar_noise 3.279 dB (3.281 before), fm_1m_dbc -93.82 as before.
 - Checks of this change (worktree h_rail, 2026-12-21, `--samples 0` unless named): ldo_loop pm_deg least
   50.2 (tt), 52.7 (ss_hot), 49.1 (ss_cold), 52.5 (ff_hot), 52.0 (ff_cold); psr_min 24.41 to 27.94 dB,
