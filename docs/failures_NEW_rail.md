@@ -10,16 +10,16 @@ recorded load current.
 - After the merge no corner gave push a shift: the windows' halves differed by 0.114 to 0.230 MHz. Cause:
   the LDO's recovery from the oscillators' start-up load bump (+0.3 to +0.4 mA from 2 to 6 ns, then a tail of
   tens of uA) was underdamped: VREG dipped 2.7 mV at 5 ns (tt, dbg run), overshot +0.67 mV at 16.5 ns and
-  fell back through 24 to 40 ns, into the window's first half. The fall's slope reaches the VCO's varactor
-  gates, each at VVAR through 2 kohm in the drawn core, whose common mode lags the tank's; the output ran
-  about 0.3 MHz high at 20 to 30 ns. Fix: the current buffer's Cc from 5.4 to 12.7 pF (cmim 60 to 92 um a
+  fell back through 24 to 40 ns, into the window's first half, and the output ran about 0.3 MHz high at 20
+  to 30 ns, following that fall (through the VCO's varactor gates, each at VVAR through 2 kohm in the drawn
+  core: the diagnosis run's reading; the coupling itself was not isolated here). Fix: the current buffer's Cc from 5.4 to 12.7 pF (cmim 60 to 92 um a
   side). The pass stage's output conductance gm_pass Cc/C_G rises with it, so the overshoot after the dip
   is 0.16 mV at tt (0.24 at ff_cold) and VREG returns slowly and monotonically (0.13 mV at 24.5 ns, 0.04 at
   45 ns, tt). dbg runs: halves 0.075 MHz at tt (0.202 before), 0.064 at ff_cold (0.113). push with this
   change alone (the worse of its two runs): tt halves 0.082 MHz, VREG within 0.227 mV, shift_mhz 0.020;
   ss_cold 0.077, 0.196 mV, 0.102; ff_hot 0.057, 0.294 mV, 0.087; ff_cold 0.070, 0.314 mV, 0.062; ss_hot
   0.1004 MHz, no shift (next note).
-  Cost: ldo_loop's least phase margin 49.1 deg at ss_cold (71.4 with 5.4 pF, main's run of that corner);
+  Cost: ldo_loop's least phase margin 49.1 deg at ss_cold (71.4 with 5.4 pF, the merged design's integration run);
   the rejection holds (psr_min 24.41 dB at ss_hot against 24.49, psr_1m 41.85 against 41.78), as does the
   noise (21.86 nV/rtHz at tt against 21.91, 27.35 at ss_hot against 27.51). The bound on Cc is now the
   phase margin, not psr_min (failure 68's bound, 14.4 dB at 5.9 pF, was before the 9.6 pF on NB2, 85).
