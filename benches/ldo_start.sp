@@ -15,7 +15,10 @@ VENV envco 0 {vdig}
 xdut vdd 0 vref en vreg ldo
 xbias vreg 0 vref envco nb vb vbi vvar env envb bias
 Bload vreg 0 I = 21m*(1-exp(-max(v(vreg),0)/0.05))
-.option method=gear
+* reltol 1e-4 (ngspice's default 1e-3): with the bias block's VVAR divider and cascode gates on the VREF
+* pin, the 10 us ramp at ff_cold stopped at 5.5 us on "timestep too small ... node vref" in a CI run; the
+* tighter tolerance runs every case at every corner (docs/failures.md, 105)
+.option method=gear reltol=1e-4
 * Maximum step 10 ns: gear's error control takes the edges in small steps; at tt the figures agreed with a
 * 2 ns maximum within 2 ns of t_start and 1 uV of VREG, in 0.26 of the time (docs/failures.md, 55).
 .control

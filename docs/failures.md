@@ -633,6 +633,15 @@ are `signoff sim signoff/lo24.toml BENCH --corner C --samples 0` in that work tr
      0.072, 0.168 mV, 0.105; ss_cold 0.072, 0.196 mV, 0.003; ff_cold 0.066, 0.314 mV, 0.061; ff_hot 0.054,
      0.293 mV, 0.056. pn at ss_hot: vvar_noise 3.279 dB (3.281 before), fm_1m_dbc -93.82 as before.
 
+105. In the CI run of commit 1511f0b (`.ci/run` on a clean clone, 2026-12-22 from 00:06 UTC) ldo_start's 10 us
+     VDD ramp at ff_cold stopped at 5.55 us on "timestep too small ... trouble with node vref", and the row
+     vreg_peak had no value there (the spec check's only error; every other row of the specification and
+     the project was met, model_freq aside). The case ran in the work tree of 100 with VVAR's 38 pF; the
+     same numerical stop, in other cases and at other nodes, is 87 and 96, each cured by a change the cause
+     of which was not found. Fix: ldo_start runs at reltol 1e-4 (ngspice's default 1e-3): every case at
+     the five corners and the two supply crossings (`signoff sim` of ldo_start, vreg_peak at most 1.5028 V
+     at ff_hot), where the tighter tolerance only adds accuracy.
+
 ## Attempts at missed limits
 
 Figures of issue 7 are from the clean-clone run of commit cbab1b4 (2026-12-21, `.ci/run`, its sign-off
@@ -665,6 +674,12 @@ table complete) and the CI run that README.md names, which has the same circuits
 - Issue 13, the extracted cores (no change aimed at the rail): load_step at most 29.5 uA (ff_cold; met at
   every corner), rail_window 0.710 mV at ff_cold and 0.501 at ff_hot, met at the other three (CI run of
   6cbde52). load_step is off the list; rail_window stays open for issue 14.
+- Issue 14, attempt 7 (rail_window): VVAR from VREF through a follower and NB from 18 units (89, 90; push
+  in worktree h_vvar, old LDO and buffer): 0.485 mV tt, 0.317 ss_hot, 0.475 ss_cold, 0.534 ff_hot, 0.630
+  ff_cold. With the tuned buffer (97-99; worktree h_buf, old bias): 0.612 mV at ff_cold, 0.432 at ff_hot.
+- Issue 14, attempt 8: everything merged (commit 14a5958, push at the five corners): 0.299 to 0.570 mV
+  (ff_hot, ss_hot 0.504 over), and no halves under 0.1 MHz (100). Attempt 9: Cc 12.7 pF and VVAR's cmim 19
+  pF (100, 104; worktree h_rail): VREG within 0.168 to 0.314 mV at the five corners. CI run: below.
 
 ### pout (at least -12 dBm)
 - First cut: -13.17 dBm at ss_hot in the CI run of 2026-12-21 (-9.65 at tt).
@@ -686,12 +701,17 @@ table complete) and the CI run that README.md names, which has the same circuits
   carry about 20 to 25 fF of wiring, design review R5.3) pout reads -13.14 dBm at ss_hot and -12.14 at
   ss_cold (-10.73 at tt, code 1; CI run of 6cbde52): the specification's -12 is missed at two corners. Open
   for issue 14 (signoff/pending: pout, pout_extracted).
+- Issue 14: the buffer's tuned load, 12 mA tail, bases at 0.88 VREG (97 to 99). out in worktree h_buf:
+  -8.59 dBm at ss_hot, -7.41 ss_cold, -5.70 tt, -4.94 ff_hot, -3.69 ff_cold; on the merged design (commit
+  14a5958, integration runs of 22:45 UTC): -8.51 dBm at ss_hot, -3.65 at ff_cold. CI run: below.
 
 ### spur_8g (at most -20 dBc)
 - Schematic (issue 7): at most -20.93 dBc (tt; CI run of 69e71d2).
 - Issue 13, on the extracted cores, no change aimed at it: -18.30 dBc at ff_cold, -18.49 at ff_hot, -19.54
   at tt (CI run of 6cbde52): the 8 GHz content of the ILFT's tank stays while its 24 GHz swing falls. Open
   for issue 14 (signoff/pending: spur_8g).
+- Issue 14, as pout (97 to 99): -28.18 dBc at ss_hot, -29.15 ss_cold, -28.16 tt, -26.74 ff_hot, -27.16
+  ff_cold (worktree h_buf); -28.21 at ss_hot and -27.17 at ff_cold on the merged design (commit 14a5958).
 
 ### en_recover (VREG back within 0.5 mV in 20 ns after the budgeted step)
 - First cut (CI run of 2026-12-21): missed at ss_hot (28.2 ns), ff_hot (24.1) and ss_cold (3702 ns, an
@@ -713,6 +733,13 @@ table complete) and the CI run that README.md names, which has the same circuits
 - Issue 13, the extracted cores: a value at tt, 1.119 MHz (halves 0.029 MHz, VREG within 0.462 mV); none
   at ss_hot (halves 0.210 MHz), ss_cold (0.108 MHz), ff_hot (VREG 0.501 mV) and ff_cold (0.710 mV, 0.158
   MHz) (CI run of 6cbde52). Open for issue 14 (VVAR and NB driven, design review R5.1).
+- Issue 14, VVAR from VREF and NB from 18 units (89 to 96; worktree h_vvar): a shift at tt (0.034 MHz),
+  ss_hot (0.039) and ss_cold (0.081); none at ff_hot (VREG 0.534 mV) or ff_cold (0.630 mV, halves 0.112
+  MHz). Pushing -1.40 to -2.06 MHz/mV before, 0.030 to 0.138 after (magnitudes).
+- Issue 14, merged (commit 14a5958): no value at any corner, halves 0.114 to 0.230 MHz: the LDO's ringing
+  recovery after the oscillators' start, through the varactor gates (100).
+- Issue 14, Cc 12.7 pF and VVAR's cmim 19 pF (100, 104; worktree h_rail): a value at every corner, 0.003 to
+  0.105 MHz (halves at most 0.077 MHz, VREG within 0.314 mV). CI run: below.
 
 ### ci_time (make check at most 200 core-minutes)
 - First cut: 510 core-minutes (CI run of 2026-12-21).
