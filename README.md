@@ -10,8 +10,9 @@ hand-written SPICE subcircuit on the kit's devices (the coils are lumped models)
 are drawn in Magic (`make core`) and pass DRC, LVS and C-only extraction; every bench that runs them runs
 their extracted netlists, with each device's fingers merged and each tank lead, computed from the drawn
 geometry, in series with its coil. The whole macro is judged that way at the five corners and under seeded
-mismatch (the rows still missed are on signoff/pending). The model, the control logic and the datasheet
-come next (signoff/pending lists what is open).
+mismatch, and meets there every row of the specification and of the project but model_freq, which
+judges the real-number model. The model, the control logic and the datasheet come next (signoff/pending
+lists what is open).
 
 ```
  VDD 3.0-3.6 V ─┬──────────────────────────────────┐
@@ -27,69 +28,70 @@ come next (signoff/pending lists what is open).
 
 ## Results
 
-Run named here: `.ci/run` on a clean clone of commit 6cbde52 in an empty HOME, 2026-12-21 from 19:13 UTC,
-alone on the machine (the CI run of issue 13: every macro row on the extracted cores). `make check` ran the
-tests (77 passed), `make core`, the drawn cores' own sign-off (SIGNOFF PASS for vco_core, whose layout
-fault its lvs caught, and for ilft_core) and `signoff run signoff/lo24.toml`, which ended SIGNOFF OPEN: its
-spec check passed 29 of 35 items, every failure on signoff/pending, and its faults check passed 5 of 5
-(each planted fault failed its row). It took 26.4 minutes of wall time and 159 core-minutes of CPU time,
-against the plan's 200 core-minutes and 60 minutes (docs/cost.md, generated from this run; a second
-clean-clone run, of commit 5ebff28, which changes comments, docs and one row's words after 6cbde52, ended the
-same way with the same figures in 27.5 minutes and 164 core-minutes, and a third, of commit 9da8d35, which
-adds `make typ`'s prerequisite and docs, in 21.7 minutes and 133 core-minutes). The table is
-copied unchanged from the file that run wrote (build/signoff/lo24/spec/table.md; not committed). Each row
-holds at all five corners unless it names fewer; "Where" is the worst corner. vco_core and ilft_core run
-as their merged extracted netlists, with each tank lead in series with its coil; the LDO, the bias block,
-the buffer and the coils are simulated from their schematics (not drawn), which is why signoff's status
-reads "on the schematic". ilft_lock's lock-range search stops at the budget: 2.5 reads "at least 2.5 %".
-band's cover at ss_hot, 12 MHz, is the margin of its spare run 10 MHz beyond 24.25 GHz (code 0's run at
-VTUNE 1.2 V does not lock there; docs/failures.md 79). docs/corners.md sets the schematic's figures at tt
-beside the extracted ones.
+Run named here: `.ci/run` on a clean clone of commit 629e995 in an empty HOME, 2026-12-22 from 00:27 UTC,
+alone on the machine (the CI run of issue 14: the output stage, the pushing and the LDO's noise repaired on
+the extracted cores, design review R5). `make check` ran the tests (79 passed), `make core`, the drawn
+cores' own sign-off (SIGNOFF PASS for vco_core, whose layout fault its lvs caught, and for ilft_core, each
+with its area rows) and `signoff run signoff/lo24.toml`, which ended SIGNOFF OPEN: its spec check passed 37
+of 38 items, the one failure, model_freq (the model is not built yet), on signoff/pending, and its faults
+check passed 7 of 8, the one miss, ldo_cascode_gate_to_vss, listed on signoff/pending (issue 14's LDO meets
+psr_all with that planted bug: 19.4 to 20.6 dB against 15). It took 20.5 minutes of wall time and 122
+core-minutes of CPU time, against the plan's 200 core-minutes and 60 minutes (docs/cost.md, generated from
+this run). The table is copied unchanged from the file that run wrote (build/signoff/lo24/spec/table.md; not
+committed). Each row holds at all five corners unless it names fewer; "Where" is the worst corner. vco_core
+and ilft_core run as their merged extracted netlists, with each tank lead in series with its coil; the LDO,
+the bias block, the buffer and the coils are simulated from their schematics (not drawn), which is why
+signoff's status reads "on the schematic". ilft_lock's lock-range search stops at the budget: 2.5 reads "at
+least 2.5 %". band's cover at ss_hot, 4.7 MHz, is the margin of its spare run 10 MHz beyond 24.25 GHz (code
+0's run at VTUNE 1.2 V does not lock there; docs/failures.md 79). docs/corners.md sets the schematic's
+figures at tt beside the extracted ones of issue 13.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Locked output covers 24.00 to 24.25 GHz with one band code: that code's least locked margin beyond either edge | at least 0 | 12 | MHz | ss_hot | 12 | 476 | met on the schematic |
+| Locked output covers 24.00 to 24.25 GHz with one band code: that code's least locked margin beyond either edge | at least 0 | 4.741 | MHz | ss_hot | 4.741 | 476.7 | met on the schematic |
 | Phase-noise estimate at 1 MHz offset, 24.125 GHz, locked (Leeson at the VCO + 20 log 3) | at most -90 | -102.1 | dBc/Hz | ss_hot | -105.6 | -102.1 | met on the schematic |
 | Stretch: phase-noise estimate at 1 MHz offset, typical | at most -96 | -104 | dBc/Hz | tt | -104 | -104 | met on the schematic (stretch) |
-| Output power at 24.125 GHz into one 50 ohm load | at least -12 | -13.14 | dBm | ss_hot | -13.14 | -9.143 | missed on the schematic |
-| Differential output spur at the VCO frequency (8 GHz) | at most -20 | -18.3 | dBc | ff_cold | -20.52 | -18.3 | missed on the schematic |
-| Differential output spur at twice the VCO frequency (16 GHz) | at most -25 | -43.52 | dBc | ff_cold | -48.71 | -43.52 | met on the schematic |
-| Output frequency shift for input 3.0 to 3.6 V (mean periods over 1,000 cycles, fixed maximum step) | at most 2 |  | MHz |  |  |  | not measured |
-| LDO rejection at 10 kHz | at least 40 | 49.361 | dB | ss_hot | 49.361 | 54.899 | met on the schematic |
-| LDO rejection, least at any frequency up to 100 MHz | at least 15 | 16.201 | dB | ss_hot | 16.201 | 19.199 | met on the schematic |
-| Stretch: LDO rejection at 1 MHz | at least 30 | 34.935 | dB | ss_hot | 34.935 | 36.99 | met on the schematic (stretch) |
-| Input power at 3.3 V, typical | at most 130 | 61.64 | mW | tt | 61.64 | 61.64 | met on the schematic |
+| Output power at 24.125 GHz into one 50 ohm load | at least -12 | -8.512 | dBm | ss_hot | -8.512 | -3.655 | met on the schematic |
+| Differential output spur at the VCO frequency (8 GHz) | at most -20 | -26.75 | dBc | ff_hot | -29.15 | -26.75 | met on the schematic |
+| Differential output spur at twice the VCO frequency (16 GHz) | at most -25 | -45.17 | dBc | ff_cold | -50.33 | -45.17 | met on the schematic |
+| Output frequency shift for input 3.0 to 3.6 V (mean periods over 1,000 cycles, fixed maximum step) | at most 2 | 0.1048 | MHz | ss_hot | 0.003293 | 0.1048 | met on the schematic |
+| LDO rejection at 10 kHz | at least 40 | 52.7 | dB | ss_hot | 52.7 | 57.276 | met on the schematic |
+| LDO rejection, least at any frequency up to 100 MHz | at least 15 | 24.412 | dB | ss_hot | 24.412 | 27.938 | met on the schematic |
+| Stretch: LDO rejection at 1 MHz | at least 30 | 41.77 | dB | ff_hot | 41.77 | 42.305 | met on the schematic (stretch) |
+| Input power at 3.3 V, typical | at most 130 | 85.76 | mW | tt | 85.76 | 85.76 | met on the schematic |
 | Real-number model against the transistors: output frequency at mid-tune (Vtune 0.6 V) | at most 30 |  | MHz |  |  |  | not measured |
 | The whole macro locks at 24 GHz into 50 ohm, 60 ns from EN_VCO, rail at its operating point (1 = locked) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| VREG never above 1.60 V in any start-up case of the LDO budget (npn13G2 breaks down near 1.6 V) | at most 1.6 | 1.4971 | V | ff_cold | 1.4932 | 1.4971 | met on the schematic |
-| With VREF open, VREG stays under 0.1 V (design review R2.5) | at most 0.1 | 1.1774e-07 | V | ff_hot | -2.221e-06 | 1.1774e-07 | met on the schematic |
-| LDO loop phase margin at 10 and 40 mA of load | at least 45 | 63.674 | deg | ss_cold | 63.674 | 80.917 | met on the schematic |
-| Every HBT's Vce while its Ic exceeds 10 % of its peak (BVCEO 1.4 V min), from 1 ns after EN_VCO, in band (push's runs at 3.0 and 3.6 V) | at most 1.5 | 1.257 | V | ff_cold | 1.085 | 1.257 | met on the schematic |
-| Every HBT's forward base-collector voltage, in band (push's runs at 3.0 and 3.6 V) | at most 0.4 | 0.2481 | V | ff_hot | 0.143 | 0.2481 | met on the schematic |
-| As soa_vce, at the macro's largest swing | at most 1.5 | 1.261 | V | ff_cold | 1.261 | 1.261 | met on the schematic |
+| VREG never above 1.60 V in any start-up case of the LDO budget (npn13G2 breaks down near 1.6 V) | at most 1.6 | 1.5028 | V | ff_hot | 1.4993 | 1.5028 | met on the schematic |
+| With VREF open, VREG stays under 0.1 V (design review R2.5) | at most 0.1 | 1.1253e-07 | V | ff_hot | -7.6763e-07 | 1.1253e-07 | met on the schematic |
+| LDO loop phase margin at 10 and 40 mA of load | at least 45 | 49.064 | deg | ss_cold | 49.064 | 66.061 | met on the schematic |
+| Every HBT's Vce while its Ic exceeds 10 % of its peak (BVCEO 1.4 V min), from 1 ns after EN_VCO, in band (push's runs at 3.0 and 3.6 V) | at most 1.5 | 1.355 | V | ff_cold | 1.176 | 1.355 | met on the schematic |
+| Every HBT's forward base-collector voltage, in band (push's runs at 3.0 and 3.6 V) | at most 0.4 | 0.2484 | V | ff_hot | 0.1013 | 0.2484 | met on the schematic |
+| As soa_vce, at the macro's largest swing | at most 1.5 | 1.353 | V | ff_cold | 1.353 | 1.353 | met on the schematic |
 | As soa_vbc, at the macro's largest swing | at most 0.4 | 0.3202 | V | ff_cold | 0.3202 | 0.3202 | met on the schematic |
-| As soa_vce, through a band-code step at 30 ns and the relock | at most 1.5 | 1.257 | V | ff_cold | 1.257 | 1.257 | met on the schematic |
+| As soa_vce, through a band-code step at 30 ns and the relock | at most 1.5 | 1.352 | V | ff_cold | 1.352 | 1.352 | met on the schematic |
 | Locked again over the last 20 ns, 10 ns after the band-code step (1 = locked) | at least 1 | 1 |  | ff_cold | 1 | 1 | met on the schematic |
-| Output power at least -10 dBm on the schematic at every corner, so that the extracted core keeps 2 dB of the specification's -12 (issue 7) | at least -10 | -13.14 | dBm | ss_hot | -13.14 | -9.143 | missed on the schematic |
-| Budget of the rail's load change from EN_VCO low to locked (second review, case 3), as seen at VDD, in band (push's runs) | at most 50 | 29.51 | uA | ff_cold | 8.401 | 29.51 | met on the schematic |
+| Output power at least -10 dBm on the extracted cores at every corner: 2 dB on the specification's -12 (issue 7; design review R5.3) | at least -10 | -8.512 | dBm | ss_hot | -8.512 | -3.655 | met on the schematic |
+| Budget of the rail's load change from EN_VCO low to locked (second review, case 3), as seen at VDD, in band (push's runs) | at most 50 | 28.58 | uA | ff_cold | 5.36 | 28.58 | met on the schematic |
 | After the budgeted 50 uA step, VREG back within 0.5 mV before the measuring windows open (20 ns) | at most 20 | 1 | ns | tt | 1 | 1 | met on the schematic |
-| VREG within 0.5 mV of its operating point over push's 1,002-cycle windows at 3.0 and 3.6 V (design review R1.4, R2.4) | at most 0.5 | 0.7104 | mV | ff_cold | 0.2873 | 0.7104 | missed on the schematic |
-| The 16 GHz spur with seeded mismatch of every device, 5 samples at tt (design review R1.5) | at most -25 | -39.27 | dBc | tt sample 5 | -53.38 | -39.27 | met on the schematic |
+| VREG within 0.5 mV of its operating point over push's 1,002-cycle windows at 3.0 and 3.6 V (design review R1.4, R2.4) | at most 0.5 | 0.3139 | mV | ff_cold | 0.1683 | 0.3139 | met on the schematic |
+| Supply pushing at the output, magnitude: the VCO on an ideal rail at the trimmed point, VREG 1.50 to 1.52 V, times 3 (the plan's budget; design review R5.1) | at most 0.45 | 0.1379 | MHz/mV | ss_cold | 0.03038 | 0.1379 | met on the schematic |
+| The 16 GHz spur with seeded mismatch of every device, 5 samples at tt (design review R1.5) | at most -25 | -41.81 | dBc | tt sample 2 | -60.04 | -41.81 | met on the schematic |
 | ILFT lock range below its free-running frequency, nominal VCO drive (frequency plan) | at least 2.5 | 2.5 | % | tt | 2.5 | 2.5 | met on the schematic |
 | ILFT lock range above its free-running frequency, nominal VCO drive (frequency plan) | at least 2.5 | 2.5 | % | tt | 2.5 | 2.5 | met on the schematic |
 | The ILFT still locks at +-2.5 % with the VCO drive 20 % low (design review R1.2, R2.3; 1 = both lock) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Phase noise at 1 MHz, 24.125 GHz, locked: Leeson at the VCO plus the FM term of the tuning network's resistor noise, plus 20 log 3 (design review R4.1: 3 dB inside the specification's -90) | at most -93 | -94.51 | dBc/Hz | ss_hot | -100.5 | -94.51 | met on the schematic |
-| As phase_noise_total, at tt | at most -96 | -98.87 | dBc/Hz | tt | -98.87 | -98.87 | met on the schematic |
-| VREG at least 1.50 V - 45 mV over 20 seeded mismatch samples of the LDO with its load (the plan's budget for the OTA's offset; every device is drawn) | at least 1.455 | 1.4845 | V | tt sample 19 | 1.4845 | 1.5103 | met on the schematic |
-| VREG at most 1.50 V + 45 mV over 20 seeded mismatch samples of the LDO with its load (the plan's budget for the OTA's offset; every device is drawn) | at most 1.545 | 1.5103 | V | tt sample 17 | 1.4845 | 1.5103 | met on the schematic |
-| Least Vds - Vdsat over every RF tail and steering switch: DC with EN_VCO high and low, the injection pair's switch while driven (design review R4.3) | at least 50 | 51.789 | mV | ss_hot | 51.789 | 59.895 | met on the schematic |
-| VB within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.1756 | ns | ss_hot | 0 | 3.1756 | met on the schematic |
-| VBI within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.5256 | ns | ss_hot | 0 | 3.5256 | met on the schematic |
+| Phase noise at 1 MHz, 24.125 GHz, locked: Leeson at the VCO plus the FM term of the tuning network's resistor noise, plus 20 log 3 (design review R4.1: 3 dB inside the specification's -90) | at most -93 | -93.22 | dBc/Hz | ss_hot | -99.4 | -93.22 | met on the schematic |
+| As phase_noise_total, at tt | at most -96 | -97.75 | dBc/Hz | tt | -97.75 | -97.75 | met on the schematic |
+| The VVAR driver's FM noise at 1 MHz under the varactor gate resistors' share (design review R5.1: the driver's noise reaches the gates unfiltered) | at least 0 | 2.16 | dB | ff_hot | 2.16 | 4.603 | met on the schematic |
+| VREG's noise density at 1 MHz with the rail's load: it frequency-modulates the VCO through its pushing (design review R5.2) | at most 35 | 27.35 | nV/rtHz | ss_hot | 18.582 | 27.35 | met on the schematic |
+| VREG at least 1.50 V - 45 mV over 20 seeded mismatch samples of the LDO with its load (the plan's budget for the OTA's offset; every device is drawn) | at least 1.455 | 1.4989 | V | tt sample 2 | 1.4989 | 1.5045 | met on the schematic |
+| VREG at most 1.50 V + 45 mV over 20 seeded mismatch samples of the LDO with its load (the plan's budget for the OTA's offset; every device is drawn) | at most 1.545 | 1.5045 | V | tt sample 17 | 1.4989 | 1.5045 | met on the schematic |
+| Least Vds - Vdsat over every RF tail and steering switch: DC with EN_VCO high and low, the injection pair's switch while driven (design review R4.3) | at least 50 | 51.605 | mV | ss_hot | 51.605 | 65.107 | met on the schematic |
+| VB within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.1855 | ns | ss_hot | 0 | 3.1855 | met on the schematic |
+| VBI within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.5355 | ns | ss_hot | 0 | 3.5355 | met on the schematic |
 
-Not met (all on signoff/pending): pout (-13.14 dBm at ss_hot, -12.14 at ss_cold) and pout_extracted (issue
-7's -10 dBm, now on the extracted cores), spur_8g (-18.30 dBc at ff_cold, -18.49 at ff_hot, -19.54 at tt),
-rail_window (0.710 mV at ff_cold, 0.501 at ff_hot), supply_shift (a value at tt only, 1.119 MHz) and
-model_freq (not built). Issue 14 (design review R5, part 2) repairs the output stage and the pushing.
+Not met: model_freq (not built; signoff/pending). The closest margins: phase_noise_total -93.22 dBc/Hz at
+ss_hot against -93 (the FM term of the varactor gate resistors, -96.5 there, is most of it), ldo_pm 49.1 deg
+at ss_cold against 45, tail_margin 51.6 mV at ss_hot against 50, band_cover 4.7 MHz at ss_hot.
 
 ## Two commands
 

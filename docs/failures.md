@@ -679,7 +679,8 @@ table complete) and the CI run that README.md names, which has the same circuits
   ff_cold. With the tuned buffer (97-99; worktree h_buf, old bias): 0.612 mV at ff_cold, 0.432 at ff_hot.
 - Issue 14, attempt 8: everything merged (commit 14a5958, push at the five corners): 0.299 to 0.570 mV
   (ff_hot, ss_hot 0.504 over), and no halves under 0.1 MHz (100). Attempt 9: Cc 12.7 pF and VVAR's cmim 19
-  pF (100, 104; worktree h_rail): VREG within 0.168 to 0.314 mV at the five corners. CI run: below.
+  pF (100, 104; worktree h_rail): VREG within 0.168 to 0.314 mV at the five corners. In the CI run of commit 629e995 (`.ci/run` on a clean clone, 2026-12-22 from 00:27 UTC): rail_window at most 0.314 mV (ff_cold),
+  load_step at most 28.6 uA (ff_cold). Met; both are off the list.
 
 ### pout (at least -12 dBm)
 - First cut: -13.17 dBm at ss_hot in the CI run of 2026-12-21 (-9.65 at tt).
@@ -703,7 +704,8 @@ table complete) and the CI run that README.md names, which has the same circuits
   for issue 14 (signoff/pending: pout, pout_extracted).
 - Issue 14: the buffer's tuned load, 12 mA tail, bases at 0.88 VREG (97 to 99). out in worktree h_buf:
   -8.59 dBm at ss_hot, -7.41 ss_cold, -5.70 tt, -4.94 ff_hot, -3.69 ff_cold; on the merged design (commit
-  14a5958, integration runs of 22:45 UTC): -8.51 dBm at ss_hot, -3.65 at ff_cold. CI run: below.
+  14a5958, integration runs of 22:45 UTC): -8.51 dBm at ss_hot, -3.65 at ff_cold. In the CI run of commit 629e995 (`.ci/run` on a clean clone, 2026-12-22 from 00:27 UTC): pout at least -8.51 dBm (ss_hot), so pout and
+  pout_extracted are met; both are off the list.
 
 ### spur_8g (at most -20 dBc)
 - Schematic (issue 7): at most -20.93 dBc (tt; CI run of 69e71d2).
@@ -712,6 +714,8 @@ table complete) and the CI run that README.md names, which has the same circuits
   for issue 14 (signoff/pending: spur_8g).
 - Issue 14, as pout (97 to 99): -28.18 dBc at ss_hot, -29.15 ss_cold, -28.16 tt, -26.74 ff_hot, -27.16
   ff_cold (worktree h_buf); -28.21 at ss_hot and -27.17 at ff_cold on the merged design (commit 14a5958).
+  In the CI run of commit 629e995 (`.ci/run` on a clean clone, 2026-12-22 from 00:27 UTC): at most -26.75 dBc (ff_hot), under the -22 dBc design target at every corner. Met; off
+  the list.
 
 ### en_recover (VREG back within 0.5 mV in 20 ns after the budgeted step)
 - First cut (CI run of 2026-12-21): missed at ss_hot (28.2 ns), ff_hot (24.1) and ss_cold (3702 ns, an
@@ -739,7 +743,9 @@ table complete) and the CI run that README.md names, which has the same circuits
 - Issue 14, merged (commit 14a5958): no value at any corner, halves 0.114 to 0.230 MHz: the LDO's ringing
   recovery after the oscillators' start, through the varactor gates (100).
 - Issue 14, Cc 12.7 pF and VVAR's cmim 19 pF (100, 104; worktree h_rail): a value at every corner, 0.003 to
-  0.105 MHz (halves at most 0.077 MHz, VREG within 0.314 mV). CI run: below.
+  0.105 MHz (halves at most 0.077 MHz, VREG within 0.314 mV). In the CI run of commit 629e995 (`.ci/run` on a clean clone, 2026-12-22 from 00:27 UTC): a value at every corner,
+  0.003 to 0.105 MHz (ss_hot). Met; off the list. ss_cold's 0.003 MHz against its DC estimate of 0.099
+  says the figure holds to about 0.1 MHz, well inside the row's 2 MHz.
 
 ### ci_time (make check at most 200 core-minutes)
 - First cut: 510 core-minutes (CI run of 2026-12-21).
