@@ -3,7 +3,8 @@
 * VDD 3.0-3.6 V reaches only the LDO; everything else runs from VREG, 1.5 V. EN_LDO starts the LDO;
 * EN_VCO steers every RF tail between its pair and a dummy on VREG (constant rail load); B1 B0 pick the
 * band code k = 2 B1 + B0 (k up, frequency down); VTUNE 0-1.2 V tunes both tanks; OUTP/OUTN are AC-coupled
-* inside the buffer, each terminated in 50 ohm to VSS by the user. VREF is 1.20 V from the user.
+* inside the buffer, each terminated in 50 ohm to VSS by the user. VREF is 1.20 V from the user: the LDO's
+* reference and, through the bias block, the VCO varactors' gate bias VVAR = 0.75 VREF.
 * Tank leads: each coil below carries the drawn core's tank lead in series (its lead parameter, computed
 * from the drawn geometry by `make core`, layout/leads.py, which fails where these values differ from the
 * drawing by over 1 %), and is lowered by it, so coil and lead make the schematic's 0.6 nH and 150 pH

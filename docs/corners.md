@@ -11,42 +11,39 @@ band at every corner (design review R4.2); the largest swing (code 0, VTUNE 1.2 
 
 `make corners` runs ldo_start, the macro (each corner's own code and VTUNE, 60 ns) and relock at every
 corner, and the LDO over 20 seeded mismatch samples at tt, and prints one table (build/corners/table.md,
-made by benches/corners.py from the runs; not committed). Its table from a run of 2026-12-21 (07:47 to
-08:19 UTC, on the circuits of commit cbab1b4, beside a sign-off run; `make -j6 corners`), copied:
+made by benches/corners.py from the runs; not committed). Its table from a run of 2026-12-22 (00:50 to
+01:00 UTC, `make -j6 corners` on commit dc70174, whose circuits and benches are those of the CI run that
+README.md names, 629e995; nothing else ran on the machine), copied:
 
 | Bench | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| ldo_start | vreg_peak_v | 1.49977 | 1.49883 | 1.49882 | 1.50162 | 1.50045 |
-| ldo_start | vreg_open_v | 5.85301e-09 | 3.6011e-08 | 8.62888e-09 | 2.33832e-07 | 2.92494e-09 |
-| ldo_start | t_start_us | 13.1858 | 14.8778 | 19.3559 | 8.58634 | 10.7396 |
-| macro | code | 2 | 0 | 0 | 3 | 3 |
-| macro | vtune_v | 0.7148 | 0.4467 | 0.4094 | 0.575 | 0.5212 |
+| ldo_start | vreg_peak_v | 1.50081 | 1.49977 | 1.49931 | 1.50281 | 1.50153 |
+| ldo_start | t_start_us | 13.0595 | 14.7516 | 19.0273 | 8.72333 | 10.7417 |
+| ldo_open | vreg_open_v | -7.67633e-07 | 2.22299e-08 | 3.7302e-09 | 1.12533e-07 | 8.921e-09 |
+| macro | code | 1 | 0 | 0 | 3 | 3 |
+| macro | vtune_v | 0.4221 | 0.4842 | 0.4242 | 0.5438 | 0.4942 |
 | macro | locked | 1 | 1 | 1 | 1 | 1 |
-| macro | lock_ppm | -0.0187716 | -0.310704 | 0.0450781 | 0.0326908 | -0.0058866 |
-| macro | fout_ghz | 24.2647 | 24.103 | 24.1925 | 24.1491 | 24.1548 |
-| macro | pin_mw | 61.38 | 49.63 | 46.06 | 81.17 | 76.63 |
-| macro | vce_on_max_v | 1.18 | 1.137 | 1.261 | 1.116 | 1.283 |
-| macro | vbc_max_v | 0.2134 | 0.1223 | 0.1656 | 0.2841 | 0.308 |
-| macro | vreg_dev_mv | 0.4213 | 0.4911 | 0.4169 | 0.508 | 0.2606 |
-| macro | iload_step_ua | 46.71 | 26.83 | 45.93 | 62.26 | 121.4 |
-| relock | code | 2 | 0 | 0 | 3 | 3 |
-| relock | code_after | 1 | 1 | 1 | 2 | 2 |
+| macro | lock_ppm | 0.0932623 | -0.0369829 | 0.165571 | -0.272421 | -0.462057 |
+| macro | fout_ghz | 24.1267 | 24.122 | 24.1218 | 24.1189 | 24.1162 |
+| macro | pin_mw | 85.76 | 70.4 | 63.79 | 114.2 | 106 |
+| macro | vce_on_max_v | 1.265 | 1.175 | 1.277 | 1.224 | 1.355 |
+| macro | vbc_max_v | 0.1846 | 0.1309 | 0.1011 | 0.2484 | 0.2214 |
+| macro | vreg_dev_mv | 0.1428 | 0.1225 | 0.1226 | 0.1885 | 0.211 |
+| macro | iload_step_ua | 19.1 | 5.738 | 13.74 | 21.66 | 29.29 |
+| relock | code | 1 | 0 | 0 | 3 | 3 |
+| relock | code_after | 0 | 1 | 1 | 2 | 2 |
 | relock | locked | 1 | 1 | 1 | 1 | 1 |
-| relock | lock_ppm | 3.69831 | 0.336264 | -0.56516 | 3.1539 | 0.964965 |
-| relock | vce_on_max_v | 1.18 | 1.143 | 1.261 | 1.123 | 1.283 |
-| relock | vbc_max_v | 0.2277 | 0.1223 | 0.1656 | 0.2944 | 0.3165 |
+| relock | lock_ppm | 0.628394 | -0.607811 | -1.24185 | 0.864267 | 0.188361 |
+| relock | vce_on_max_v | 1.284 | 1.175 | 1.277 | 1.26 | 1.352 |
+| relock | vbc_max_v | 0.2175 | 0.1309 | 0.1011 | 0.2694 | 0.2417 |
 
-ldo_dc.vreg_v over 20 seeded mismatch samples at tt: least 1.48928, greatest 1.51096, mean 1.50035, sigma 0.00627
+ldo_dc.vreg_v over 20 seeded mismatch samples at tt: least 1.49892, greatest 1.50453, mean 1.50130, sigma 0.00169
 
-This table was not run again on the circuits of issue 7's second pass (the LDO's smaller pass device and
-damper, the cascoded buffer tail, VVAR's 60 pF, the trim's steps to 24.125 GHz; docs/failures.md 55 to 69),
-so its figures are those of cbab1b4; nor on the extracted cores of issue 13. `make corners` now also runs ldo_open (the open-VREF case, split out
-of ldo_start), whose figure the table prints in place of ldo_start's vreg_open_v.
-
-The macro's vreg_dev_mv here is over its last 20 ns (40 to 60 ns): within 0.5 mV at four corners (0.508
-at ff_hot), where push's windows, which open at 24 ns, read 0.58 to 1.19 mV: the rail is still recovering
-from the oscillators' start when push starts counting (signoff/pending: rail_window). t_start_us, the
-LDO's start-up, is at most 19.4 us (ss_cold, its 10 us ramp case), inside the plan's 20 us.
+Every corner locks in band at its own trimmed code and VTUNE, relocks 10 ns after the band step, and
+holds the rail: the macro's vreg_dev_mv over its last 20 ns (40 to 60 ns) is at most 0.211 mV (ff_cold;
+push's windows, which open at 24 ns, read at most 0.314 mV in the CI run), iload_step_ua at most 29.3 uA.
+The input power is 85.8 mW at tt and 114.2 mW at ff_hot (the buffer's 12 mA tail follows NB). t_start_us,
+the LDO's start-up, is at most 19.0 us (ss_cold, its 10 us ramp case), inside the plan's 20 us.
 
 ## The schematic and the extracted cores at tt (issue 13)
 Since issue 13 every bench that runs vco_core or ilft_core runs their merged extracted netlists, with each
