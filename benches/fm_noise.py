@@ -25,8 +25,8 @@ fm_term(here, code, vtune) -> (fm_1m_dbc, shares):
    resistors' share is the total less the other two.
 3. The rail's noise (design review R5.2): VREG's noise density at 1 MHz from the LDO's own .noise deck with
    the rail's load (benches/ldo_noise.sp, run here at the same corner), times the VCO's pushing at 1 MHz.
-   The pushing: two more sensitivity runs with the ideal rail at 1.5 V +-20 mV (the VCO, the ILFT core and
-   the bias block all on it) give the DC pushing k_dc; the part of it that passes through the varactor gates
+   The pushing: lo24lib.pushing, the measure of the row pushing (two trim-search runs with the ideal rail at
+   1.5 V +-20 mV, the VCO, the ILFT core and the bias block all on it), gives the DC pushing k_dc; the part of it that passes through the varactor gates
    changes with frequency as the bias block's VVAR does, so an .ac run of the noise deck's circuit with the
    rail's source at 1 V gives Hg(f) = (v(GP) + v(GN))/2 per volt of VREG, and
        k_1m = | k_dc + k_vvar (Hg(1 MHz) - Hg(0)) |,
@@ -57,13 +57,13 @@ OFFSET_HZ = 1e6
 MULTIPLY = 3
 
 
-def sens_deck(here, name, code, vtune, dvvar, dvt, dvreg=0.0):
+def sens_deck(here, name, code, vtune, dvvar, dvt):
     b1, b0 = lib.code_bits(code)
     lv, li = lib.coil_params("xlv"), lib.coil_params("xli")
-    return f"""FM sensitivity run {name}: code {code}, VTUNE {vtune:.4f} V, VVAR {dvvar:+.3f} V, VT {dvt:+.3f}, VREG {dvreg:+.3f}
+    return f"""FM sensitivity run {name}: code {code}, VTUNE {vtune:.4f} V, VVAR {dvvar:+.3f} V, VT {dvt:+.3f}
 .include {here['header']}
 .include {here['netlist']}
-vreg vreg 0 {1.5 + dvreg:.6f}
+vreg vreg 0 1.5
 vref vref 0 1.2
 ven en 0 {{vdig}}
 vb1 b1 0 {{{b1}*vdig}}
@@ -88,8 +88,8 @@ write {name}.raw
 """
 
 
-def vco_ghz(here, name, code, vtune, dvvar, dvt, dvreg=0.0):
-    lib.run_converging(here["dir"], name, sens_deck(here, name, code, vtune, dvvar, dvt, dvreg))
+def vco_ghz(here, name, code, vtune, dvvar, dvt):
+    lib.run_converging(here["dir"], name, sens_deck(here, name, code, vtune, dvvar, dvt))
     raw = lib.read_raw(here["dir"] / f"{name}.raw")
     t = raw["time"]
     period, _ = lib.mean_period(t, raw["v(cp)"] - raw["v(cn)"], t[-1] - 3e-9, t[-1])
@@ -180,13 +180,12 @@ def fm_term(here, code, vtune):
     """(fm_1m_dbc, shares) at the output for the VCO at CODE and VTUNE; see the module's text."""
     tag = f"k{code}_v{int(round(vtune * 1000)):04d}"
     f = {}
-    steps = (("vvar_p", DELTA_V, 0, 0), ("vvar_m", -DELTA_V, 0, 0), ("vt_p", 0, DELTA_V, 0),
-             ("vt_m", 0, -DELTA_V, 0), ("vreg_p", 0, 0, DELTA_V), ("vreg_m", 0, 0, -DELTA_V))
-    for node, dvvar, dvt, dvreg in steps:
-        f[node] = vco_ghz(here, f"fm_{tag}_{node}", code, vtune, dvvar, dvt, dvreg) * 1e9
+    steps = (("vvar_p", DELTA_V, 0), ("vvar_m", -DELTA_V, 0), ("vt_p", 0, DELTA_V), ("vt_m", 0, -DELTA_V))
+    for node, dvvar, dvt in steps:
+        f[node] = vco_ghz(here, f"fm_{tag}_{node}", code, vtune, dvvar, dvt) * 1e9
     k_vvar = (f["vvar_p"] - f["vvar_m"]) / (2 * DELTA_V)  # Hz/V at the VCO
     k_vt = (f["vt_p"] - f["vt_m"]) / (2 * DELTA_V)
-    k_dc = (f["vreg_p"] - f["vreg_m"]) / (2 * DELTA_V)
+    k_dc = lib.pushing(here, code, vtune) * 1e9 / MULTIPLY  # MHz/mV at the output to Hz/V at the VCO
     name = f"fm_{tag}_noise"
     log = lib.run_ngspice(here["dir"], name, noise_deck(here, name, code, vtune, k_vvar, k_vt))
     s_all, s_vvar, s_vt = (density_at(here["dir"] / f"{name}_{n}.txt") ** 2 for n in ("fm", "fmvvar", "fmvt"))

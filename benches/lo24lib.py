@@ -443,15 +443,16 @@ def run_fast(here, code, vtune, vreg=1.5):
     return 1e-9 / t_vco
 
 
-PUSH_DV = 0.02  # the VREG step of the pushing measure, V
+PUSH_DV = 0.02  # the VREG step of the pushing measure, each side of 1.5 V
 
 
 def pushing(here, code, vtune):
     """The VCO's supply pushing at the output in MHz per mV of VREG: two trim-search runs on the ideal rail
-    (the VCO, the ILFT core as its load and the bias block all on it) at 1.50 and 1.52 V, times 3."""
-    f_lo = run_fast(here, code, vtune)
+    (the VCO, the ILFT core as its load and the bias block all on it) at 1.48 and 1.52 V, times 3 (a
+    central difference about the rail's 1.50 V)."""
+    f_lo = run_fast(here, code, vtune, vreg=1.5 - PUSH_DV)
     f_hi = run_fast(here, code, vtune, vreg=1.5 + PUSH_DV)
-    return 3 * (f_hi - f_lo) * 1e3 / (PUSH_DV * 1e3)
+    return 3 * (f_hi - f_lo) * 1e3 / (2 * PUSH_DV * 1e3)
 
 
 def ac_deck(here, name, codes, vtunes):

@@ -8,7 +8,7 @@ spur's pattern (lo24lib.mean_period). A shift is printed only when both runs are
 R2.4, R4.5): locked over the last 20 ns and over the first 20 ns of the window; VREG within 0.5 mV of its
 operating point over the whole window; the window's two halves (501 cycles each) agree within 0.1 MHz.
 Cross-check (R4.5): DC line regulation (VREG at the operating point, 3.6 against 3.0 V) times pushing
-(the VCO on an ideal rail at the trimmed point, VREG 1.50 and 1.52 V, times 3: lo24lib.pushing), beside the
+(the VCO on an ideal rail at the trimmed point, VREG 1.48 and 1.52 V, times 3: lo24lib.pushing), beside the
 shift. The row pushing (the plan's 0.45 MHz/mV, R5.1) reads the same measure from benches/pushing.py, a
 bench of the trim and those two runs alone, so that its fault reruns minutes, not push's macro runs.
 The runs are in band at each corner's own code and VTUNE, so they also give the macro's rail and SOA rows

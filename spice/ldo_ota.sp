@@ -21,7 +21,7 @@ xm3 d1 d1 VDD VDD sg13_hv_pmos w=32u l=2u ng=8
 xm4 OUT d1 VDD VDD sg13_hv_pmos w=32u l=2u ng=8
 * tail: twelve times the reference diode's width (about 220 uA at tt). The pair's gm is the loop's
 * transconductance back into the pass gate, so noise currents into G reach VREG divided by it (design review
-* R5.2); more gm moves the loop's slow zero toward its crossover (the loop keeps 63.7 deg at least)
+* R5.2); more gm moves the loop's slow zero toward its crossover (ldo_loop: at least 49.1 deg with Cc 12.7 pF)
 xm5 tail nb VSS VSS sg13_hv_nmos w=96u l=2u ng=12
 * --- tail bias: VDD -> PMOS switch -> rppd (126 k) -> diode (about 20 uA at 3.3 V) ---
 xmsw vr enb VDD VDD sg13_hv_pmos w=4u l=0.5u

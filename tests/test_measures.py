@@ -347,10 +347,10 @@ def test_pushing_at_offset_by_hand():
 
 
 def test_pushing_measure_by_hand(monkeypatch):
-    """lo24lib.pushing: the VCO at 8.040000 and 8.040010 GHz on rails 1.50 and 1.52 V is 10 kHz per 20 mV at
-    the VCO, 30 kHz at the output: 0.0015 MHz/mV. The second run is the one at 1.52 V (a swapped pair flips
+    """lo24lib.pushing: the VCO at 8.040000 and 8.040020 GHz on rails 1.48 and 1.52 V is 20 kHz per 40 mV at
+    the VCO, 60 kHz at the output: 0.0015 MHz/mV. The second run is the one at 1.52 V (a swapped pair flips
     the sign)."""
-    runs = {1.5: 8.040000, 1.52: 8.040010}
+    runs = {1.48: 8.040000, 1.52: 8.040020}
     monkeypatch.setattr(lib, "run_fast", lambda here, code, vtune, vreg=1.5: runs[round(vreg, 4)])
     assert lib.pushing({}, 1, 0.6) == pytest.approx(0.0015, rel=1e-6)
 

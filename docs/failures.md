@@ -642,6 +642,17 @@ are `signoff sim signoff/lo24.toml BENCH --corner C --samples 0` in that work tr
      the five corners and the two supply crossings (`signoff sim` of ldo_start, vreg_peak at most 1.5028 V
      at ff_hot), where the tighter tolerance only adds accuracy.
 
+106. Read at the review of this change: the DC pushing was measured twice, by the row's bench (lo24lib.pushing:
+     two kicked 4 ns trim-search runs, VREG 1.50 and 1.52 V) and by pn's FM term (two seeded 6 ns runs at
+     1.48 and 1.52 V, grown from noise), and the two disagreed: at tt +0.030 against +0.102 MHz/mV at the
+     output, at ss_hot -0.111 against +0.048 (CI run of 629e995). The 6 ns runs grown from noise had not
+     settled their amplitude alike (the kicked runs' central difference about 1.50 V, 1.48 and 1.52 V, reads
+     +0.0305 and -0.139 MHz/mV at tt and ss_cold against +0.0304 and -0.138 one-sided: linear and
+     repeatable; `signoff sim` of pushing, 2026-12-22). Fix: one measure, lo24lib.pushing as a central
+     difference, which pn's FM term now takes for the rail's share (its own two runs go): at ss_hot the
+     rail's FM share reads -111.6 dBc/Hz (-113.7 with the old measure) and phase_noise_total -93.20 dBc/Hz
+     (-93.22); `signoff sim` of pn at ss_hot.
+
 ## Attempts at missed limits
 
 Figures of issue 7 are from the clean-clone run of commit cbab1b4 (2026-12-21, `.ci/run`, its sign-off
