@@ -28,14 +28,14 @@ lists what is open).
 
 ## Results
 
-Run named here: `.ci/run` on a clean clone of commit 629e995 in an empty HOME, 2026-12-22 from 00:27 UTC,
+Run named here: `.ci/run` on a clean clone of commit b7fb2d1 in an empty HOME, 2026-12-22 from 01:03 UTC,
 alone on the machine (the CI run of issue 14: the output stage, the pushing and the LDO's noise repaired on
 the extracted cores, design review R5). `make check` ran the tests (79 passed), `make core`, the drawn
 cores' own sign-off (SIGNOFF PASS for vco_core, whose layout fault its lvs caught, and for ilft_core, each
 with its area rows) and `signoff run signoff/lo24.toml`, which ended SIGNOFF OPEN: its spec check passed 37
 of 38 items, the one failure, model_freq (the model is not built yet), on signoff/pending, and its faults
 check passed 7 of 8, the one miss, ldo_cascode_gate_to_vss, listed on signoff/pending (issue 14's LDO meets
-psr_all with that planted bug: 19.4 to 20.6 dB against 15). It took 20.5 minutes of wall time and 122
+psr_all with that planted bug: 19.4 to 20.6 dB against 15). It took 19.6 minutes of wall time and 113
 core-minutes of CPU time, against the plan's 200 core-minutes and 60 minutes (docs/cost.md, generated from
 this run). The table is copied unchanged from the file that run wrote (build/signoff/lo24/spec/table.md; not
 committed). Each row holds at all five corners unless it names fewer; "Where" is the worst corner. vco_core
@@ -74,13 +74,13 @@ figures at tt beside the extracted ones of issue 13.
 | Budget of the rail's load change from EN_VCO low to locked (second review, case 3), as seen at VDD, in band (push's runs) | at most 50 | 28.58 | uA | ff_cold | 5.36 | 28.58 | met on the schematic |
 | After the budgeted 50 uA step, VREG back within 0.5 mV before the measuring windows open (20 ns) | at most 20 | 1 | ns | tt | 1 | 1 | met on the schematic |
 | VREG within 0.5 mV of its operating point over push's 1,002-cycle windows at 3.0 and 3.6 V (design review R1.4, R2.4) | at most 0.5 | 0.3139 | mV | ff_cold | 0.1683 | 0.3139 | met on the schematic |
-| Supply pushing at the output, magnitude: the VCO on an ideal rail at the trimmed point, VREG 1.50 to 1.52 V, times 3 (the plan's budget; design review R5.1) | at most 0.45 | 0.1379 | MHz/mV | ss_cold | 0.03038 | 0.1379 | met on the schematic |
+| Supply pushing at the output, magnitude: the VCO on an ideal rail at the trimmed point, VREG 1.48 to 1.52 V, times 3 (the plan's budget; design review R5.1) | at most 0.45 | 0.1392 | MHz/mV | ss_cold | 0.03048 | 0.1392 | met on the schematic |
 | The 16 GHz spur with seeded mismatch of every device, 5 samples at tt (design review R1.5) | at most -25 | -41.81 | dBc | tt sample 2 | -60.04 | -41.81 | met on the schematic |
 | ILFT lock range below its free-running frequency, nominal VCO drive (frequency plan) | at least 2.5 | 2.5 | % | tt | 2.5 | 2.5 | met on the schematic |
 | ILFT lock range above its free-running frequency, nominal VCO drive (frequency plan) | at least 2.5 | 2.5 | % | tt | 2.5 | 2.5 | met on the schematic |
 | The ILFT still locks at +-2.5 % with the VCO drive 20 % low (design review R1.2, R2.3; 1 = both lock) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Phase noise at 1 MHz, 24.125 GHz, locked: Leeson at the VCO plus the FM term of the tuning network's resistor noise, plus 20 log 3 (design review R4.1: 3 dB inside the specification's -90) | at most -93 | -93.22 | dBc/Hz | ss_hot | -99.4 | -93.22 | met on the schematic |
-| As phase_noise_total, at tt | at most -96 | -97.75 | dBc/Hz | tt | -97.75 | -97.75 | met on the schematic |
+| Phase noise at 1 MHz, 24.125 GHz, locked: Leeson at the VCO plus the FM term of the tuning network's resistor noise, plus 20 log 3 (design review R4.1: 3 dB inside the specification's -90) | at most -93 | -93.2 | dBc/Hz | ss_hot | -99.41 | -93.2 | met on the schematic |
+| As phase_noise_total, at tt | at most -96 | -97.82 | dBc/Hz | tt | -97.82 | -97.82 | met on the schematic |
 | The VVAR driver's FM noise at 1 MHz under the varactor gate resistors' share (design review R5.1: the driver's noise reaches the gates unfiltered) | at least 0 | 2.16 | dB | ff_hot | 2.16 | 4.603 | met on the schematic |
 | VREG's noise density at 1 MHz with the rail's load: it frequency-modulates the VCO through its pushing (design review R5.2) | at most 35 | 27.35 | nV/rtHz | ss_hot | 18.582 | 27.35 | met on the schematic |
 | VREG at least 1.50 V - 45 mV over 20 seeded mismatch samples of the LDO with its load (the plan's budget for the OTA's offset; every device is drawn) | at least 1.455 | 1.4989 | V | tt sample 2 | 1.4989 | 1.5045 | met on the schematic |
@@ -89,7 +89,7 @@ figures at tt beside the extracted ones of issue 13.
 | VB within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.1855 | ns | ss_hot | 0 | 3.1855 | met on the schematic |
 | VBI within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.5355 | ns | ss_hot | 0 | 3.5355 | met on the schematic |
 
-Not met: model_freq (not built; signoff/pending). The closest margins: phase_noise_total -93.22 dBc/Hz at
+Not met: model_freq (not built; signoff/pending). The closest margins: phase_noise_total -93.20 dBc/Hz at
 ss_hot against -93 (the FM term of the varactor gate resistors, -96.5 there, is most of it), ldo_pm 49.1 deg
 at ss_cold against 45, tail_margin 51.6 mV at ss_hot against 50, band_cover 4.7 MHz at ss_hot.
 

@@ -12,8 +12,9 @@ band at every corner (design review R4.2); the largest swing (code 0, VTUNE 1.2 
 `make corners` runs ldo_start, the macro (each corner's own code and VTUNE, 60 ns) and relock at every
 corner, and the LDO over 20 seeded mismatch samples at tt, and prints one table (build/corners/table.md,
 made by benches/corners.py from the runs; not committed). Its table from a run of 2026-12-22 (00:50 to
-01:00 UTC, `make -j6 corners` on commit dc70174, whose circuits and benches are those of the CI run that
-README.md names, 629e995; nothing else ran on the machine), copied:
+01:00 UTC, `make -j6 corners` on commit dc70174, whose circuits are those of the CI run that README.md
+names, b7fb2d1, and whose benches differ from it only in the pushing measure; nothing else ran on the
+machine), copied:
 
 | Bench | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -41,7 +42,7 @@ ldo_dc.vreg_v over 20 seeded mismatch samples at tt: least 1.49892, greatest 1.5
 
 Every corner locks in band at its own trimmed code and VTUNE, relocks 10 ns after the band step, and
 holds the rail: the macro's vreg_dev_mv over its last 20 ns (40 to 60 ns) is at most 0.211 mV (ff_cold;
-push's windows, which open at 24 ns, read at most 0.314 mV in the CI run), iload_step_ua at most 29.3 uA.
+push's windows, which open at 24 ns, read at most 0.314 mV in the CI run of 629e995), iload_step_ua at most 29.3 uA.
 The input power is 85.8 mW at tt and 114.2 mW at ff_hot (the buffer's 12 mA tail follows NB). t_start_us,
 the LDO's start-up, is at most 19.0 us (ss_cold, its 10 us ramp case), inside the plan's 20 us.
 

@@ -5,7 +5,7 @@ review (R1.1 to R5.5) and each case of the second review (S1 to S3), the bench, 
 its figure now, and its state. The "Figure at tt" column of R1 to R4 is from the CI run of issue 7's second
 pass (`.ci/run` on a clean clone of commit 69e71d2, SIGNOFF OPEN), on the schematics; every state, and
 every figure of R5, S1 to S3 and of the states, is from the CI run that README.md names (issue 14:
-`.ci/run` on a clean clone of commit 629e995), where every block that is drawn (vco_core, ilft_core) runs as
+`.ci/run` on a clean clone of commit b7fb2d1), where every block that is drawn (vco_core, ilft_core) runs as
 its extracted netlist. README.md's table gives every row's worst figure from that run. Another run is named
 where one is used.
 States: **fixed** (the evidence shows it at the corners named), **fixed at tt**, **open** (on
@@ -29,8 +29,8 @@ signoff/pending), **not built** (the part does not exist yet; on signoff/pending
 | R3.2 | The rail is not at its operating point during macro runs | As R1.4 | macro: vreg_0ns_v to vreg_60ns_v | macro tt: vreg_dev_mv 0.42 over 40-60 ns | fixed with R1.4 |
 | R3.3 | F of 6 dB cannot be met; the tail overdrives the swing | Unity-gain F; tail by the swing; 8 emitter units a side | pn: f_db; each noise source's share at f0 (share_*_pct, from the .noise run's per-device totals) | tt: F 3.08 dB; shares: the VCO coil 30.2 %, the pair 41.8 %, band switch xms1 8.7 %, replica copy 4.9 %, ILFT 4.3 % | fixed (F and the shares printed at every corner) |
 | R3.4 | The injection pair exceeds BVCEO; the lock range is overstated | As R1.2, R2.1 and R4.4 | ilft_lock; push, swing, relock: vce_on_max_v | as R1.2, R2.1 | as R1.2, R2.1 |
-| R3.5 | The simulation budget contradicts CI | Macro runs at 1 ps and 30 ns, kicked 6 ns trim runs, codes predicted from two, band without interpolation points, macro rows from push (failure 31); tank noise held 10 and 20 ps, not 1 and 10 ps, ldo_start at a 10 ns step, the open-VREF case as its own bench, ilft_lock's search to the budget (failure 55) | docs/cost.md (the CI run) | 225 core-minutes, 34.9 minutes of wall time (docs/cost.md; 245 and 37.9 in a second clean-clone run with the same table; 510 before issue 7) | fixed: 122 core-minutes and 20.5 minutes of wall time with the extracted cores (R5.5) |
-| R4.1 | The tuning network's resistor noise frequency-modulates the VCO | Gate resistors 21 to 2 kohm, VVAR's capacitor 5 to 20 and then 60 pF, VT's resistor 2.1 to 0.3 kohm (failures 43, 69); pn prints the FM term (benches/fm_noise.py) and Leeson plus FM | pn: fm_1m_dbc, pn_total_1m_dbc (rows phase_noise_total at most -93 at every corner, phase_noise_total_typ at most -96 at tt) | tt: FM -104.2, Leeson -103.0, total -100.5 dBc/Hz | fixed (total at most -93.22 dBc/Hz, ss_hot, with the VVAR driver's and the rail's FM terms of issue 14: FM -93.8 there, the gate resistors -96.5) |
+| R3.5 | The simulation budget contradicts CI | Macro runs at 1 ps and 30 ns, kicked 6 ns trim runs, codes predicted from two, band without interpolation points, macro rows from push (failure 31); tank noise held 10 and 20 ps, not 1 and 10 ps, ldo_start at a 10 ns step, the open-VREF case as its own bench, ilft_lock's search to the budget (failure 55) | docs/cost.md (the CI run) | 225 core-minutes, 34.9 minutes of wall time (docs/cost.md; 245 and 37.9 in a second clean-clone run with the same table; 510 before issue 7) | fixed: 113 core-minutes and 19.6 minutes of wall time with the extracted cores (R5.5) |
+| R4.1 | The tuning network's resistor noise frequency-modulates the VCO | Gate resistors 21 to 2 kohm, VVAR's capacitor 5 to 20 and then 60 pF, VT's resistor 2.1 to 0.3 kohm (failures 43, 69); pn prints the FM term (benches/fm_noise.py) and Leeson plus FM | pn: fm_1m_dbc, pn_total_1m_dbc (rows phase_noise_total at most -93 at every corner, phase_noise_total_typ at most -96 at tt) | tt: FM -104.2, Leeson -103.0, total -100.5 dBc/Hz | fixed (total at most -93.20 dBc/Hz, ss_hot, with the VVAR driver's and the rail's FM terms of issue 14: FM -93.8 there, the gate resistors -96.5) |
 | R4.2 | The macro deck runs tt's band code and VTUNE at every corner | Every command bench trims at its corner; the macro's rail and SOA rows come from push's two in-band runs; bench swing (code 0, VTUNE 1.2 V) at ff_cold | push (rows soa_vce, soa_vbc, load_step, rail_window); swing (rows soa_vce_swing, soa_vbc_swing) | swing at ff_cold: vce 1.289 V, vbc 0.359 V | fixed (soa_vbc at most 0.248 V in band, 0.320 V at the largest swing) |
 | R4.3 | The tails and steering switches lack headroom | 60 um tail units, wider switches, temperature-tracking VCAS; the buffer's tail unsteered (failure 38) and cascoded (failure 66), its cascode's margin in the figure | tails: tail_margin_min_mv (row tail_margin, at least 50 mV); fault tail_narrow | tt: 55.7 mV | fixed (at least 51.6 mV, ss_hot, the injection pair's switch while driven) |
 | R4.4 | ilft_lock drives and biases the ILFT unlike the macro | ilft_lock.py measures the corner's own VCO swing (code 1, VTUNE 0.6 V) and drives at it and +-20 %, with the bias block and its VVAR; the vco bench runs on the bias block with the ILFT core as its load | ilft_lock (rows lock_range_lo, lock_range_hi, lock_low_drive) | tt: swing 0.29 V a side, r_inj 0.74 (0.57 at -20 %) | fixed (all three rows at every corner; swing 0.216 V at ss_cold to 0.353 V at ff_hot) |
@@ -48,9 +48,9 @@ signoff/pending), **not built** (the part does not exist yet; on signoff/pending
 
 | ID | Finding, briefly | Fix in the design | Evidence (bench, row) | Figure | State |
 |---|---|---|---|---|---|
-| R5.1 | VVAR, a divider of VREG, makes most of the pushing; the window drifts | VVAR = 0.75 VREF from a divider of VREF through a cascoded OTA follower, 19 pF; NB from 18 tail units (1/gm about 36 ohm); the LDO's Cc 12.7 pF so that VREG returns without ringing into the window (failures 89 to 96, 100, 104) | pushing (row pushing, at most 0.45 MHz/mV; fault bias_vvar_on_vreg_divider); push (rows supply_shift, rail_window, load_step); pn: fm_vvar_below_gates_db (row vvar_noise) | pushing 0.030 MHz/mV at tt (-1.45 before); shift 0.018 MHz at tt (push in worktree h_rail) | fixed: pushing at most 0.138 MHz/mV (ss_cold); a shift at every corner, at most 0.105 MHz; the driver's FM share at least 2.2 dB under the gate resistors' (ff_hot) |
-| R5.2 | The LDO's output noise frequency-modulates the carrier | A full-size balance replica mirrored one to one (not 1/10.5 mirrored up), degenerated, with the current buffer's gate held by 9.6 pF (filtering the balance mirror's gate alone doubled the noise: failure 82); pn's FM term adds VREG's noise times the pushing at 1 MHz (benches/fm_noise.py) | ldo_noise (row vreg_noise, at most 35 nV/rtHz; fault ldo_noise_replica_shrunk); pn: fm_vreg_1m_dbc, pn_total_1m_dbc | 21.9 nV/rtHz at tt (105 before) | fixed: at most 27.35 nV/rtHz (ss_hot); VREG's FM share at 1 MHz -114.7 dBc/Hz at tt and -113.7 at ss_hot (pn, integration runs of the merged circuits of commit c36ec0f, before the larger Cc) |
+| R5.1 | VVAR, a divider of VREG, makes most of the pushing; the window drifts | VVAR = 0.75 VREF from a divider of VREF through a cascoded OTA follower, 19 pF; NB from 18 tail units (1/gm about 36 ohm); the LDO's Cc 12.7 pF so that VREG returns without ringing into the window (failures 89 to 96, 100, 104) | pushing (row pushing, at most 0.45 MHz/mV; fault bias_vvar_on_vreg_divider); push (rows supply_shift, rail_window, load_step); pn: fm_vvar_below_gates_db (row vvar_noise) | pushing 0.030 MHz/mV at tt (-1.45 before); shift 0.018 MHz at tt (push in worktree h_rail) | fixed: pushing at most 0.139 MHz/mV (ss_cold); a shift at every corner, at most 0.105 MHz; the driver's FM share at least 2.2 dB under the gate resistors' (ff_hot) |
+| R5.2 | The LDO's output noise frequency-modulates the carrier | A full-size balance replica mirrored one to one (not 1/10.5 mirrored up), degenerated, with the current buffer's gate held by 9.6 pF (filtering the balance mirror's gate alone doubled the noise: failure 82); pn's FM term adds VREG's noise times the pushing at 1 MHz (benches/fm_noise.py) | ldo_noise (row vreg_noise, at most 35 nV/rtHz; fault ldo_noise_replica_shrunk); pn: fm_vreg_1m_dbc, pn_total_1m_dbc | 21.9 nV/rtHz at tt (105 before) | fixed: at most 27.35 nV/rtHz (ss_hot); VREG's FM share at 1 MHz at most -111.6 dBc/Hz (pn) |
 | R5.3 | On the drawn cores the macro misses pout and spur_8g | The buffer's collectors on a 0.6 nH centre-tapped coil tuned to 24 GHz (a third lumped coil beside the drawn core, spice/outbuf.sp), 12 mA tail, bases at 0.88 VREG (failures 97 to 99) | out (rows pout, pout_extracted, spur_8g, spur_16g, spur16_mismatch) | pout -5.70 dBm, spur8 -28.16 dBc at tt (out in worktree h_buf) | fixed: pout at least -8.51 dBm (ss_hot), spur8 at most -26.75 dBc (ff_hot), spur16 at most -45.17 dBc, -41.81 over the mismatch samples; input power 85.8 mW at tt |
 | R5.4 | The benches of the binding rows fail on the extracted netlist | Saves from the run's own netlist (lo24lib.saves_text); pn breaks the loop by nets and scales the tail and its switches by a multiplier (pn.open_loop_cell); merged devices named as in the schematic, so the decks' probes read the drawn cores (layout/merge.py); tests/test_extracted.py | pn, out, band, push, macro, swing, relock, ilft_lock, tails, bias on the extracted cores | the CI run: every bench at every corner it runs; outside CI (`signoff sim`, 2026-12-21): vco at all five corners, swing and relock at tt, ss_hot, ss_cold and ff_hot, all complete | fixed |
-| R5.5 | With the extracted cores the sign-off costs about twice the budget | Varactors merged too (9 and 14 MOS, as the schematics; docs/failures.md 73), couplings under 0.1 fF lumped to ground, the trim from one .ac run with fewer and shorter fast runs (77, 78) | docs/cost.md (the CI run) | 159 core-minutes, 26.4 minutes of wall time (CI run of 6cbde52) | fixed: 122 core-minutes and 20.5 minutes of wall time with issue 14's benches and faults (pushing and its fault, ldo_noise and its fault) |
+| R5.5 | With the extracted cores the sign-off costs about twice the budget | Varactors merged too (9 and 14 MOS, as the schematics; docs/failures.md 73), couplings under 0.1 fF lumped to ground, the trim from one .ac run with fewer and shorter fast runs (77, 78) | docs/cost.md (the CI run) | 159 core-minutes, 26.4 minutes of wall time (CI run of 6cbde52) | fixed: 113 core-minutes and 19.6 minutes of wall time with issue 14's benches and faults (pushing and its fault, ldo_noise and its fault) |
 
