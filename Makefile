@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/lo24.toml
 
-.PHONY: typ test check corners clean
+.PHONY: typ test check corners model model_params clean
 
 # make core: the drawn VCO and ILFT cores (layout/core.mk)
 include layout/core.mk
@@ -26,11 +26,34 @@ typ: core
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The real-number model's own testbench (model/tb_lo24_model.sv) under Icarus Verilog, once for each corner's
+# committed parameter file (model/params/lo24_CORNER.svh, written by the model bench): tuning monotonic within
+# each code, codes in order, no output with EN_VCO or EN_LDO low, OUTP's period, the start-up and relock
+# delays. Each corner prints "CORNER: N passed, M failed"; the target fails on any failed check, compile error
+# or missing parameter file, after running every corner.
+IVERILOG ?= iverilog
+VVP ?= vvp
+MODEL_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+
+model:
+	@mkdir -p build/model; status=0; \
+	for c in $(MODEL_CORNERS); do \
+	  $(IVERILOG) -g2012 -I model -DLO24_PARAMS='"params/lo24_'$$c'.svh"' -s tb_lo24_model \
+	    -o build/model/tb_$$c.vvp model/lo24_model.sv model/tb_lo24_model.sv \
+	    && $(VVP) -n build/model/tb_$$c.vvp || { echo "make model: $$c failed"; status=1; }; \
+	done; exit $$status
+
+# Copy each corner's parameter file from a model bench run into model/params/ (the file names its run):
+# make model_params MODEL_RUNS=build/scratch/model, with the runs in MODEL_RUNS/CORNER (signoff sim's --out).
+MODEL_RUNS ?= build/scratch/model
+model_params:
+	for c in $(MODEL_CORNERS); do cp $(MODEL_RUNS)/$$c/spec/model/$$c/lo24_$$c.svh model/params/ || exit 1; done
+
 # The tests; the drawn cores (make core: DRC, LVS, extraction) and their own sign-off (DRC, LVS, extraction
 # and a row on each core alone); then every row of the macro at every corner. signoff exits 1 on SIGNOFF
 # FAIL and 2 on ERROR, and 0 on PASS or OPEN (all that failed is on signoff/pending), so make fails exactly
 # on FAIL or ERROR.
-check: test core
+check: test model core
 	$(SIGNOFF) run signoff/vco_core.toml
 	$(SIGNOFF) run signoff/ilft_core.toml
 	$(SIGNOFF) run $(CONFIG)

@@ -146,6 +146,40 @@ def lock(t, out, vco, stop=None, window=WINDOW_NS * 1e-9):
     return abs(ppm) <= LOCK_PPM, ppm, t_out, t_vco
 
 
+LOCK_TIME_TOL = 1e-3  # lock time: the output's frequency within 0.1 % of three times the VCO's ...
+LOCK_TIME_SPAN = 3  # ... each averaged over 3 VCO periods (9 output periods: whole periods of the 8 GHz spur)
+
+
+def lock_time(t, out, vco, start, stop, what="the run"):
+    """The time from which, up to STOP, the output's frequency stays within LOCK_TIME_TOL of three times the
+    VCO's, each averaged over LOCK_TIME_SPAN VCO periods: for each window of 3 LOCK_TIME_SPAN output periods
+    from START (between rising crossings), the output's frequency and the VCO's over the same span (its
+    crossing count interpolated linearly in time). Returns the end of the first window after the last one
+    outside the tolerance, or of the first window if none is. Before oscillation the crossings are the tank
+    noise's, far outside it. Raises BenchError when the last window is outside it (not locked at STOP) or
+    when there are too few crossings."""
+    n = 3 * LOCK_TIME_SPAN
+    co, cv = rising_crossings(t, out), rising_crossings(t, vco)
+    co = co[(co >= start) & (co <= stop)]
+    cv = cv[(cv >= start) & (cv <= stop)]
+    if len(co) < n + 1 or len(cv) < LOCK_TIME_SPAN + 1:
+        raise BenchError(f"{what}: {len(co)} output and {len(cv)} VCO crossings between {start * 1e9:.2f} and "
+                         f"{stop * 1e9:.2f} ns, too few for a lock time")
+    begins, ends = co[:-n], co[n:]
+    keep = (begins >= cv[0]) & (ends <= cv[-1])  # windows inside the VCO's crossings
+    begins, ends = begins[keep], ends[keep]
+    if not len(ends):
+        raise BenchError(f"{what}: no window of {n} output periods lies within the VCO's crossings")
+    count = np.arange(len(cv), dtype=float)
+    f_vco = (np.interp(ends, cv, count) - np.interp(begins, cv, count)) / (ends - begins)
+    error = np.abs(n / (ends - begins) / (3 * f_vco) - 1)
+    if error[-1] > LOCK_TIME_TOL:
+        raise BenchError(f"{what}: not locked at {ends[-1] * 1e9:.2f} ns (the output {100 * error[-1]:.3f} % "
+                         f"from three times the VCO over its last {LOCK_TIME_SPAN} VCO periods)")
+    bad = np.nonzero(error > LOCK_TIME_TOL)[0]
+    return float(ends[bad[-1] + 1] if len(bad) else ends[0])
+
+
 def whole_periods(t, x, period, stop):
     """The span [start, stop] holding the most whole periods that fits in the last WINDOW_NS."""
     cycles = math.floor(WINDOW_NS * 1e-9 / period)
@@ -558,7 +592,7 @@ DELTA_GUESS = {0.0: 0.006, 0.6: 0.015, 1.2: 0.006}  # large-signal VCO below sma
 RECHECK = 0.001  # another code is run at its ends when its predicted score beats the measured best by this
 
 
-def trim(here, log=print, interpolate=True):
+def trim(here, log=print, interpolate=True, ac=None):
     """The trim search (design review R2.3, R3.5, R5.5). One .ac run gives the small-signal resonances of
     both tanks at every code and VTUNE 0, 0.6 and 1.2 V (ac_resonances). The ILFT's free-running frequency is
     its small-signal resonance (the kicked transient of the free ILFT read within 0.1 % of it at tt, codes 1
@@ -577,11 +611,15 @@ def trim(here, log=print, interpolate=True):
     and again with each new point added while the last run landed more than SECANT_MHZ off, at most
     SECANT_STEPS runs: the curve is S-shaped, and linear interpolation between fixed points at 0.3 and 0.9 V
     put tt's macro runs 139 MHz high (docs/failures.md, 54); a bench that only needs the code (band) leaves
-    them out. Returns the chosen code and its points [(vtune, f_vco_ghz, f_ilft_ghz or None)], sorted by
-    VTUNE."""
+    them out. AC, where the caller has run ac_resonances already on a grid holding AC_VTUNES at every code
+    (the model bench), stands in for the trim's own .ac run. Returns the chosen code and its points
+    [(vtune, f_vco_ghz, f_ilft_ghz or None)], sorted by VTUNE."""
     lo, hi, mid = BAND_GHZ[0] / 3, BAND_GHZ[1] / 3, MID_GHZ / 3
     codes = [code for code in range(4) for _ in AC_VTUNES]
-    ac = ac_resonances(here, codes, [v for _ in range(4) for v in AC_VTUNES], name="trim_ac")
+    if ac is None:
+        ac = ac_resonances(here, codes, [v for _ in range(4) for v in AC_VTUNES], name="trim_ac")
+    elif not all((code, vtune) in ac for code in range(4) for vtune in AC_VTUNES):
+        raise BenchError(f"trim: the resonances given lack some code at VTUNE {AC_VTUNES}")
     points = {code: [] for code in range(4)}
 
     def delta(vtune):
