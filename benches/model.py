@@ -79,6 +79,7 @@ def body():
     if not found:
         raise lib.BenchError("the model's point run printed no 'point' line (see model_point.log)")
     t_rail_model_us, t_lock_model_ns, f_model = (float(found.group(i)) for i in (1, 2, 3))
+    model_locked = int(found.group(5))  # 0: the model has no output at mid-tune, and f_model is 0
     log = ml.run_icarus(here["dir"], "model_sweep", svh, "run_lo24_model", sources,
                         ["+sweep", f"+vdd={here['vdd']}"])
     sweep = re.findall(r"(?m)^sweep (\d) (\S+) (\S+) (\d) (\S+) (\S+)\s*$", log)
@@ -99,12 +100,16 @@ def body():
     lib.figure("f_model_ghz", f_model * 1e-9, 7)
     lib.figure("f_macro_ghz", f_macro * 1e-9, 7)
     lib.figure("macro_locked", got["locked"])
+    lib.figure("model_locked", model_locked)
     lib.figure("err_mhz", abs(f_model - f_macro) * 1e-6)
     t = raw["time"]
     t_lock_macro = (lib.lock_time(t, raw["v(outp)"] - raw["v(outn)"], raw["v(xdut.cp)"] - raw["v(xdut.cn)"],
                                   ml.EN_NS * 1e-9, t[-1], what="the macro run") - ml.EN_NS * 1e-9) * 1e9
-    lib.figure("t_lock_model_ns", t_lock_model_ns)
     lib.figure("t_lock_macro_ns", t_lock_macro)
+    if not model_locked:
+        raise lib.BenchError("the model does not lock at mid-tune, so it has no lock delay (err_mhz above is the "
+                             "macro's whole frequency)")
+    lib.figure("t_lock_model_ns", t_lock_model_ns)
     lib.figure("lock_delay_err_ns", abs(t_lock_model_ns - t_lock_macro))
     lib.figure("t_relock_ns", t_relock)
     lib.figure("t_rail_us", t_rail_model_us)

@@ -3,6 +3,7 @@
 //                                   and lock delays and the output frequency from OUTP's mean period over
 //                                   20,000 cycles from 1 ns after lock:
 //                                   "point t_rail_us T t_lock_ns T f_outp_hz F f_out_hz F locked L"
+//                                   (not locked 1 us after EN_VCO: t_lock_ns nan, f_outp_hz 0, locked 0)
 //   +sweep +vdd=V                   every code, VTUNE 0 to 1.2 V in 0.05 V steps, each held the relock time
 //                                   and 1 ns: "sweep K VTUNE f_out_hz locked f_lock_hz f_ilft_hz"
 `timescale 1ps / 1fs
@@ -34,16 +35,21 @@ module run_lo24_model;
       t_vco = $realtime;
       fork
         wait (locked === 1'b1);
-        #(1e6) $fatal(1, "run_lo24_model: not locked 1 us after EN_VCO");
+        #(1e6);
       join_any
       disable fork;
-      t_lock = $realtime;
-      #1000;
-      @(posedge outp) first = $realtime;
-      repeat (CYCLES) @(posedge outp);
-      last = $realtime;
-      $display("point t_rail_us %.6f t_lock_ns %.6f f_outp_hz %.6f f_out_hz %.6f locked %0d",
-               (t_rail - t_ldo) * 1e-6, (t_lock - t_vco) * 1e-3, CYCLES / ((last - first) * 1e-12), f_out, locked);
+      if (locked !== 1'b1) begin  // no output: the model does not lock at this point
+        $display("point t_rail_us %.6f t_lock_ns nan f_outp_hz 0 f_out_hz %.6f locked 0", (t_rail - t_ldo) * 1e-6,
+                 f_out);
+      end else begin
+        t_lock = $realtime;
+        #1000;
+        @(posedge outp) first = $realtime;
+        repeat (CYCLES) @(posedge outp);
+        last = $realtime;
+        $display("point t_rail_us %.6f t_lock_ns %.6f f_outp_hz %.6f f_out_hz %.6f locked %0d",
+                 (t_rail - t_ldo) * 1e-6, (t_lock - t_vco) * 1e-3, CYCLES / ((last - first) * 1e-12), f_out, locked);
+      end
     end else if ($test$plusargs("sweep")) begin
       en_ldo = 1'b1;
       en_vco = 1'b1;
