@@ -1,5 +1,5 @@
 // lo24_model: real-number model of the lo24 LO macro (24.00-24.25 GHz, IHP SG13G2), for Icarus Verilog 13
-// (iverilog -g2012 -I model); not for synthesis.
+// (iverilog -g2012 -I model; Icarus 12 runs it too); not for synthesis.
 //
 // Interface (other views rely on it):
 //   inputs  real VDD (V, 3.0-3.6), real VTUNE (V, 0-1.2), logic EN_LDO, EN_VCO, B1, B0 (band code k = 2 B1 + B0)

@@ -365,3 +365,52 @@ def test_soa_passes_over_a_shorted_dummy():
     vce_on, vbc = lib.soa(raw, [("xdut.xd", "e", "e", "e"), ("xdut.xq", "c", "b", "e")])
     assert vce_on == pytest.approx(float((raw["v(c)"] - 0.4).max()))
     assert vbc == pytest.approx(float((1.2 - raw["v(c)"]).max()))
+
+
+# ----------------------------------------------------------------------------------------------- lock time
+T_LOCK_GRID = np.arange(0, 20e-9, 1e-12)  # 1 ps a sample, as the macro runs
+
+
+def lock_waves(t_lock, f_off=1.02, t_osc=2e-9, t_unlock=None):
+    """A VCO at 8.04 GHz from T_OSC (seeded noise before it), and an output at F_OFF times 3 f_VCO before
+    T_LOCK and at exactly 3 f_VCO after it (again F_OFF times from T_UNLOCK, when given)."""
+    rng = np.random.default_rng(1)
+    t = T_LOCK_GRID
+    noise = 1e-3 * rng.standard_normal(len(t))
+    vco = np.where(t >= t_osc, np.sin(2 * math.pi * F_VCO * t), noise)
+    ratio = np.where(t < t_lock, f_off, 1.0)
+    if t_unlock is not None:
+        ratio = np.where(t >= t_unlock, f_off, ratio)
+    phase = 2 * math.pi * 3 * F_VCO * np.concatenate(([0.0], np.cumsum(ratio[1:] * np.diff(t))))
+    out = np.where(t >= t_osc, np.sin(phase), noise[::-1])
+    return t, out, vco
+
+
+@pytest.mark.parametrize("t_lock, f_off", [(6e-9, 1.02), (9e-9, 0.98), (6e-9, 1.003)])
+def test_lock_time_finds_the_lock_either_side(t_lock, f_off):
+    """The lock time is the end of the first 9-period window wholly after the lock: within one window of it,
+    for an output above or below 3 f_VCO before, and for one only 0.3 % off (over the 0.1 % tolerance)."""
+    t, out, vco = lock_waves(t_lock, f_off)
+    found = lib.lock_time(t, out, vco, 0.1e-9, t[-1])
+    window = 9 / (3 * F_VCO)
+    assert t_lock <= found <= t_lock + 1.1 * window
+
+
+def test_lock_time_inside_the_tolerance_from_the_start():
+    """An output 0.05 % off 3 f_VCO (inside the 0.1 %) is locked as soon as both oscillate."""
+    t, out, vco = lock_waves(1e-9, 1.0005)
+    assert lib.lock_time(t, out, vco, 0.1e-9, t[-1]) < 2e-9 + 2 * 9 / (3 * F_VCO)
+
+
+def test_lock_time_not_locked_at_the_end_fails():
+    t, out, vco = lock_waves(6e-9, 1.02, t_unlock=15e-9)
+    with pytest.raises(lib.BenchError, match="not locked"):
+        lib.lock_time(t, out, vco, 0.1e-9, t[-1])
+    # up to 14 ns it is locked, and found as such
+    assert 6e-9 <= lib.lock_time(t, out, vco, 0.1e-9, 14e-9) <= 6.5e-9
+
+
+def test_lock_time_too_few_crossings_fails():
+    t, out, vco = lock_waves(6e-9)
+    with pytest.raises(lib.BenchError, match="too few"):
+        lib.lock_time(t, np.zeros_like(t), vco, 0.1e-9, t[-1], what="a flat output")
