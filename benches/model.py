@@ -1,12 +1,15 @@
 """model: the real-number model (model/lo24_model.sv) against the transistors at the corner (row model_freq).
 
 Block runs for the model's parameters, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR:
-- one .ac run (lo24lib.ac_resonances) of both tanks at every code on VTUNE 0 to 1.2 V in 0.1 V steps: f_ss
-  and f_ilft. The small-signal curve is S-shaped, nearly all of its rise between 0.4 and 0.7 V (the
-  varactors' C-V); 0.1 V puts four points on that rise and the monotone cubic follows it without overshoot;
+- one .ac run (lo24lib.ac_resonances) of both tanks at every code on GRID: f_ss and f_ilft. The
+  small-signal curve is S-shaped, nearly all of its rise between 0.4 and 0.7 V (the varactors' C-V): GRID
+  steps 0.05 V from 0.3 to 0.8 V and 0.1 V outside. On a plain 0.1 V grid the monotone cubic missed the
+  .ac resonance at the midpoints by up to 31 MHz at the output (the VCO at 0.55 V; the ILFT 12.6 MHz at
+  0.55 and 0.65 V) and by under 0.8 MHz outside 0.4-0.7 V (tt, docs/failures_NEW_model.md);
 - the trim search (lo24lib.trim, without its steps to 24.125 GHz, on the same .ac run): the band code;
 - fast runs (lo24lib.run_fast) of that code at DELTA_VTUNES (the trim's 0, 0.6 and 1.2 V among them):
-  delta = 1 - f_fast / f_ss, dense where the small-signal curve bends;
+  delta = 1 - f_fast / f_ss, as dense as GRID where the small-signal curve bends, since delta takes on
+  the small-signal curve's bends (the large-signal curve is smoother);
 - the pushing (lo24lib.pushing) at that code and VTUNE 0.6 V: K_push;
 - the LDO at 3.0 and 3.6 V DC with its load (modellib.ldo_line): VREG0 and the line regulation;
 - the LDO's start-up from EN_LDO (ldo_start.sp's EN-step case, modellib.ldo_start): t_rail;
@@ -24,8 +27,8 @@ own figures (t_relock_ns, k_push_mhz_per_mv, vreg_v, k_line_mv_per_v, delta_mid_
 tuning.csv (for the datasheet): code, vtune_v on a 0.05 V grid, f_out_model_ghz from the model's sweep
 (empty where the model is not locked), f_out_run_ghz = 3 x the fast run's VCO where a fast run of that code
 exists at that VTUNE (else empty; the pushing's runs at 1.48 and 1.52 V are left out), and
-f_ilft_free_ghz, the .ac run's ILFT resonance interpolated on the 0.05 V grid by the model's own monotone
-cubic (exact at the 0.1 V points).
+f_ilft_free_ghz, the .ac run's ILFT resonance as the model interpolates it (its own monotone cubic): the
+.ac run's own value at GRID's points, interpolated at 0.05, 0.15, 0.25 and 0.85 to 1.15 V.
 """
 import re
 import resource
@@ -34,8 +37,8 @@ import time
 import lo24lib as lib
 import modellib as ml
 
-GRID = [i / 10 for i in range(13)]  # the .ac run's VTUNE grid (V)
-DELTA_VTUNES = (0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2)  # fast runs of the trim's code (V)
+GRID = sorted({i / 10 for i in range(13)} | {round(0.3 + 0.05 * i, 6) for i in range(11)})  # .ac VTUNEs (V)
+DELTA_VTUNES = (0.0, 0.2, 0.3, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 1.0, 1.2)  # fast runs, trim's code (V)
 MID_V = 0.6  # mid-tune: the row's point
 STEP_NS, STOP_NS = 16, 24  # the lock run: the band-code step and the end
 

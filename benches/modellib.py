@@ -189,9 +189,9 @@ def params_text(here, p, run):
         f"localparam real P_K_PUSH = {sv_real(p['k_push'])};  // Hz/V at the output (lo24lib.pushing, code "
         f"{p['code']}, VTUNE 0.6 V)",
         "localparam real P_LOCK_RANGE = 0.025;  // the project's lock-range budget each side (rows lock_range_lo/hi)",
-        f"localparam int P_GRID_N = {len(grid)};  // the .ac run's VTUNE grid: point i at i P_GRID_STEP",
-        f"localparam real P_GRID_STEP = {grid[1] - grid[0]:.6f};  // V",
+        f"localparam int P_GRID_N = {len(grid)};  // the .ac run's VTUNEs (p_grid_vtune)",
         f"localparam int P_DELTA_N = {len(p['delta_vtune'])};  // the fast runs' VTUNEs (delta)",
+        table_function("p_grid_vtune", "V: the VTUNEs of the .ac run's grid", grid),
         table_function("p_f_vco_ss", "Hz: the VCO tank's small-signal resonance, every code on the grid (.ac run res)",
                        p["f_vco_ss"]),
         table_function("p_f_ilft_ss", "Hz: the ILFT tank's small-signal resonance, every code on the grid "

@@ -52,7 +52,7 @@ module lo24_model (
 
   // ------------------------------------------------------------------------------------------ tables
   function automatic real node_v(input int tab, input int i);  // VTUNE of a table's point i (V)
-    node_v = (tab == TAB_DELTA) ? p_delta_vtune(i) : i * P_GRID_STEP;
+    node_v = (tab == TAB_DELTA) ? p_delta_vtune(i) : p_grid_vtune(i);
   endfunction
 
   function automatic real node_y(input int tab, input int k, input int i);  // value at point i
