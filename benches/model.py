@@ -21,9 +21,12 @@ Icarus at VTUNE 0.6 V, the trim's code and the corner's input (model/run_lo24_mo
 OUTP's mean period over 20,000 cycles, and the model's own delays), and sweeps it (+sweep) for tuning.csv;
 then the transistor macro at the same point (lo24lib.run_macro, 30 ns; its figures fout_ghz and locked) and
 its lock time from EN_VCO by the same lo24lib.lock_time as the lock run.
-Figures: err_mhz = |f_model - f_macro| (row model_freq), f_model_ghz, f_macro_ghz, macro_locked, code,
-t_lock_model_ns, t_lock_macro_ns, lock_delay_err_ns (row lock_delay), t_rail_us, and the parameters'
-own figures (t_relock_ns, k_push_mhz_per_mv, vreg_v, k_line_mv_per_v, delta_mid_pct).
+Figures: err_mhz = |f_model - f_macro| (row model_freq), f_model_ghz, f_macro_ghz, macro_locked,
+model_locked, code, t_lock_model_ns, t_lock_macro_ns, lock_delay_err_ns (row lock_delay), t_rail_us, and
+the parameters' own figures (t_relock_ns, k_push_mhz_per_mv, vreg_v, k_line_mv_per_v, delta_mid_pct). A
+model that does not lock at mid-tune has no output there: f_model is 0, err_mhz the macro's whole
+frequency, and the bench fails after printing them (it has no lock delay). The last line gives the CPU
+time of the bench's runs (ngspice and vvp, one thread each).
 tuning.csv (for the datasheet): code, vtune_v on a 0.05 V grid, f_out_model_ghz from the model's sweep
 (empty where the model is not locked), f_out_run_ghz = 3 x the fast run's VCO where a fast run of that code
 exists at that VTUNE (else empty; the pushing's runs at 1.48 and 1.52 V are left out), and
