@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/lo24.toml
 
-.PHONY: typ test check corners clean
+.PHONY: typ test check corners logic flow clean
 
 # make core: the drawn VCO and ILFT cores (layout/core.mk)
 include layout/core.mk
@@ -55,6 +55,22 @@ build/corners/%/done:
 	rm -rf $(@D) && mkdir -p $(@D)
 	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --out $(@D)/run > $(@D)/sim.log 2>&1
 	touch $@
+
+# The control logic's bench alone: tb/tb_lo_ctrl.sv holds rtl/lo_ctrl.sv and the real-number model
+# (model/lo24_model.sv) under Icarus Verilog, one simulation for each corner's parameter file; it prints the
+# failed checks and fails when a compilation or a run fails or prints no count. The row logic_failures judges
+# its figure failures in `make check`.
+logic:
+	rm -rf build/logic
+	$(PYTHON) benches/logic.py build/logic
+
+# The control logic's OpenROAD flow alone (ORFS on ihp-sg13g2, flow/config.mk) in build/flow: slack at the slow
+# and fast corners, the router's and KLayout's DRC; then the final layout's picture, docs/plots/lo_ctrl_layout.png.
+flow:
+	rm -rf build/flow
+	$(PYTHON) benches/flow.py build/flow
+	mkdir -p docs/plots
+	$(PYTHON_EXE) layout/png.py build/flow/results/ihp-sg13g2/lo_ctrl/base/6_final.gds docs/plots/lo_ctrl_layout.png 560
 
 clean:
 	rm -rf build
