@@ -8,6 +8,8 @@ argument), and the bench prints the failed checks of all corners and their numbe
 
     failures = N     (row logic_failures: at most 0)
     checks = M
+    model_rail_us, model_lock_ns, model_relock_ns: the model's longest delays over the corners as the runs
+    saw them (EN_LDO to its rail, EN_VCO or the last band change to locked), beside the controller's waits
 
 It exits non-zero when iverilog or vvp fails, a parameter file is missing, or a run prints no count.
 """
@@ -22,6 +24,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/lo_ctrl.sv", "model/lo24_model.sv", "tb/tb_lo_ctrl.sv"]
 RESULT = re.compile(r"^RESULT failures (\d+) checks (\d+)\s*$", re.M)
+MODEL = re.compile(r"^MODEL rail_us (\S+) lock_ns (\S+) relock_ns (\S+)\s*$", re.M)
 
 
 def corners():
@@ -50,6 +53,7 @@ def main():
         return 1
     folder.mkdir(parents=True, exist_ok=True)
     failures = checks = 0
+    worst = [0.0, 0.0, 0.0]  # the model's longest rail (us), lock (ns) and relock (ns) delays over the corners
     for name, vdd in corners():
         params = ROOT / "model" / "params" / f"lo24_{name}.svh"
         if not params.is_file():
@@ -67,14 +71,25 @@ def main():
         if c == 0:
             print(f"logic: corner {name}: no check ran")
             return 1
+        delays = MODEL.findall(out)
+        if len(delays) != 1:
+            print(f"logic: corner {name}: the testbench printed no line of the model's delays")
+            return 1
+        delays = [float(x) for x in delays[0]]
+        worst = [max(w, d) for w, d in zip(worst, delays)]
         for line in out.splitlines():
             if line.startswith("FAIL"):
                 print(f"{name}: {line}")
-        print(f"corner {name} (vdd {vdd} V): {f} failed of {c} checks")
+        print(f"corner {name} (vdd {vdd} V): {f} failed of {c} checks; the model's rail {delays[0]:.3f} us, "
+              f"lock {delays[1]:.3f} ns, relock {delays[2]:.3f} ns")
         failures += f
         checks += c
     print(f"failures = {failures}")
     print(f"checks = {checks}")
+    # the model's longest delays over the corners, beside the controller's waits (rtl/lo_ctrl.sv's defaults)
+    print(f"model_rail_us = {worst[0]:.4f}")
+    print(f"model_lock_ns = {worst[1]:.3f}")
+    print(f"model_relock_ns = {worst[2]:.3f}")
     return 0
 
 

@@ -11,7 +11,9 @@
 //     not before the controller's counted wait (lock or relock) and at most 2 cycles after it;
 //   - while READY is high the model stays locked, and OUTP toggles at f_out;
 //   - EN_VCO or EN_LDO low: f_out 0 and locked 0.
-// Each check counts; the last line is "RESULT failures N checks M".
+// Each check counts; the last lines are "MODEL rail_us R lock_ns L relock_ns RL" (the model's longest rail,
+// lock and relock delays seen in the run: from EN_LDO's rise to its rail, from EN_VCO's rise or the last band
+// change to locked) and "RESULT failures N checks M".
 `timescale 1ns/1ps
 
 `ifndef VDD_V
@@ -70,7 +72,17 @@ module tb_lo_ctrl;
   end
 
   always @(B1 or B0) t_code = $realtime;
-  always @(posedge locked) t_lock_up = $realtime;
+
+  // the model's own delays as this run sees them, the longest of each (printed for the waits' margins)
+  real t_ldo_up = -1.0, rail_max = 0.0, lock_max = 0.0, relock_max = 0.0;
+  always @(posedge EN_LDO) t_ldo_up = $realtime;
+  always @(posedge `RAIL_UP) if (t_ldo_up >= 0.0 && $realtime - t_ldo_up > rail_max) rail_max = $realtime - t_ldo_up;
+  always @(posedge locked) begin
+    t_lock_up = $realtime;
+    if (t_code > t_vco_up) begin
+      if ($realtime - t_code > relock_max) relock_max = $realtime - t_code;
+    end else if ($realtime - t_vco_up > lock_max) lock_max = $realtime - t_vco_up;
+  end
 
   always @(posedge READY) begin : ready_rise
     real t_ref, wait_ns;
@@ -276,6 +288,7 @@ module tb_lo_ctrl;
     power_up("enable after a disable in the rail wait");
     disable_now("final disable");
 
+    $display("MODEL rail_us %0.4f lock_ns %0.3f relock_ns %0.3f", rail_max / 1e3, lock_max, relock_max);
     $display("RESULT failures %0d checks %0d", failures, checks);
     $finish;
   end
