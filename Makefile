@@ -70,7 +70,7 @@ flow:
 	rm -rf build/flow
 	$(PYTHON) benches/flow.py build/flow
 	mkdir -p docs/plots
-	$(PYTHON_EXE) layout/png.py build/flow/results/ihp-sg13g2/lo_ctrl/base/6_final.gds docs/plots/lo_ctrl_layout.png 560
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/png.py build/flow/results/ihp-sg13g2/lo_ctrl/base/6_final.gds docs/plots/lo_ctrl_layout.png 560
 
 clean:
 	rm -rf build
