@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/lo24.toml
 
-.PHONY: typ test check corners clean
+.PHONY: typ test check corners datasheet clean
 
 # make core: the drawn VCO and ILFT cores (layout/core.mk)
 include layout/core.mk
@@ -55,6 +55,20 @@ build/corners/%/done:
 	rm -rf $(@D) && mkdir -p $(@D)
 	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --out $(@D)/run > $(@D)/sim.log 2>&1
 	touch $@
+
+# docs/datasheet.md and its plots (docs/plots/) from one sign-off run: RUN is its folder (what `make check`
+# leaves), RUN_NAME says in words which run it was (e.g. "CI run of commit abc1234, 2026-12-22"); the
+# datasheet and each plot name it. DATASHEET_ARGS may take one bench's run folders from another run
+# (--from BENCH=FOLDER --from-name BENCH=WORDS; tools/datasheet.py). It fails on any missing file, section
+# or figure, and needs matplotlib (python3 -m pip install matplotlib) and $PYTHON_EXE with klayout's module.
+RUN ?= build/signoff/lo24
+RUN_NAME ?=
+DATASHEET_ARGS ?=
+
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "make datasheet: set RUN_NAME, e.g. RUN_NAME='CI run of commit abc1234, 2026-12-22'" >&2; exit 1; }
+	@$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || { echo "make datasheet: matplotlib is missing: python3 -m pip install matplotlib" >&2; exit 1; }
+	$(PYTHON) tools/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" $(DATASHEET_ARGS)
 
 clean:
 	rm -rf build

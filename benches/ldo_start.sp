@@ -5,6 +5,8 @@ ldo_start: start-up cases of the lo24 LDO budget
 * Load on VREG: the bias block itself, and a sink for the macro's constant load, 21 mA at 1.5 V (it falls
 * to zero with VREG, as the tails would). t_start_us counts from the case's event (EN step, ramp start,
 * VREF arrival) to the last time VREG enters the +-1 % band of its final value (at 40 us).
+* vreg_CASE.txt in the run folder: each case's VREG and VDD against time, for the datasheet's plot
+* (tools/plots.py).
 .include spice/ldo.sp
 .param tvdd=10n ten=5u tref=0 rref=1
 VDD vdd 0 pwl(0 0 {tvdd} {vdd})
@@ -50,6 +52,7 @@ foreach case 1 2 3 4
   end
   reset
   tran 10n 40u
+  wrdata vreg_{$name}.txt v(vreg) v(vdd)
   echo "case $name:"
   meas tran vreg_peak_v max v(vreg)
   meas tran vreg_40us_v find v(vreg) at=39.9u
