@@ -199,7 +199,7 @@ def late_bench(config, src, bench):
     """One of the sequencing benches (logic, flow, model): its figures from each of its run folders, or a
     marked placeholder while it is not in the configuration."""
     names = {b["name"] for b in config["bench"]}
-    if bench not in names:
+    if bench not in names and bench not in src.extra:
         return (f"- **{bench}**: PLACEHOLDER: the bench {bench} is not in {CONFIG} yet; its figures come at "
                 f"merge (make datasheet fails once it is there and its run folders are missing).")
     base = src.extra[bench][0] if bench in src.extra else str(src.run)
@@ -398,8 +398,8 @@ def plot_all(config, src, values_cells, run_root, out_dir):
             curves[code] = (vt, f3, np.interp(vt, vf, ff))
         panels.append((corner, curves, lo, hi, line_label))
     path = plots.ilft_lock(panels, out_dir / "ilft_lock.png", "ILFT lock range against 3 f_VCO",
-                           f"Source: {name}; {where}. Lock range: ilft_lock's lock_lo_pct and lock_hi_pct from "
-                           f"values.csv of {src.run_name} (its search stops at the 2.5 % budget: 'at least').")
+                           f"Source: {name}; {where}. Lock range: ilft_lock's lock_lo_pct and lock_hi_pct in "
+                           f"values.csv of {src.run_name} (a lower bound: the search stops at 2.5 %).")
     figs["ilft_lock"] = (path, "Three times the VCO frequency of each code against the ILFT's free-running "
                                "frequency, as the detuning 3 f_VCO / f_free - 1, and the ILFT's lock range (shaded: "
                                "ilft_lock's lock_lo_pct and lock_hi_pct at that corner, a lower bound: its search "
@@ -557,6 +557,7 @@ def build(run, run_name, extra, out_md, out_dir, command):
     try:
         figs = plot_all(config, src, cells, run_root, staging)
         sections = build_sections(config, src, run, run_name, extra, command, eq, table)
+        sections["FIG:lo_ctrl_layout"] = lo_ctrl_layout(config, out_md)
         for key, (path, caption) in figs.items():
             rel = os.path.relpath(Path(out_dir) / Path(path).name, Path(out_md).parent)
             sections[f"FIG:{key}"] = f"![{key}]({rel})\n\n*{caption}*"
@@ -571,6 +572,21 @@ def build(run, run_name, extra, out_md, out_dir, command):
     finally:
         shutil.rmtree(staging, ignore_errors=True)
     return done
+
+
+def lo_ctrl_layout(config, out_md):
+    """The control logic's layout, which the flow bench leaves in docs/plots/lo_ctrl_layout.png: required
+    once the flow is in the configuration, a marked placeholder before."""
+    png = ROOT / PLOTS / "lo_ctrl_layout.png"
+    if "flow" not in {b["name"] for b in config["bench"]}:
+        return (f"PLACEHOLDER: the flow bench is not in {CONFIG} yet; the control logic's layout "
+                f"({PLOTS}/lo_ctrl_layout.png, left by its OpenROAD flow) comes at merge.")
+    rr.need(png, "the control logic's layout from the flow")
+    if png.stat().st_size > 150_000:
+        raise DatasheetError(f"{png} is {png.stat().st_size} bytes, over the plots' limit of 150000")
+    rel = os.path.relpath(png, Path(out_md).resolve().parent)
+    return (f"![lo_ctrl_layout]({rel})\n\n*rtl/lo_ctrl.sv as placed and routed by its OpenROAD flow (the flow "
+            f"bench; the image as the flow left it in {PLOTS}/lo_ctrl_layout.png).*")
 
 
 def build_sections(config, src, run, run_name, extra, command, eq, table):

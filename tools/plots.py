@@ -26,7 +26,8 @@ DPI = 90
 
 def _save(fig, path, source):
     """Footer naming the data's source, then write PATH and check its size."""
-    fig.text(0.01, 0.005, "\n".join(textwrap.wrap(source, 150)), fontsize=6.5, va="bottom", ha="left",
+    width = int(fig.get_figwidth() * 19)  # characters of 6.5 pt a line
+    fig.text(0.01, 0.005, "\n".join(textwrap.wrap(source, width)), fontsize=6.5, va="bottom", ha="left",
              color="0.25")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -42,7 +43,7 @@ def tuning(panels, path, title, source):
     """Output frequency against VTUNE for the four codes, one panel a corner, with the band shaded.
     PANELS: [(corner, {code: (vtune array, f GHz array)} lines, {code: (vtune, f)} markers, line label,
     marker label)]."""
-    fig, axes = plt.subplots(1, len(panels), figsize=(4.0 * len(panels), 4.4), sharey=True, squeeze=False)
+    fig, axes = plt.subplots(1, len(panels), figsize=(4.0 * len(panels), 5.0), sharey=True, squeeze=False)
     for ax, (corner, lines, marks, line_label, mark_label) in zip(axes[0], panels):
         ax.axhspan(*BAND_GHZ, color="0.85", label="24.00-24.25 GHz")
         for code in sorted(lines):
@@ -57,9 +58,10 @@ def tuning(panels, path, title, source):
         ax.set_xlim(0, 1.2)
         ax.grid(alpha=0.3)
     axes[0][0].set_ylabel("output frequency (GHz)")
-    axes[0][0].legend(fontsize=6.5, loc="lower right")
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    fig.legend(handles, labels, fontsize=7, loc="lower center", ncol=5, bbox_to_anchor=(0.5, 0.08))
     fig.suptitle(title, fontsize=10)
-    fig.tight_layout(rect=(0, 0.08, 1, 1))
+    fig.tight_layout(rect=(0, 0.22, 1, 1))
     return _save(fig, path, source)
 
 
@@ -67,7 +69,7 @@ def ilft_lock(panels, path, title, source):
     """Detuning of 3 f_VCO from the ILFT's free-running frequency against VTUNE, each code, with the ILFT's
     lock range shaded. PANELS: [(corner, {code: (vtune, 3 f_vco GHz, f_free GHz)}, lock_lo_pct, lock_hi_pct,
     vco label)]."""
-    fig, axes = plt.subplots(1, len(panels), figsize=(4.0 * len(panels), 4.4), sharey=True, squeeze=False)
+    fig, axes = plt.subplots(1, len(panels), figsize=(4.0 * len(panels), 5.0), sharey=True, squeeze=False)
     for ax, (corner, curves, lo, hi, vco_label) in zip(axes[0], panels):
         ax.axhspan(-lo, hi, color="tab:green", alpha=0.15, lw=0, label=f"lock range -{lo:g} / +{hi:g} %")
         for code in sorted(curves):
@@ -79,9 +81,11 @@ def ilft_lock(panels, path, title, source):
         ax.set_xlim(0, 1.2)
         ax.grid(alpha=0.3)
     axes[0][0].set_ylabel("3 f_VCO / f_ILFT,free - 1 (%)")
-    axes[0][0].legend(fontsize=7, loc="lower right", title=vco_label, title_fontsize=7)
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    fig.legend(handles, labels, fontsize=7, loc="lower center", ncol=5, bbox_to_anchor=(0.5, 0.1),
+               title=f"3 f_VCO: {vco_label}", title_fontsize=7)
     fig.suptitle(title, fontsize=10)
-    fig.tight_layout(rect=(0, 0.1, 1, 1))
+    fig.tight_layout(rect=(0, 0.22, 1, 1))
     return _save(fig, path, source)
 
 
@@ -148,10 +152,10 @@ def layout(image, size_um, path, title, source):
     (no resampling: the file stays small)."""
     picture = plt.imread(image)
     h, w = picture.shape[:2]
-    fig = plt.figure(figsize=(w / DPI, (h + 70) / DPI))
-    ax = fig.add_axes((0, 40 / (h + 70), 1, h / (h + 70)))
+    fig = plt.figure(figsize=(w / DPI, (h + 80) / DPI))
+    ax = fig.add_axes((0, 50 / (h + 80), 1, h / (h + 80)))
     ax.imshow(picture, interpolation="none")
     ax.set_axis_off()
-    fig.text(0.5, 1 - 4 / (h + 70), f"{title}, {size_um[0]:.1f} x {size_um[1]:.1f} um", fontsize=8.5,
+    fig.text(0.5, 1 - 4 / (h + 80), f"{title}, {size_um[0]:.1f} x {size_um[1]:.1f} um", fontsize=8.5,
              ha="center", va="top")
     return _save(fig, path, source)

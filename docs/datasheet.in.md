@@ -192,6 +192,10 @@ does not fail on it):
 
 @@FIG:layout_ilft_core@@
 
+### Layout of the control logic
+
+@@FIG:lo_ctrl_layout@@
+
 ## Notes
 
 - Phase noise is an estimate: Leeson's 1/f^2 form at the VCO, 10 log[(2FkT/Psig)(f0/(2Q df))^2], plus
