@@ -48,7 +48,7 @@ level (1.08 to 1.32 V over the corners).
 | `VDD` | supply | the chip's shared input, 3.0 to 3.6 V; it reaches only the LDO |
 | `VSS` | supply | ground |
 | `VREF` | input, analog | 1.20 V reference from the user: the LDO's reference (VREG = 1.25 VREF) and, through the bias block, the varactors' gate bias VVAR = 0.75 VREF; draws no DC load but a 60 nA divider |
-| `EN_LDO` | input, logic | starts the LDO; low: VREG off |
+| `EN_LDO` | input, logic | enables the LDO (its start-up cases: below) |
 | `EN_VCO` | input, logic | steers every RF tail of the VCO and ILFT from its dummy into its pair: low, the oscillators stop and the rail's load stays about the same |
 | `B1` | input, logic | band code, high bit: k = 2 B1 + B0, k up, frequency down |
 | `B0` | input, logic | band code, low bit |
@@ -72,13 +72,15 @@ level (1.08 to 1.32 V over the corners).
 
 1. EN_LDO high with VDD and VREF up; wait for the rail (the table below: the LDO's start-up at each
    corner, from EN_LDO's step or from VDD's ramp to VREG within 1 % of its final value).
-2. EN_VCO high. The VCO and the ILFT start and lock. The command benches judge lock (the output's period
-   one third of the VCO's within 10 ppm) over the window 10 to 30 ns after EN_VCO, and every corner of
-   the run locked there at its own band code and VTUNE; the whole macro from EN_VCO for 60 ns at tt
-   locks ({{worst:typ_lock}}, 1 = locked).
-3. Band change: set B1 B0 and wait for the relock. A band-code step at 30 ns relocks within 10 ns (row
-   relock_lock {{worst:relock_lock}}, at ff_cold, the corner of the largest swing), with every HBT's Vce
-   at most {{worst:soa_vce_relock}} through it.
+2. EN_VCO high. The VCO and the ILFT start and lock. Locked means the output's period is one third of the
+   VCO's within 10 ppm over the window judged. The command benches run the macro for 30 ns from EN_VCO
+   and judge the window 10 to 30 ns; out, which prints its figures only when locked, printed them at all
+   five corners, each at its own band code and VTUNE. The whole macro run for 60 ns from EN_VCO at tt
+   locks over its last 20 ns (row typ_lock {{worst:typ_lock}}, 1 = locked).
+3. Band change: set B1 B0 and wait for the relock. After a band-code step at 30 ns the macro is locked
+   again over the 20 ns window that opens 10 ns after the step (row relock_lock {{worst:relock_lock}}, at
+   ff_cold, the corner of the largest swing; `make corners` runs it at all five), with every HBT's Vce at
+   most {{worst:soa_vce_relock}} through it.
 4. Disable: EN_VCO low stops the oscillators; EN_LDO low turns the rail off.
 
 The control logic rtl/lo_ctrl.sv does this on the reference clock (EN_LDO, a counted rail wait, EN_VCO, a
