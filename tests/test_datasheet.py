@@ -147,6 +147,7 @@ code,vtune_v,f_out_model_ghz,f_out_run_ghz,f_ilft_free_ghz
 0,0.0,24.40,24.38,24.60
 0,0.6,25.70,,25.25
 1,0.0,23.80,,24.14
+1,0.6,,,24.76
 2,0.0,23.20,,23.70
 3,0.0,22.70,,23.32
 """
@@ -157,6 +158,11 @@ def test_tuning(tmp_path):
     assert rows[0] == {"code": 0, "vtune_v": 0.0, "f_out_model_ghz": 24.40, "f_out_run_ghz": 24.38,
                        "f_ilft_free_ghz": 24.60}
     assert rows[1]["f_out_run_ghz"] is None  # no transistor run there: None, never 0
+    assert rows[3]["f_out_model_ghz"] is None  # the model unlocked there: None, never 0
+    with pytest.raises(DatasheetError, match="no locked model point"):
+        rr.read_tuning(write(tmp_path, "t.csv", TUNING.replace("2,0.0,23.20", "2,0.0,")))
+    with pytest.raises(DatasheetError, match="transistor run"):
+        rr.read_tuning(write(tmp_path, "t.csv", TUNING.replace("24.38", "")))
     with pytest.raises(DatasheetError, match="header"):
         rr.read_tuning(write(tmp_path, "t.csv", TUNING.replace("f_ilft_free_ghz", "f_free")))
     with pytest.raises(DatasheetError, match="codes"):

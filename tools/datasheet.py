@@ -235,14 +235,13 @@ def tuning_data(config, src, corner):
         for code in range(4):
             mine = sorted((r for r in rows if r["code"] == code), key=lambda r: r["vtune_v"])
             vt = np.array([r["vtune_v"] for r in mine])
-            lines[code] = (vt, np.array([r["f_out_model_ghz"] for r in mine]))
+            lines[code] = (vt, np.array([np.nan if r["f_out_model_ghz"] is None else r["f_out_model_ghz"]
+                                         for r in mine]))  # a gap where the model reads the ILFT unlocked
             free[code] = (vt, np.array([r["f_ilft_free_ghz"] for r in mine]))
             runs = [(r["vtune_v"], r["f_out_run_ghz"]) for r in mine if r["f_out_run_ghz"] is not None]
             if runs:
                 marks[code] = (np.array([v for v, _ in runs]), np.array([f for _, f in runs]))
-        if not marks:
-            raise DatasheetError(f"tuning.csv of model at {corner} holds no transistor run (f_out_run_ghz)")
-        return lines, marks, free, "real-number model", "transistor fast run, 3 f_VCO", "model"
+        return lines, marks, free, "real-number model (locked)", "transistor fast run, 3 f_VCO", "model"
     ac, runs = rr.trim_log(src.folder("band", corner) / "command.log")
     lines, marks, free = {}, {}, {}
     for code in range(4):
@@ -374,7 +373,9 @@ def plot_all(config, src, values_cells, run_root, out_dir):
     for corner in EXTREMES:
         lines, marks, _, line_label, mark_label, origin = tuning_data(config, src, corner)
         panels.append((corner, lines, marks, line_label, mark_label))
-    where = ("the model bench's tuning.csv" if origin == "model" else
+    where = ("the model bench's tuning.csv (f_out of the real-number model as lines, broken where the model "
+             "reads the ILFT unlocked; 3 x the VCO of the bench's fast transistor runs of the trimmed code as "
+             "markers)" if origin == "model" else
              "band's trim log (the model bench is not in this run: small-signal .ac resonances x 3 as lines, "
              "the trim's fast transistor runs of the chosen code as markers)")
     name = src.name(origin)
@@ -386,17 +387,20 @@ def plot_all(config, src, values_cells, run_root, out_dir):
     # (b) ILFT lock range against 3 f_VCO
     panels = []
     for corner in EXTREMES:
-        lines, _, free, line_label, _, _ = tuning_data(config, src, corner)
+        lines, marks, free, line_label, _, _ = tuning_data(config, src, corner)
         lo = values_cells.get("lock_range_lo", {}).get(corner)
         hi = values_cells.get("lock_range_hi", {}).get(corner)
         if lo is None or hi is None:
             raise DatasheetError(f"values.csv lacks lock_range_lo or lock_range_hi at {corner} (ilft_lock)")
-        curves = {}
+        curves, points = {}, {}
         for code in range(4):
             vt, f3 = lines[code]
             vf, ff = free[code]
             curves[code] = (vt, f3, np.interp(vt, vf, ff))
-        panels.append((corner, curves, lo, hi, line_label))
+            if code in marks:
+                vm, fm = marks[code]
+                points[code] = (vm, fm, np.interp(vm, vf, ff))
+        panels.append((corner, curves, points, lo, hi, line_label))
     path = plots.ilft_lock(panels, out_dir / "ilft_lock.png", "ILFT lock range against 3 f_VCO",
                            f"Source: {name}; {where}. Lock range: ilft_lock's lock_lo_pct and lock_hi_pct in "
                            f"values.csv of {src.run_name} (a lower bound: the search stops at 2.5 %).")

@@ -70,11 +70,15 @@ def ilft_lock(panels, path, title, source):
     lock range shaded. PANELS: [(corner, {code: (vtune, 3 f_vco GHz, f_free GHz)}, lock_lo_pct, lock_hi_pct,
     vco label)]."""
     fig, axes = plt.subplots(1, len(panels), figsize=(4.0 * len(panels), 5.0), sharey=True, squeeze=False)
-    for ax, (corner, curves, lo, hi, vco_label) in zip(axes[0], panels):
+    for ax, (corner, curves, marks, lo, hi, vco_label) in zip(axes[0], panels):
         ax.axhspan(-lo, hi, color="tab:green", alpha=0.15, lw=0, label=f"lock range -{lo:g} / +{hi:g} %")
         for code in sorted(curves):
             vt, f3, free = curves[code]
             ax.plot(vt, (f3 / free - 1) * 100, color=CODE_COLOURS[code], lw=1.6, label=f"code {code}")
+        for code in sorted(marks):
+            vt, f3, free = marks[code]
+            ax.plot(vt, (f3 / free - 1) * 100, "o", color=CODE_COLOURS[code], mfc="none", ms=6,
+                    label=f"code {code}: transistor fast run")
         ax.axhline(0, color="0.4", lw=0.8)
         ax.set_title(corner)
         ax.set_xlabel("VTUNE (V)")

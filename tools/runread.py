@@ -187,8 +187,9 @@ TUNING_HEAD = ["code", "vtune_v", "f_out_model_ghz", "f_out_run_ghz", "f_ilft_fr
 
 
 def read_tuning(path):
-    """The model bench's tuning.csv: [{'code', 'vtune_v', 'f_out_model_ghz', 'f_out_run_ghz' (None where no
-    transistor run), 'f_ilft_free_ghz'}]. Lines starting with '#' are comments."""
+    """The model bench's tuning.csv: [{'code', 'vtune_v', 'f_out_model_ghz' (None where the model is not
+    locked), 'f_out_run_ghz' (None where no transistor run), 'f_ilft_free_ghz'}]. Lines starting with '#'
+    are comments. Every code must have some locked model point, and some line a transistor run."""
     path = need(path, "tuning table of the model bench (tuning.csv)")
     lines = [l for l in path.read_text().splitlines() if l.strip() and not l.lstrip().startswith("#")]
     if not lines or [c.strip() for c in lines[0].split(",")] != TUNING_HEAD:
@@ -199,7 +200,8 @@ def read_tuning(path):
         if len(cells) != len(TUNING_HEAD):
             raise DatasheetError(f"{path}, data line {number}: {len(cells)} cells, not {len(TUNING_HEAD)}")
         try:
-            row = {"code": int(cells[0]), "vtune_v": float(cells[1]), "f_out_model_ghz": float(cells[2]),
+            row = {"code": int(cells[0]), "vtune_v": float(cells[1]),
+                   "f_out_model_ghz": float(cells[2]) if cells[2] else None,
                    "f_out_run_ghz": float(cells[3]) if cells[3] else None,
                    "f_ilft_free_ghz": float(cells[4])}
         except ValueError:
@@ -208,6 +210,11 @@ def read_tuning(path):
     codes = {r["code"] for r in out}
     if codes != {0, 1, 2, 3}:
         raise DatasheetError(f"{path}: codes {sorted(codes)}, not 0 to 3")
+    for code in sorted(codes):
+        if all(r["f_out_model_ghz"] is None for r in out if r["code"] == code):
+            raise DatasheetError(f"{path}: code {code} has no locked model point (f_out_model_ghz)")
+    if all(r["f_out_run_ghz"] is None for r in out):
+        raise DatasheetError(f"{path}: no line holds a transistor run (f_out_run_ghz)")
     return out
 
 
