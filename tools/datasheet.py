@@ -196,18 +196,21 @@ def startup_table(src):
 
 
 def late_bench(config, src, bench):
-    """One of the sequencing benches (logic, flow, model): its figures from each of its run folders, or a
-    marked placeholder while it is not in the configuration."""
+    """One of the sequencing benches (logic, flow, model): a table of the figures it printed in each of its
+    run folders (its corners, or the one folder of a bench without corners), or a marked placeholder while
+    it is in neither the configuration nor a --from."""
     names = {b["name"] for b in config["bench"]}
     if bench not in names and bench not in src.extra:
         return (f"- **{bench}**: PLACEHOLDER: the bench {bench} is not in {CONFIG} yet; its figures come at "
-                f"merge (make datasheet fails once it is there and its run folders are missing).")
+                f"merge (make datasheet fails once it is there and its run folders are missing).\n")
     base = src.extra[bench][0] if bench in src.extra else str(src.run)
-    folders = sorted(p for p in Path(base.format(corner="*")).glob(f"spec/{bench}/*") if p.is_dir()) \
-        if "{corner}" not in base else [src.folder(bench, c) for c in CORNERS]
+    if "{corner}" in base:
+        folders = [src.folder(bench, c) for c in CORNERS]
+    else:
+        folders = sorted(p for p in Path(base).glob(f"spec/{bench}/*") if p.is_dir())
     if not folders:
         raise DatasheetError(f"bench {bench} is in {CONFIG} but the run has no folder spec/{bench}/*")
-    lines = []
+    columns = {}
     for folder in folders:
         logs = [p for p in (folder / "command.log", folder / "run.log") if p.exists()]
         if not logs:
@@ -215,9 +218,13 @@ def late_bench(config, src, bench):
         figs = rr.figures(logs[0])
         if not figs:
             raise DatasheetError(f"{logs[0]} prints no figure")
-        shown = ", ".join(f"{k} = {fmt(v[-1])}" for k, v in figs.items())
-        lines.append(f"- **{bench}** at {folder.name}: {shown}")
-    return "\n".join(lines) + f"\n  (from {src.name(bench)})"
+        columns[folder.name] = {k: v[-1] for k, v in figs.items()}
+    order = list(dict.fromkeys(k for figs in columns.values() for k in figs))
+    out = [f"**{bench}** (from {src.name(bench)}):", "", "| Figure | " + " | ".join(columns) + " |",
+           "|---|" + "---|" * len(columns)]
+    for name in order:
+        out.append(f"| {name} | " + " | ".join(fmt(c[name]) if name in c else "" for c in columns.values()) + " |")
+    return "\n".join(out) + "\n"
 
 
 # ----------------------------------------------------------------------------------------------- tuning data

@@ -109,8 +109,11 @@ real-number model), flow (its OpenROAD flow) and model (the real-number model ag
 once they are in the configuration; until then each reads PLACEHOLDER.
 
 - **logic**: PLACEHOLDER: the bench logic is not in signoff/lo24.toml yet; its figures come at merge (make datasheet fails once it is there and its run folders are missing).
+
 - **flow**: PLACEHOLDER: the bench flow is not in signoff/lo24.toml yet; its figures come at merge (make datasheet fails once it is there and its run folders are missing).
+
 - **model**: PLACEHOLDER: the bench model is not in signoff/lo24.toml yet; its figures come at merge (make datasheet fails once it is there and its run folders are missing).
+
 
 ## What changed from the Ka-band source, and why
 
