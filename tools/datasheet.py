@@ -248,7 +248,7 @@ def tuning_data(config, src, corner):
             runs = [(r["vtune_v"], r["f_out_run_ghz"]) for r in mine if r["f_out_run_ghz"] is not None]
             if runs:
                 marks[code] = (np.array([v for v, _ in runs]), np.array([f for _, f in runs]))
-        return lines, marks, free, "real-number model (locked)", "transistor fast run, 3 f_VCO", "model"
+        return lines, marks, free, "real-number model (locked)", "transistor fast runs, 3 f_VCO", "model"
     ac, runs = rr.trim_log(src.folder("band", corner) / "command.log")
     lines, marks, free = {}, {}, {}
     for code in range(4):
@@ -261,7 +261,7 @@ def tuning_data(config, src, corner):
         got = sorted((v, f) for (c, v), f in runs.items() if c == code)
         if got:
             marks[code] = (np.array([v for v, _ in got]), 3 * np.array([f for _, f in got]))
-    return lines, marks, free, "3 x small-signal VCO (.ac)", "transistor fast run, 3 f_VCO", "band"
+    return lines, marks, free, "3 x small-signal VCO (.ac)", "transistor fast runs, 3 f_VCO", "band"
 
 
 # ----------------------------------------------------------------------------------------------- spectrum

@@ -51,8 +51,8 @@ def tuning(panels, path, title, source):
             ax.plot(vt, f, color=CODE_COLOURS[code], label=f"code {code}: {line_label}")
         for code in sorted(marks):
             vt, f = marks[code]
-            ax.plot(vt, f, "o", color=CODE_COLOURS[code], mfc="none", ms=6,
-                    label=f"code {code}: {mark_label}")
+            ax.plot(vt, f, "o", color=CODE_COLOURS[code], mfc="none", ms=6)
+        ax.plot([], [], "o", color="0.3", mfc="none", ms=6, label=f"{mark_label} (the code's colour)")
         ax.set_title(corner)
         ax.set_xlabel("VTUNE (V)")
         ax.set_xlim(0, 1.2)
@@ -77,8 +77,8 @@ def ilft_lock(panels, path, title, source):
             ax.plot(vt, (f3 / free - 1) * 100, color=CODE_COLOURS[code], lw=1.6, label=f"code {code}")
         for code in sorted(marks):
             vt, f3, free = marks[code]
-            ax.plot(vt, (f3 / free - 1) * 100, "o", color=CODE_COLOURS[code], mfc="none", ms=6,
-                    label=f"code {code}: transistor fast run")
+            ax.plot(vt, (f3 / free - 1) * 100, "o", color=CODE_COLOURS[code], mfc="none", ms=6)
+        ax.plot([], [], "o", color="0.3", mfc="none", ms=6, label="transistor fast run (the code's colour)")
         ax.axhline(0, color="0.4", lw=0.8)
         ax.set_title(corner)
         ax.set_xlabel("VTUNE (V)")
