@@ -211,6 +211,7 @@ def test_fill():
     worst = {"pout": (-8.512, "ss_hot", "dBm")}
     text = datasheet.fill("# t\n@@A@@\npout {{worst:pout}}, {{limit:pout}}\n", {"A": "alpha"}, worst, rows)
     assert text == "# t\nalpha\npout -8.512 dBm (ss_hot), at least -12 dBm\n"
+    assert datasheet.fill("@@A@@\n{{value:pout}}\n", {"A": "a"}, worst, rows) == "a\n-8.512 dBm\n"
     with pytest.raises(DatasheetError, match="lacks the sections"):
         datasheet.fill("# t\n", {"A": "alpha"}, worst, rows)
     with pytest.raises(DatasheetError, match="does not make"):

@@ -7,8 +7,8 @@ RUN is a folder that `signoff run` (build/signoff/lo24) or `signoff sim --out` l
 spec/table.md, report.json and each bench's run folders spec/BENCH/CORNER/. --from takes one bench's run
 folders from another such folder (FOLDER may hold {corner}: one `signoff sim` run a corner), named by
 --from-name; the datasheet and that bench's plots name it. The prose lives in docs/datasheet.in.md; each
-@@SECTION@@ line there is filled from the runs, and {{worst:ROW}} / {{limit:ROW}} in its text give a row's
-worst figure and its limit. Any missing file, section, figure or row fails the whole build (exit 1) with a
+@@SECTION@@ line there is filled from the runs, and {{worst:ROW}} / {{value:ROW}} / {{limit:ROW}} in its
+text give a row's worst figure with its corner, the same without the corner, and its limit. Any missing file, section, figure or row fails the whole build (exit 1) with a
 message; nothing is skipped.
 """
 
@@ -525,6 +525,8 @@ def fill(template, sections, worst, rows):
         if name not in worst:
             raise DatasheetError(f"{TEMPLATE}: {{{{worst:{name}}}}}: the run has no value of row {name}")
         value, where, unit = worst[name]
+        if kind == "value":
+            return f"{fmt(value)} {unit}".strip()
         return f"{fmt(value)} {unit} ({where})".replace("  ", " ")
 
     used = set(re.findall(r"^@@([A-Za-z_:]+)@@[ \t]*$", template, re.M))
@@ -532,7 +534,7 @@ def fill(template, sections, worst, rows):
     if missing:
         raise DatasheetError(f"{TEMPLATE} lacks the sections {sorted(missing)}")
     text = re.sub(r"^@@([A-Za-z_:]+)@@[ \t]*$", section, template, flags=re.M)
-    text = re.sub(r"\{\{(worst|limit):([a-z0-9_]+)\}\}", inline, text)
+    text = re.sub(r"\{\{(worst|value|limit):([a-z0-9_]+)\}\}", inline, text)
     left = re.findall(r"@@[^@\n]*@@|\{\{[^}\n]*\}\}", text)
     if left:
         raise DatasheetError(f"{TEMPLATE}: unfilled {left[:3]}")

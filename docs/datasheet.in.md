@@ -64,7 +64,7 @@ level (1.08 to 1.32 V over the corners).
   five-transistor OTA, with current-buffer compensation and cmim decoupling. Rejection from VDD: at 10 kHz
   {{worst:psr_10k}} ({{limit:psr_10k}}), least up to 100 MHz {{worst:psr_all}} ({{limit:psr_all}}); its
   noise at 1 MHz {{worst:vreg_noise}}. Over 20 seeded mismatch samples at tt VREG reads from
-  {{worst:vreg_offset_lo}} to {{worst:vreg_offset_hi}} (its offset is untrimmed).
+  {{value:vreg_offset_lo}} to {{value:vreg_offset_hi}} (its offset is untrimmed).
 - In every start-up case VREG peaks at {{worst:vreg_peak}} at most (row vreg_peak: {{limit:vreg_peak}}):
   npn13G2 breaks down near 1.6 V. With VREF open VREG stays at {{worst:vreg_open}}.
 

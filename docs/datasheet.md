@@ -68,7 +68,7 @@ level (1.08 to 1.32 V over the corners).
   five-transistor OTA, with current-buffer compensation and cmim decoupling. Rejection from VDD: at 10 kHz
   52.7 dB (ss_hot) (at least 40 dB), least up to 100 MHz 24.41 dB (ss_hot) (at least 15 dB); its
   noise at 1 MHz 27.35 nV/rtHz (ss_hot). Over 20 seeded mismatch samples at tt VREG reads from
-  1.499 V (tt, mismatch samples) to 1.505 V (tt, mismatch samples) (its offset is untrimmed).
+  1.499 V to 1.505 V (its offset is untrimmed).
 - In every start-up case VREG peaks at 1.503 V (ff_hot) at most (row vreg_peak: at most 1.6 V):
   npn13G2 breaks down near 1.6 V. With VREF open VREG stays at 1.125e-07 V (ff_hot).
 
