@@ -4,7 +4,8 @@
 # lo24: 24.00 to 24.25 GHz local-oscillator hard macro, IHP SG13G2 (datasheet)
 
 This datasheet is written by `make datasheet` (tools/datasheet.py) from this template (docs/datasheet.in.md)
-and from the runs named below. Every figure in it comes from those runs; the prose around them does not.
+and from the runs named below. Every measured figure in it comes from those runs; the design values in
+the prose (sizes, supplies, levels) are those of the netlists in spice/
 
 Runs read:
 
