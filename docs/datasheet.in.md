@@ -4,7 +4,7 @@
 
 This datasheet is written by `make datasheet` (tools/datasheet.py) from this template (docs/datasheet.in.md)
 and from the runs named below. Every measured figure in it comes from those runs; the design values in
-the prose (sizes, supplies, levels) are those of the netlists in spice/
+the prose (sizes, supplies, levels) are those of the netlists in spice/.
 
 Runs read:
 
