@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/lo24.toml
 
-.PHONY: typ test check corners model model_params logic flow clean
+.PHONY: typ test check corners model model_params logic flow datasheet clean
 
 # make core: the drawn VCO and ILFT cores (layout/core.mk)
 include layout/core.mk
@@ -94,6 +94,20 @@ flow:
 	$(PYTHON) benches/flow.py build/flow
 	mkdir -p docs/plots
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/png.py build/flow/results/ihp-sg13g2/lo_ctrl/base/6_final.gds docs/plots/lo_ctrl_layout.png 560
+
+# docs/datasheet.md and its plots (docs/plots/) from one sign-off run: RUN is its folder (what `make check`
+# leaves), RUN_NAME says in words which run it was (e.g. "CI run of commit abc1234, 2026-12-22"); the
+# datasheet and each plot name it. DATASHEET_ARGS may take one bench's run folders from another run
+# (--from BENCH=FOLDER --from-name BENCH=WORDS; tools/datasheet.py). It fails on any missing file, section
+# or figure, and needs matplotlib (python3 -m pip install matplotlib) and $PYTHON_EXE with klayout's module.
+RUN ?= build/signoff/lo24
+RUN_NAME ?=
+DATASHEET_ARGS ?=
+
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "make datasheet: set RUN_NAME, e.g. RUN_NAME='CI run of commit abc1234, 2026-12-22'" >&2; exit 1; }
+	@$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || { echo "make datasheet: matplotlib is missing: python3 -m pip install matplotlib" >&2; exit 1; }
+	$(PYTHON) tools/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" $(DATASHEET_ARGS)
 
 clean:
 	rm -rf build
