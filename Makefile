@@ -88,12 +88,10 @@ logic:
 	$(PYTHON) benches/logic.py build/logic
 
 # The control logic's OpenROAD flow alone (ORFS on ihp-sg13g2, flow/config.mk) in build/flow: slack at the slow
-# and fast corners, the router's and KLayout's DRC; then the final layout's picture, docs/plots/lo_ctrl_layout.png.
+# and fast corners, the router's and KLayout's DRC. `make datasheet` renders the sign-off run's final layout.
 flow:
 	rm -rf build/flow
 	$(PYTHON) benches/flow.py build/flow
-	mkdir -p docs/plots
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/png.py build/flow/results/ihp-sg13g2/lo_ctrl/base/6_final.gds docs/plots/lo_ctrl_layout.png 560
 
 # docs/datasheet.md and its plots (docs/plots/) from one sign-off run: RUN is its folder (what `make check`
 # leaves), RUN_NAME says in words which run it was (e.g. "CI run of commit abc1234, 2026-12-22"); the

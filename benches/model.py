@@ -5,7 +5,7 @@ Block runs for the model's parameters, all through $SIGNOFF_HEADER and $SIGNOFF_
   small-signal curve is S-shaped, nearly all of its rise between 0.4 and 0.7 V (the varactors' C-V): GRID
   steps 0.05 V from 0.3 to 0.8 V and 0.1 V outside. On a plain 0.1 V grid the monotone cubic missed the
   .ac resonance at the midpoints by up to 31 MHz at the output (the VCO at 0.55 V; the ILFT 12.6 MHz at
-  0.55 and 0.65 V) and by under 0.8 MHz outside 0.4-0.7 V (tt, docs/failures_NEW_model.md);
+  0.55 and 0.65 V) and by under 0.8 MHz outside 0.4-0.7 V (tt, docs/failures.md 109);
 - the trim search (lo24lib.trim, without its steps to 24.125 GHz, on the same .ac run): the band code;
 - fast runs (lo24lib.run_fast) of that code at DELTA_VTUNES (the trim's 0, 0.6 and 1.2 V among them):
   delta = 1 - f_fast / f_ss, as dense as GRID where the small-signal curve bends, since delta takes on
@@ -19,8 +19,12 @@ Block runs for the model's parameters, all through $SIGNOFF_HEADER and $SIGNOFF_
 It writes the corner's parameter file lo24_<corner>.svh there (modellib.params_text), runs the model under
 Icarus at VTUNE 0.6 V, the trim's code and the corner's input (model/run_lo24_model.sv +point: f_out from
 OUTP's mean period over 20,000 cycles, and the model's own delays), and sweeps it (+sweep) for tuning.csv;
-then the transistor macro at the same point (lo24lib.run_macro, 30 ns; its figures fout_ghz and locked) and
-its lock time from EN_VCO by the same lo24lib.lock_time as the lock run.
+then the transistor macro at the same point (lo24lib.run_macro, MACRO_NS; its figures fout_ghz, locked and
+vreg_dev_mv over the last 20 ns) and its lock time from EN_VCO by the same lo24lib.lock_time as the lock run.
+The macro's frequency stands only locked and on a settled rail (design review R2.4): the bench fails when
+the macro is not locked over its last 20 ns or VREG moves more than 0.5 mV there. MACRO_NS is 40, not the
+command benches' 30: at ss_hot the macro locks 9.6 ns after EN_VCO, so a 30 ns run's window (10 to 30 ns)
+opened as it locked and read -10.07 ppm (docs/failures.md 112).
 Figures: err_mhz = |f_model - f_macro| (row model_freq), f_model_ghz, f_macro_ghz, macro_locked,
 model_locked, code, t_lock_model_ns, t_lock_macro_ns, lock_delay_err_ns (row lock_delay), t_rail_us, and
 the parameters' own figures (t_relock_ns, k_push_mhz_per_mv, vreg_v, k_line_mv_per_v, delta_mid_pct). A
@@ -44,6 +48,8 @@ GRID = sorted({i / 10 for i in range(13)} | {round(0.3 + 0.05 * i, 6) for i in r
 DELTA_VTUNES = (0.0, 0.2, 0.3, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 1.0, 1.2)  # fast runs, trim's code (V)
 MID_V = 0.6  # mid-tune: the row's point
 STEP_NS, STOP_NS = 16, 24  # the lock run: the band-code step and the end
+MACRO_NS = 40  # the macro run: lock window 20 to 40 ns
+RAIL_MV = 0.5  # the rail rule over the window (design review R1.4, R2.4)
 
 
 def body():
@@ -100,13 +106,18 @@ def body():
     (here["dir"] / "tuning.csv").write_text("\n".join(rows) + "\n")
 
     # the transistor macro at the same point, and its lock time by the lock run's measure
-    got, raw = lib.run_macro(here, "macro", code, MID_V)
+    got, raw = lib.run_macro(here, "macro", code, MID_V, stop_ns=MACRO_NS)
     f_macro = got["fout_ghz"] * 1e9
     lib.figure("code", code)
     lib.figure("f_model_ghz", f_model * 1e-9, 7)
     lib.figure("f_macro_ghz", f_macro * 1e-9, 7)
     lib.figure("macro_locked", got["locked"])
     lib.figure("model_locked", model_locked)
+    lib.figure("macro_vreg_dev_mv", got["vreg_dev_mv"])
+    if got["locked"] != 1 or got["vreg_dev_mv"] > RAIL_MV:
+        raise lib.BenchError(f"the macro at mid-tune is not locked over its last 20 ns (locked = {got['locked']}) "
+                             f"or VREG moved {got['vreg_dev_mv']:.3f} mV there (at most {RAIL_MV}): its "
+                             "frequency is no figure to judge the model by")
     lib.figure("err_mhz", abs(f_model - f_macro) * 1e-6)
     t = raw["time"]
     t_lock_macro = (lib.lock_time(t, raw["v(outp)"] - raw["v(outn)"], raw["v(xdut.cp)"] - raw["v(xdut.cn)"],

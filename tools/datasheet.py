@@ -480,9 +480,7 @@ def plot_all(config, src, values_cells, run_root, out_dir):
     # (f) layouts: the GDS that the run judged (its sha256 in report.json)
     report = json.loads(rr.need(src.run / "report.json", "report.json of the run").read_text())
     inputs = report.get("inputs", {})
-    exe = os.environ.get("PYTHON_EXE")
-    if not exe:
-        raise DatasheetError("PYTHON_EXE (a python with the klayout module) is not set")
+    exe = os.environ.get("PYTHON_EXE") or sys.executable  # a python with klayout's module (.ci/run installs it)
     for cell in (c for c in config["cell"] if c.get("layout")):
         rel = cell["layout"]
         gds = rr.need(run_root / rel, f"layout of {cell['name']} that the run judged")
@@ -490,13 +488,7 @@ def plot_all(config, src, values_cells, run_root, out_dir):
         if inputs.get(rel) != digest:
             raise DatasheetError(f"{gds}: sha256 {digest[:12]} is not the run's input ({str(inputs.get(rel))[:12]})")
         with tempfile.TemporaryDirectory() as tmp:
-            image = Path(tmp) / "view.png"
-            done = subprocess.run([exe, str(HERE / "layout_view.py"), str(gds), str(image), "480"],
-                                  capture_output=True, text=True)
-            got = re.search(r"^size_um = (\S+) (\S+)$", done.stdout, re.M)
-            if done.returncode != 0 or not got or not image.exists():
-                raise DatasheetError(f"KLayout could not render {gds}: {done.stderr.strip()[-400:]}")
-            size = (float(got.group(1)), float(got.group(2)))
+            image, size = render(exe, gds, Path(tmp))
             path = plots.layout(image, size, out_dir / f"{cell['name']}_layout.png", f"{cell['name']} (drawn in Magic)",
                                 f"Source: {gds.relative_to(run_root) if gds.is_relative_to(run_root) else gds}, "
                                 f"the GDS that {src.run_name} judged (sha256 {digest[:12]}).")
@@ -504,7 +496,28 @@ def plot_all(config, src, values_cells, run_root, out_dir):
                                                 f"rendered by KLayout with the kit's layer properties from the "
                                                 f"GDS that {src.run_name} judged (sha256 {digest[:12]}); the coil "
                                                 f"is a lumped model outside the cell.")
+    # the control logic's layout: the final GDS of the run's flow bench (benches/flow.py)
+    gds = rr.need(src.folder("flow", "tt") / "results" / "ihp-sg13g2" / "lo_ctrl" / "base" / "6_final.gds",
+                  "the control logic's final GDS in the flow bench's run folder")
+    with tempfile.TemporaryDirectory() as tmp:
+        image, size = render(exe, gds, Path(tmp))
+        path = plots.layout(image, size, out_dir / "lo_ctrl_layout.png", "lo_ctrl (ORFS on ihp-sg13g2)",
+                            f"Source: the flow bench's 6_final.gds, {src.name('flow')}.")
+    figs["lo_ctrl_layout"] = (path, f"rtl/lo_ctrl.sv placed and routed by its OpenROAD flow ({size[0]:.1f} x "
+                                    f"{size[1]:.1f} um), rendered by KLayout from the flow bench's final GDS, "
+                                    f"{src.name('flow')}.")
     return figs
+
+
+def render(exe, gds, tmp):
+    """A GDS rendered by KLayout in batch (layout/png.py) into TMP: (the PNG's path, (width, height) in um)."""
+    image = tmp / "view.png"
+    done = subprocess.run([exe, str(ROOT / "layout" / "png.py"), str(gds), str(image), "480"],
+                          capture_output=True, text=True)
+    got = re.search(r"^size_um = (\S+) (\S+)$", done.stdout, re.M)
+    if done.returncode != 0 or not got or not image.exists():
+        raise DatasheetError(f"KLayout could not render {gds}: {done.stderr.strip()[-400:]}")
+    return image, (float(got.group(1)), float(got.group(2)))
 
 
 # ----------------------------------------------------------------------------------------------- template
@@ -570,7 +583,6 @@ def build(run, run_name, extra, out_md, out_dir, command):
     try:
         figs = plot_all(config, src, cells, run_root, staging)
         sections = build_sections(config, src, run, run_name, extra, command, eq, table)
-        sections["FIG:lo_ctrl_layout"] = lo_ctrl_layout(config, out_md)
         for key, (path, caption) in figs.items():
             rel = os.path.relpath(Path(out_dir) / Path(path).name, Path(out_md).parent)
             sections[f"FIG:{key}"] = f"![{key}]({rel})\n\n*{caption}*"
@@ -585,21 +597,6 @@ def build(run, run_name, extra, out_md, out_dir, command):
     finally:
         shutil.rmtree(staging, ignore_errors=True)
     return done
-
-
-def lo_ctrl_layout(config, out_md):
-    """The control logic's layout, which the flow bench leaves in docs/plots/lo_ctrl_layout.png: required
-    once the flow is in the configuration, a marked placeholder before."""
-    png = ROOT / PLOTS / "lo_ctrl_layout.png"
-    if "flow" not in {b["name"] for b in config["bench"]}:
-        return (f"PLACEHOLDER: the flow bench is not in {CONFIG} yet; the control logic's layout "
-                f"({PLOTS}/lo_ctrl_layout.png, left by its OpenROAD flow) comes at merge.")
-    rr.need(png, "the control logic's layout from the flow")
-    if png.stat().st_size > 150_000:
-        raise DatasheetError(f"{png} is {png.stat().st_size} bytes, over the plots' limit of 150000")
-    rel = os.path.relpath(png, Path(out_md).resolve().parent)
-    return (f"![lo_ctrl_layout]({rel})\n\n*rtl/lo_ctrl.sv as placed and routed by its OpenROAD flow (the flow "
-            f"bench; the image as the flow left it in {PLOTS}/lo_ctrl_layout.png).*")
 
 
 def build_sections(config, src, run, run_name, extra, command, eq, table):

@@ -10,9 +10,11 @@ hand-written SPICE subcircuit on the kit's devices (the coils are lumped models)
 are drawn in Magic (`make core`) and pass DRC, LVS and C-only extraction; every bench that runs them runs
 their extracted netlists, with each device's fingers merged and each tank lead, computed from the drawn
 geometry, in series with its coil. The whole macro is judged that way at the five corners and under seeded
-mismatch, and meets there every row of the specification and of the project but model_freq, which
-judges the real-number model. The model, the control logic and the datasheet come next (signoff/pending
-lists what is open).
+mismatch. A real-number SystemVerilog model (model/lo24_model.sv) takes its parameters from each corner's
+block runs and is judged against the transistor macro (row model_freq); the control logic (rtl/lo_ctrl.sv)
+sequences EN_LDO, EN_VCO, the band code and READY, is checked against that model and goes through its own
+OpenROAD flow on the kit's 1.2 V cells; `make datasheet` writes docs/datasheet.md from a sign-off run.
+signoff/pending lists what is open.
 
 ```
  VDD 3.0-3.6 V ─┬──────────────────────────────────┐
@@ -98,11 +100,13 @@ at ss_cold against 45, tail_margin 51.6 mV at ss_hot against 50, band_cover 4.7 
     make typ      # make core, LDO start-up on its own bench, then the whole macro for 60 ns from EN_VCO at tt
     make check    # the tests (pytest), make core, the cores' own sign-off, then `signoff run signoff/lo24.toml`
 
-`make check` is what CI runs: `.ci/run` installs the Python packages the project imports (numpy, pytest
-and klayout's module), and make, ngspice, KLayout and netgen by apt if they are missing, then calls `make
-check`; on a fresh machine run
+`make check` is what CI runs: `.ci/run` installs the Python packages the project imports (numpy, pytest,
+matplotlib and klayout's module), and make, ngspice, KLayout, netgen and Icarus Verilog by apt if they are
+missing, then calls `make check`, then `make datasheet` on the run that it made; on a fresh machine run
 `.ci/run` in its place. It needs `signoff`, the machine's sign-off command, the IHP SG13G2 kit under
-`$PDK_ROOT`, and Magic, KLayout and netgen for the drawn cores. signoff is a tool this project needs: it
+`$PDK_ROOT`, Magic, KLayout and netgen for the drawn cores, and Yosys, OpenROAD and OpenROAD-flow-scripts
+(`$FLOW_HOME`, default /opt/orfs/flow) for the control logic's flow. `make check` runs, in order: the tests,
+`make model`, `make core`, the cores' own sign-off and `signoff run signoff/lo24.toml`. signoff is a tool this project needs: it
 judges every row of the specification and of the project, and its last line is the verdict. Only SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which CI prints.
@@ -115,22 +119,33 @@ Two more targets, outside CI:
                   # (`make check` runs it first)
     make corners  # ldo_start, ldo_open, the macro and the band-code step at every corner, the LDO over 20 mismatch
                   # samples: one table, build/corners/table.md (docs/corners.md)
+    make model    # the model's own testbench under Icarus at each corner's committed parameters: a pass/fail
+                  # count (`make check` runs it)
+    make model_params MODEL_RUNS=DIR   # copy each corner's parameter file from model bench runs (DIR/CORNER,
+                  # signoff sim's --out) into model/params/
+    make logic    # the control logic against the model, every corner's parameters (signoff's bench logic)
+    make flow     # the control logic's OpenROAD flow in build/flow (signoff's bench flow)
+    make datasheet RUN=build/signoff/lo24 RUN_NAME="..."   # docs/datasheet.md and docs/plots/ from a sign-off run
 
 ## Where things are
 
 | Path | What |
 |---|---|
 | spice/ | one block a file: ldo_ota, ldo (level), bias, vco_core, ilft_core, outbuf, coil, lo24 (level) |
-| benches/ | plain ngspice decks (ldo_start, ldo_open, ldo_step, ldo_loop, ldo_dc, ldo_noise, psr, bias, tails, vco, ilft_lock.sp, vco_core_osc, ilft_core_osc, and macro.sp, the macro run that the command benches make) and the command benches macro, band, pn, out, push, pushing, swing, relock and ilft_lock, with their shared code lo24lib.py (running ngspice, raw files, measures, the trim search, the pushing measure), phase_noise.py (the estimator) and fm_noise.py (the FM term: the tuning network's resistor noise and VREG's noise times the pushing) |
+| benches/ | plain ngspice decks (ldo_start, ldo_open, ldo_step, ldo_loop, ldo_dc, ldo_noise, psr, bias, tails, vco, ilft_lock.sp, vco_core_osc, ilft_core_osc, and macro.sp, the macro run that the command benches make) and the command benches macro, band, pn, out, push, pushing, swing, relock, ilft_lock, model (with modellib.py: the model's block runs, Icarus and its parameter file), logic and flow, with their shared code lo24lib.py (running ngspice, raw files, measures, the trim search, the pushing measure), phase_noise.py (the estimator) and fm_noise.py (the FM term: the tuning network's resistor noise and VREG's noise times the pushing) |
 | benches/macro_saves.inc | generated by `python3 benches/lo24lib.py saves` from spice/*.sp (the SOA probes of every HBT), for benches/macro.sp run alone; a test checks it. The command benches take the saves from their run's own netlist |
 | benches/corners.py | the table of `make corners` |
 | benches/typ_check.py | the success test of `make typ`: the figure locked of macro at tt is 1 on signoff's figures line |
 | layout/ | core.tcl (Magic draws both cores), core.mk (`make core`), npn.py (the kit's npn13G2 PCell), gdsfix.py, leads.py, merge.py (the extracted netlists with each device's fingers merged, couplings under 0.1 fF lumped to ground, devices named as in the schematic), png.py |
 | tests/ | pytest: the estimator on an RLC tank of known Q and a noise source of known F; the bench helpers; the measures on known answers, each worst in both orders, and their failures on missing or garbled input (test_measures.py); `make typ`'s success test (test_typ_check.py); the extracted path's code (test_extracted.py). tests/faults/: the [[fault]] patches, each a deliberate test bug |
 | signoff/ | lo24.toml (the project's configuration; it names the drawn cores' layouts and merged extracted netlists), lo24.limits.toml (the locked copy of the specification's limits), vco_core.toml and ilft_core.toml (the drawn cores' own DRC, LVS, extraction, a row each and the layout fault), pending |
+| model/ | lo24_model.sv (the real-number model: f_out against VTUNE, code and VDD, the start-up and relock delays), tb_lo24_model.sv (`make model`), run_lo24_model.sv (the model bench's driver), params/lo24_CORNER.svh (generated by benches/model.py from that corner's block runs; each names its run) |
+| rtl/, tb/ | lo_ctrl.sv (the control logic, synthesisable SystemVerilog on the reference clock) and tb_lo_ctrl.sv (its bench, one simulation holding the logic and the model) |
+| flow/ | the control logic's OpenROAD-flow-scripts configuration on ihp-sg13g2 (config.mk, lo_ctrl.sdc and its Tcl hooks); benches/flow.py runs it |
+| tools/datasheet.py | `make datasheet`: docs/datasheet.md from docs/datasheet.in.md (its prose) and a sign-off run, with tools/runread.py (reading the run's files) and tools/plots.py (the plots, docs/plots/) |
 | tools/cost.py | writes docs/cost.md from a sign-off run |
 | tools/compare.py | two runs' figures of a bench at one corner side by side (docs/corners.md's schematic against the extracted cores) |
-| docs/ | review.md (the design-review table), failures.md (each design failure, its cause and fix), corners.md (corners, crossings, mismatch), cost.md (generated by tools/cost.py from the CI run), vco_core.png and ilft_core.png (the layouts) |
+| docs/ | datasheet.md (generated by `make datasheet`) and plots/ (its PNGs, generated with it: the tuning curves, the ILFT's lock range, the output spectrum, the LDO's rejection and start-up, the three layouts), review.md (the design-review table), failures.md (each design failure, its cause and fix), corners.md (corners, crossings, mismatch), cost.md (generated by tools/cost.py from the CI run) |
 
 Phase noise is an estimate, labelled as one: Leeson's 1/f^2 form at the VCO plus 20 log 3, with the
 loaded Q, Rp and the noise factor F from the open loop of the VCO (benches/pn.py), valid only while locked.

@@ -653,6 +653,61 @@ are `signoff sim signoff/lo24.toml BENCH --corner C --samples 0` in that work tr
      rail's FM share reads -111.6 dBc/Hz (-113.7 with the old measure) and phase_noise_total -93.20 dBc/Hz
      (-93.22); `signoff sim` of pn at ss_hot.
 
+## Model, control logic and datasheet (issue 8)
+
+107. The model aborted under Icarus 12. The first cut armed its timers (rail, lock, relock) with `fork ...
+     join_none` inside an automatic task. Icarus 13 (/usr/local/bin) ran it; Icarus 12.0, which Debian's
+     package iverilog installs on a fresh machine (`.ci/run` installs it where iverilog is missing), aborted
+     in vvp on `of_JOIN_DETACH`. Cause: a fork in an automatic task, which Icarus 12 does not handle. Fix: one
+     plain `always` process for each timer, waiting on its due time (model/lo24_model.sv). Shown by `make
+     model`'s testbench under /usr/bin/iverilog and vvp (12.0) on the first tt run's parameters (worktree
+     h_model, build/scratch/model/tt1); 27 of 27 pass under both versions since.
+108. The model hung in a zero-delay loop: its timers waited `while (now < due) #(due - now)`, and where due -
+     now was under half a femtosecond the delay rounded to 0 (precision 1 fs) and time never advanced.
+     Fix: `while (now < due - 1 fs)`, the tolerance that the lock and rail tests use. Shown by the same
+     testbench, which hung until stopped.
+109. The first model's tuning curve was off the transistors by up to 28 MHz between its points. It took f_ss
+     from an .ac run on a 0.1 V grid and delta from fast runs at 0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0 and
+     1.2 V. A one-off .ac run at tt at the 0.05 V midpoints (scratch, netlist of commit a600d8a) showed the
+     monotone cubic through the 0.1 V grid missing the VCO's small-signal resonance by up to 31 MHz at the
+     output between 0.45 and 0.65 V (the ILFT's by up to 12.6 MHz), under 0.8 MHz outside 0.4 to 0.7 V; the
+     first model at tt (commit 3d3bf53's bench) stood +28.3, -9.8, +20.5 and -14.9 MHz off fast runs at 0.3,
+     0.45, 0.55 and 0.65 V (run of commit e494e14). Cause: the small-signal curve rises over 0.4 to 0.7 V
+     with sharp bends, and delta = 1 - f_fast/f_ss takes on the same bends. Fix: the .ac grid and the fast
+     runs 0.05 V apart from 0.3 to 0.8 V (benches/model.py GRID and DELTA_VTUNES), 0.5 core-minutes more a
+     corner. The row's point, 0.6 V, is a measured point in both, so err_mhz did not move (10.34 MHz at tt).
+110. A fault copy patched with `git apply` inside the work tree was not patched: a copy under build/scratch
+     (inside the worktree's repository) was patched from its own folder, git took it as a subfolder of the
+     outer repository and skipped the patch's paths without a word. Caught by grepping the patched line
+     before the run. Fix: `git init` in the copy first, then `git apply`.
+111. A model bench run failed because the model was edited under it: the bench compiles model/lo24_model.sv
+     some two minutes into its run, and a change to the model's table functions met that run's parameter
+     file of the earlier form; iverilog stopped it (the bench failed, as it must). Fix: no edit of a tracked
+     file while a run is under way; the committed parameter files all come from runs at one commit (e494e14),
+     which each file names.
+112. The model bench's macro run at ss_hot was not locked: 30 ns long, its 20 ns lock window opened at 10 ns,
+     0.4 ns after the macro locked there (9.6 ns), and read -10.07 ppm against 10 (+3.3 ppm over the last
+     18 ns; `signoff sim` of model at ss_hot, commit e494e14). err_mhz was then judged on a macro that the
+     specification's words do not call locked. Fix: the model bench's macro runs 40 ns (window 20 to 40 ns),
+     and the bench fails when that macro is not locked or VREG moves more than 0.5 mV in its window (design
+     review R2.4).
+113. The control logic's bench: its "write in the lock wait" sequence waited one falling edge more after
+     EN_VCO rose before its write. With a one-cycle lock wait (lo_ctrl's T_LOCK_NS set to 5 in a copy: a test
+     of the bench, not of the design) READY had already risen, the write became a band change with a relock,
+     and the bench reported "READY did not rise after a write in the lock wait". Cause: the sequence assumed
+     a lock wait of several cycles. Fix: the write is set up at the first falling edge after EN_VCO's rise
+     (tb/tb_lo_ctrl.sv). Shown by iverilog on the changed copy with the model's tt parameters.
+114. A trap of the notes, not of the design: the flow's GDS here (ORFS in /opt/orfs/flow, ihp-sg13g2) has its
+     pin shapes on IHP's pin datatype 2 (Metal2 10/2, Metal3 30/2, TopMetal 126/2 and 134/2), none on
+     datatype 16, so no pin copy is made before the KLayout DRC. The DRC finds an error planted in a copy
+     of the final GDS (a 0.1 um Metal2 square: 2 M2.a and 1 M2.d items), so its count of 0 on the real GDS
+     is a count of a deck that runs on this layout (run_drc.py --mp=1 --no_density, by hand, 2026-12-22).
+115. ldo_start's waveform write for the datasheet, `wrdata vreg_$name.txt ...` inside the deck's `foreach`,
+     stopped every case with "Error: name.txt: no such variable" (ngspice reads a variable's name up to the
+     next space), and signoff voided the run. Fix: `vreg_{$name}.txt`. With the write, ldo_start's and psr's
+     figures equal those of the CI run of b7fb2d1 to the last digit at all five corners (`signoff sim`,
+     2026-12-22, worktree h_ds).
+
 ## Attempts at missed limits
 
 Figures of issue 7 are from the clean-clone run of commit cbab1b4 (2026-12-21, `.ci/run`, its sign-off
