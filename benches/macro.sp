@@ -4,8 +4,8 @@ lo24 macro: the whole macro from EN_VCO, with the rail at its operating point
 * includes the run's header and netlist): lo24 with its LDO, EN_LDO high and EN_VCO low at the operating
 * point; EN_VCO rises at 0.1 ns. Oscillation grows from seeded trrandom current noise across each tank,
 * never from a kick or a built-in asymmetry. Each output is terminated in 50 ohm to VSS.
-* The values of b1v, b0v and vtv below are tt's trimmed code and VTUNE (code 2, 0.573 V), so that the deck
-* also runs alone with ngspice for a look at the waveforms.
+* The values of b1v, b0v and vtv below are tt's trimmed code and VTUNE (code 1, 0.422 V: the trim of the CI
+* run of 3828531), so that the deck also runs alone with ngspice for a look at the waveforms.
 * Tank noise: Gaussian current held ts = 20 ps has the one-sided density 2 sigma^2 ts; sigma = 0.99 uA gives
 * 4e-23 A^2/Hz, the 4kT/Rp of a 400 ohm tank (the VCO's Rp at tt), across each tank (0.3 dB down at 8 GHz,
 * 3.6 dB at 24 GHz, where the injection drives the tank). The seed is the run's. Each new value is a
@@ -20,7 +20,7 @@ lo24 macro: the whole macro from EN_VCO, with the rail at its operating point
 .include spice/ldo.sp
 .include spice/lo24.sp
 .include benches/macro_saves.inc
-.param b1v=1 b0v=0 vtv=0.573 vin={vdd}
+.param b1v=0 b0v=1 vtv=0.422 vin={vdd}
 vdd vdd 0 {vin}
 vref vref 0 1.2
 ven_ldo en_ldo 0 {vdig}

@@ -207,7 +207,9 @@ def late_bench(config, src, bench):
     if "{corner}" in base:
         folders = [src.folder(bench, c) for c in CORNERS]
     else:
-        folders = sorted(p for p in Path(base).glob(f"spec/{bench}/*") if p.is_dir())
+        rank = {c: i for i, c in enumerate(CORNERS)}  # the specification's corner order, then the rest
+        folders = sorted((p for p in Path(base).glob(f"spec/{bench}/*") if p.is_dir()),
+                         key=lambda p: (rank.get(p.name, len(rank)), p.name))
     if not folders:
         raise DatasheetError(f"bench {bench} is in {CONFIG} but the run has no folder spec/{bench}/*")
     columns = {}

@@ -59,7 +59,7 @@ def tuning(panels, path, title, source):
         ax.grid(alpha=0.3)
     axes[0][0].set_ylabel("output frequency (GHz)")
     handles, labels = axes[0][0].get_legend_handles_labels()
-    fig.legend(handles, labels, fontsize=7, loc="lower center", ncol=5, bbox_to_anchor=(0.5, 0.08))
+    fig.legend(handles, labels, fontsize=7, loc="lower center", ncol=3, bbox_to_anchor=(0.5, 0.07))
     fig.suptitle(title, fontsize=10)
     fig.tight_layout(rect=(0, 0.22, 1, 1))
     return _save(fig, path, source)

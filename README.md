@@ -30,17 +30,18 @@ signoff/pending lists what is open.
 
 ## Results
 
-Run named here: `.ci/run` on a clean clone of commit b7fb2d1 in an empty HOME, 2026-12-22 from 01:03 UTC,
-alone on the machine (the CI run of issue 14: the output stage, the pushing and the LDO's noise repaired on
-the extracted cores, design review R5). `make check` ran the tests (79 passed), `make core`, the drawn
-cores' own sign-off (SIGNOFF PASS for vco_core, whose layout fault its lvs caught, and for ilft_core, each
-with its area rows) and `signoff run signoff/lo24.toml`, which ended SIGNOFF OPEN: its spec check passed 37
-of 38 items, the one failure, model_freq (the model is not built yet), on signoff/pending, and its faults
-check passed 7 of 8, the one miss, ldo_cascode_gate_to_vss, listed on signoff/pending (issue 14's LDO meets
-psr_all with that planted bug: 19.4 to 20.6 dB against 15). It took 19.6 minutes of wall time and 113
-core-minutes of CPU time, against the plan's 200 core-minutes and 60 minutes (docs/cost.md, generated from
-this run). The table is copied unchanged from the file that run wrote (build/signoff/lo24/spec/table.md; not
-committed). Each row holds at all five corners unless it names fewer; "Where" is the worst corner. vco_core
+Run named here: `.ci/run` on a clean clone of commit 3828531 in an empty HOME, 2026-12-22 from 02:45 UTC,
+alone on the machine (the CI run of issue 8: the real-number model, the control logic and the datasheet).
+`make check` ran the tests (103 passed), `make model` (27 of 27 checks passed at each of the five
+corners' parameters), `make core`, the drawn cores' own sign-off (SIGNOFF PASS for vco_core, whose layout
+fault its lvs caught, and for ilft_core, each with its area rows) and `signoff run signoff/lo24.toml`, which
+ended SIGNOFF OPEN: its spec check passed 43 of 43 items, and its faults check 9 of 10, the one miss,
+ldo_cascode_gate_to_vss, listed on signoff/pending (issue 14's LDO meets psr_all with that planted bug:
+19.4 to 20.6 dB against 15). Then `make datasheet` wrote docs/datasheet.md from that run. It took 37.1
+minutes of wall time and 153 core-minutes of CPU time, against the plan's 200 core-minutes and 60 minutes
+(docs/cost.md, generated from this run). The table is copied unchanged from the file that run wrote
+(build/signoff/lo24/spec/table.md; not committed); docs/datasheet.md gives every row at every corner with
+its margin. Each row holds at all five corners unless it names fewer; "Where" is the worst corner. vco_core
 and ilft_core run as their merged extracted netlists, with each tank lead in series with its coil; the LDO,
 the bias block, the buffer and the coils are simulated from their schematics (not drawn), which is why
 signoff's status reads "on the schematic". ilft_lock's lock-range search stops at the budget: 2.5 reads "at
@@ -61,7 +62,7 @@ figures at tt beside the extracted ones of issue 13.
 | LDO rejection, least at any frequency up to 100 MHz | at least 15 | 24.412 | dB | ss_hot | 24.412 | 27.938 | met on the schematic |
 | Stretch: LDO rejection at 1 MHz | at least 30 | 41.77 | dB | ff_hot | 41.77 | 42.305 | met on the schematic (stretch) |
 | Input power at 3.3 V, typical | at most 130 | 85.76 | mW | tt | 85.76 | 85.76 | met on the schematic |
-| Real-number model against the transistors: output frequency at mid-tune (Vtune 0.6 V) | at most 30 |  | MHz |  |  |  | not measured |
+| Real-number model against the transistors: output frequency at mid-tune (Vtune 0.6 V) | at most 30 | 16.74 | MHz | ff_cold | 6.006 | 16.74 | met on the schematic |
 | The whole macro locks at 24 GHz into 50 ohm, 60 ns from EN_VCO, rail at its operating point (1 = locked) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | VREG never above 1.60 V in any start-up case of the LDO budget (npn13G2 breaks down near 1.6 V) | at most 1.6 | 1.5028 | V | ff_hot | 1.4993 | 1.5028 | met on the schematic |
 | With VREF open, VREG stays under 0.1 V (design review R2.5) | at most 0.1 | 1.1253e-07 | V | ff_hot | -7.6763e-07 | 1.1253e-07 | met on the schematic |
@@ -90,10 +91,17 @@ figures at tt beside the extracted ones of issue 13.
 | Least Vds - Vdsat over every RF tail and steering switch: DC with EN_VCO high and low, the injection pair's switch while driven (design review R4.3) | at least 50 | 51.605 | mV | ss_hot | 51.605 | 65.107 | met on the schematic |
 | VB within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.1855 | ns | ss_hot | 0 | 3.1855 | met on the schematic |
 | VBI within 1 mV of its final level after EN_VCO rises, the cores' base currents as its load (design review R4.5) | at most 5 | 3.5355 | ns | ss_hot | 0 | 3.5355 | met on the schematic |
+| Real-number model against the transistors: lock delay from EN_VCO, the model's (its lock run's) against the whole macro's at mid-tune, by one measure (output within 0.1 % of 3 x the VCO over 3 VCO periods): a quarter of the 50 MHz reference clock's period, whole cycles of which the control logic counts | at most 5 | 0.168 | ns | ff_hot | 0.1224 | 0.168 | met on the schematic |
+| Control logic against the real-number model at its five corners' parameters: power-up, band change, disable, re-enable, reset in mid-sequence, writes while not ready (failed checks) | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Control logic's setup slack at 50 MHz on the routed layout (OpenSTA on 6_final.odb with its extracted parasitics, worst of the slow and fast Liberty corners) | at least 0 | 8.9228 | ns | tt | 8.9228 | 8.9228 | met |
+| Control logic's hold slack on the routed layout (as logic_setup_slack) | at least 0 | 0.091 | ns | tt | 0.091 | 0.091 | met |
+| Control logic's layout: the router's final DRC count plus the kit's KLayout DRC on the final GDS (violations) | at most 0 | 0 | count | tt | 0 | 0 | met |
 
-Not met: model_freq (not built; signoff/pending). The closest margins: phase_noise_total -93.20 dBc/Hz at
-ss_hot against -93 (the FM term of the varactor gate resistors, -96.5 there, is most of it), ldo_pm 49.1 deg
-at ss_cold against 45, tail_margin 51.6 mV at ss_hot against 50, band_cover 4.7 MHz at ss_hot.
+Every row is met. The closest margins: phase_noise_total -93.20 dBc/Hz at ss_hot against -93 (the FM term
+of the varactor gate resistors, -96.5 there, is most of it), tail_margin 51.6 mV at ss_hot against 50,
+ldo_pm 49.1 deg at ss_cold against 45, band_cover 4.7 MHz at ss_hot. The model reads 6.0 to 16.7 MHz above
+the transistor macro at mid-tune (model_freq, at most 30), and its lock delay stands within 0.17 ns of the
+macro's. The figures of the rows that issue 14's run also had are that run's (commit b7fb2d1), to the digit.
 
 ## Two commands
 

@@ -6,8 +6,9 @@ its figure now, and its state. The "Figure at tt" column of R1 to R4 is from the
 pass (`.ci/run` on a clean clone of commit 69e71d2, SIGNOFF OPEN), on the schematics; every state, and
 every figure of R5, S1 to S3 and of the states, is from the CI run that README.md names (issue 14:
 `.ci/run` on a clean clone of commit b7fb2d1), where every block that is drawn (vco_core, ilft_core) runs as
-its extracted netlist. README.md's table gives every row's worst figure from that run. Another run is named
-where one is used.
+its extracted netlist. The CI run of issue 8 (commit 3828531, which README.md now names) repeated every row
+of that run to the digit and added the model's and the control logic's rows. README.md's table gives every
+row's worst figure. Another run is named where one is used.
 States: **fixed** (the evidence shows it at the corners named), **fixed at tt**, **open** (on
 signoff/pending), **not built** (the part does not exist yet; on signoff/pending).
 
@@ -23,7 +24,7 @@ signoff/pending), **not built** (the part does not exist yet; on signoff/pending
 | R2.1 | The injection pair conducts at Vce about 1.8 V | Tail-fed pair, emitters near 0.45 V; ILFT swing under 0.3 V a side; band-code step at 30 ns (bench relock) | push: vce_on_max_v (row soa_vce, in band); relock at ff_cold (rows soa_vce_relock, relock_lock); `make corners` runs relock at all five | tt: vce_on_max_v from push; relock at ff_cold (code 3 to 2): 1.282 V, relocked 10 ns after the step | fixed (soa_vce at most 1.355 V in band, 1.353 V at the largest swing and 1.352 V through the band step, ff_cold: the buffer's pair since issue 14) |
 | R2.2 | EN_VCO low leaves a zero-current pair and a live carrier | Every RF tail of the VCO and ILFT steered into a dummy, 20 uA of trickle per HBT; the buffer's tail is no longer steered (R4.3), since nothing drives it with the VCO stopped | the macro's operating point (EN_VCO low) at every corner; ilft_lock: mute_dbm (EN low with an ideal 8 GHz drive left on) | ilft_lock mute_dbm -43.3 dBm at tt (-73.5 before the buffer lost its steering): the ILFT's tank still passes the ideal drive's harmonics to the buffer; in the macro the VCO itself stops | fixed for the macro (the VCO stops); ilft_lock's mute case now reads only the leak of a drive that the macro never has with EN_VCO low |
 | R2.3 | The lock range collapses at the slow corners | Injection ratio r; code chosen by VCO coverage and ILFT detuning together (lo24lib.trim); ilft_lock driven at each corner's own VCO swing with the bias block (R4.4) | band (row band_cover); ilft_lock (rows lock_range_lo/hi, lock_low_drive) | tt: cover_mhz 104.7 (code 2); r_inj 0.74 at the VCO's 0.29 V | fixed (on the extracted cores: band_cover at least 4.7 MHz, ss_hot, the margin of its spare run beyond 24.25 GHz; lock at 2.5 % each side and at -20 % drive at every corner) |
-| R2.4 | Frequency measured on a recovering rail | As R1.4; push valid only with vreg_dev_mv at most 0.5 mV and its halves within 0.1 MHz (R4.5) | push | tt: 0.504 mV and 0.195 MHz: no shift printed (estimate 1.10 MHz) | fixed (issue 14): a valid shift at every corner, at most 0.105 MHz (ss_hot); the halves at most 0.077 MHz (push in worktree h_rail, failure 104) |
+| R2.4 | Frequency measured on a recovering rail | As R1.4; push valid only with vreg_dev_mv at most 0.5 mV and its halves within 0.1 MHz (R4.5); the model bench's macro run (40 ns) valid only locked and with VREG within 0.5 mV over its window (failure 112) | push; model | tt: 0.504 mV and 0.195 MHz: no shift printed (estimate 1.10 MHz) | fixed (issue 14): a valid shift at every corner, at most 0.105 MHz (ss_hot); the halves at most 0.077 MHz (push in worktree h_rail, failure 104). model_freq (issue 8): the model bench's macro locked at every corner with VREG within 0.16 to 0.35 mV over its window (CI run of 3828531) |
 | R2.5 | Power-up and reference faults untested | VREF pull-down; the reference is a follower from VREF with one DC solution (failure 33); ldo_start's cases, the open VREF leaking through 10 Mohm (failure 36) | ldo_start (row vreg_peak); ldo_open (row vreg_open); fault ldo_vref_pulldown_removed | tt: vreg_peak_v 1.4956 V | fixed (vreg_peak at most 1.5028 V; vreg_open at most 1.1e-7 V; the fault caught in the faults check) |
 | R3.1 | The capless LDO cannot reach 15 dB of rejection | Cascoded pass device with its gate filtered to VDD; current-buffer compensation, 84 copies, its gate held by 9.6 pF, Cc 12.7 pF (failures 34, 68, 85, 100) | psr (rows psr_10k, psr_all, psr_1m); ldo_loop (row ldo_pm); faults ldo_cb_gate_cap_removed, ldo_comp_shrunk; ldo_cascode_gate_to_vss, no longer caught by psr_all (19.4 to 20.6 dB with it), a listed miss on signoff/pending | tt: psr_10k 52.3 dB, psr_min 17.1 dB, psr_1m 36.4 dB, pm 65.5 deg (the lesser of 10 and 40 mA) | fixed (least psr_10k 52.7 dB, psr_all 24.4 dB at ss_hot, psr_1m 41.8 dB at ff_hot, pm 49.1 deg at ss_cold: the larger Cc of failure 100 took the phase margin from 63.7) |
 | R3.2 | The rail is not at its operating point during macro runs | As R1.4 | macro: vreg_0ns_v to vreg_60ns_v | macro tt: vreg_dev_mv 0.42 over 40-60 ns | fixed with R1.4 |
@@ -42,7 +43,7 @@ signoff/pending), **not built** (the part does not exist yet; on signoff/pending
 |---|---|---|---|---|
 | S1 | Tank-lead inductance (about 40 pH on a 150 pH ILFT coil) is never simulated and can pull the ILFT out of lock | Held for the plan. layout/leads.py computes each tank lead from the drawn geometry (67.3 pH differential for the VCO's 75 um lead, 9.0 pH for the ILFT's 27 um lead, whose tank devices sit by the coil pins); the coil model has a lead parameter in series, spice/lo24.sp carries both leads, and `make core` fails where they differ from the drawing by over 1 %. The coils are lowered by the leads (0.5327 nH, 141 pH) and the fixed cmim retrimmed for the extracted path (16.03 and 9.75 um; docs/failures.md 74) | make core (lead figures and check); every macro bench on the extracted cores | fixed: the leads run in every bench; band_cover and phase_noise met on the extracted cores at every corner (cover at least 4.7 MHz at ss_hot, phase_noise at most -102.1 dBc/Hz); pout met since issue 14 (R5.3) |
 | S2 | Start-up overshoot, LDO stability and HBT over-voltage are printed but judged by no row | Held for the plan. Rows vreg_peak (at most 1.60 V over all start-up cases), ldo_pm (at least 45 deg), soa_vce (at most 1.5 V), soa_vbc (at most 0.4 V), at all five corners, now in band (R4.2), with the largest swing and a band step at ff_cold | ldo_start, ldo_loop, push, swing, relock | fixed: vreg_peak at most 1.5028 V, ldo_pm at least 49.1 deg, soa_vce at most 1.355 V, soa_vbc at most 0.320 V (the largest swing) |
-| S3 | An LDO that meets its budget can leave supply_shift and model_freq without a value | Held for the plan. Budget of the load change from EN_VCO low to locked: 50 uA (row load_step); ldo_step's second case steps 50 uA and row en_recover asks VREG back within 0.5 mV in 20 ns; row rail_window asks VREG within 0.5 mV over push's windows | ldo_step: en_settle_ns; push: iload_step_ua, vreg_dev_mv | fixed: en_recover 1 ns at every corner; load_step at most 28.6 uA (ff_cold); rail_window at most 0.314 mV (ff_cold); supply_shift has a value at every corner (model_freq comes with the model) |
+| S3 | An LDO that meets its budget can leave supply_shift and model_freq without a value | Held for the plan. Budget of the load change from EN_VCO low to locked: 50 uA (row load_step); ldo_step's second case steps 50 uA and row en_recover asks VREG back within 0.5 mV in 20 ns; row rail_window asks VREG within 0.5 mV over push's windows | ldo_step: en_settle_ns; push: iload_step_ua, vreg_dev_mv | fixed: en_recover 1 ns at every corner; load_step at most 28.6 uA (ff_cold); rail_window at most 0.314 mV (ff_cold); supply_shift has a value at every corner; model_freq has a value at every corner, 6.0 to 16.7 MHz, the model bench's macro locked over its window with VREG within 0.35 mV there (CI run of 3828531, issue 8) |
 
 ## R5: review of the drawn cores (issues 13 and 14)
 
