@@ -211,9 +211,10 @@ def iverilog_tools():
     return tools
 
 
-def run_icarus(folder, name, params, top, sources, plusargs=(), minutes=5):
+def run_icarus(folder, name, params, top, sources, plusargs=()):
     """Compile SOURCES (model/ files) with the parameter file PARAMS (a path) and run TOP under vvp in
-    FOLDER; returns vvp's output. A compile error, a non-zero exit or a $fatal raises BenchError."""
+    FOLDER; returns vvp's output. A compile error, a non-zero exit or a $fatal raises BenchError. The run's
+    length is bounded in simulated time by its driver (model/run_lo24_model.sv), not by seconds."""
     iverilog, vvp = iverilog_tools()
     folder = Path(folder)
     image = folder / f"{name}.vvp"
@@ -223,11 +224,7 @@ def run_icarus(folder, name, params, top, sources, plusargs=(), minutes=5):
     (folder / f"{name}.compile.log").write_text(" ".join(compile_) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0:
         raise lib.BenchError(f"iverilog failed on {name} (exit {done.returncode}); see {folder / (name + '.compile.log')}")
-    try:
-        done = subprocess.run([vvp, "-n", str(image)] + list(plusargs), cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise lib.BenchError(f"vvp run {name} timed out after {minutes} minutes") from None
+    done = subprocess.run([vvp, "-n", str(image)] + list(plusargs), cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR)", log):

@@ -53,7 +53,8 @@ module run_lo24_model;
     end else if ($test$plusargs("sweep")) begin
       en_ldo = 1'b1;
       en_vco = 1'b1;
-      wait (locked === 1'b1);
+      wait (dut.rail_up === 1'b1);        // the rail, then the lock time: each point is read after both
+      #((dut.P_T_LOCK + 1e-9) * 1e12);    // (a code that is out of lock range at the start cannot hang it)
       for (int k = 0; k < 4; k++)
         for (int i = 0; i <= 24; i++) begin
           {b1, b0} = k[1:0];

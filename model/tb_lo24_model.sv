@@ -27,6 +27,14 @@ module tb_lo24_model;
 
   always @(posedge outp) edges++;
 
+  // a bound on the whole run by simulated time: each sequence waits on the model (the rail, a lock), and a
+  // model that never gets there fails here rather than hanging; the run takes under 0.1 ms at every corner
+  initial begin
+    #1e9;  // 1 ms
+    $display("FAIL: the testbench did not end within 1 ms of simulated time (%0d passed, %0d failed)", passed, failed);
+    $fatal(1, "tb_lo24_model: did not end within 1 ms of simulated time");
+  end
+
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
     else begin
