@@ -41,7 +41,9 @@ ldo_cascode_gate_to_vss, listed on signoff/pending (issue 14's LDO meets psr_all
 minutes of wall time and 153 core-minutes of CPU time, against the plan's 200 core-minutes and 60 minutes
 (docs/cost.md, generated from this run). A second clean-clone `.ci/run`, of commit 9702cda (the docs of
 this run, and benches/macro.sp's own setting for a run alone), ended the same way with every figure the
-same, in 36.2 minutes and 148 core-minutes; `make typ` on a clean clone of it locked at tt. The table is copied unchanged from the file that run wrote
+same, in 36.2 minutes and 148 core-minutes; so did a third, of commit e4d243b (the model's Icarus runs
+bounded in simulated time), in 36.6 minutes and 148 core-minutes. `make typ` on a clean clone of each of
+the two locked at tt. The table is copied unchanged from the file that run wrote
 (build/signoff/lo24/spec/table.md; not committed); docs/datasheet.md gives every row at every corner with
 its margin. Each row holds at all five corners unless it names fewer; "Where" is the worst corner. vco_core
 and ilft_core run as their merged extracted netlists, with each tank lead in series with its coil; the LDO,
