@@ -20,7 +20,8 @@ module lo_ctrl #(
   // (signoff/lo24.toml's benches ldo_start, macro and relock at the five corners):
   // - rail: the LDO's slowest start-up case, VREG within 1 % of its final value, is 19.0 us (VDD ramp of
   //   10 us with EN_LDO high, ss_cold); the EN_LDO step takes 12.9 us at ss_cold, 8.1 us at tt. 25 us is
-  //   1.3 times the slowest case.
+  //   1.3 times the slowest case. It covers VREG's start, not VVAR's: the varactors' gate bias is still
+  //   settling when it ends (datasheet, Sequencing).
   parameter int T_RAIL_NS = 25_000,
   // - lock: the macro locks within 10 ns of EN_VCO at every corner (macro's lock window 10 to 30 ns from
   //   EN_VCO); VB and VBI settle within 5 ns (bias). 200 ns is over 6 times the window's end.
@@ -40,7 +41,9 @@ module lo_ctrl #(
   output logic       EN_VCO,    // to the macro: oscillators on
   output logic       B1,        // to the macro: band code, high bit
   output logic       B0,        // to the macro: band code, low bit
-  output logic       READY      // locked output may be used
+  // READY: output locked; after power-up its frequency at a fixed VTUNE still settles with VVAR (datasheet,
+  // Sequencing)
+  output logic       READY
 );
 
   // Waits in whole cycles, rounded up: a wait of N cycles lasts N clock periods from the edge that started it.

@@ -73,12 +73,12 @@ level (1.08 to 1.32 V over the corners).
 ## Sequencing
 
 1. EN_LDO high with VDD and VREF up; wait for the rail (the table below: the LDO's start-up at each
-   corner, from EN_LDO's step or from VDD's ramp to VREG within 1 % of its final value). VREF must also
-   have been up for at least 0.4 ms before EN_VCO rises: VVAR, the varactors' gate bias, is VREF divided
-   and filtered with a time constant of 30 us (45 us at ss_cold; spice/bias.sp), which settles it to
-   0.3 mV of its 0.90 V within eight time constants, about 1 MHz at the output at 2 to 3 MHz/mV. This
-   figure is worked out from the bias block's time constant; no bench simulates VVAR from VREF's
-   arrival. The control logic's rail wait counts from EN_LDO and takes VREF as settled.
+   corner, from EN_LDO's step or from VDD's ramp to VREG within 1 % of its final value). VVAR, the
+   varactors' gate bias, is VREF divided and filtered with a time constant of 30 us (45 us at ss_cold;
+   spice/bias.sp). The rail's start disturbs it too, because the VVAR follower's input device loads the
+   filter's tap as it powers up, so VVAR settles only several time constants after EN_LDO, whatever
+   VREF's lead. With EN_VCO 25 us after EN_LDO, as the control logic sequences it, VVAR is not settled at
+   EN_VCO: the output locks, but not yet at its settled frequency for its VTUNE and band code.
 2. EN_VCO high. The VCO and the ILFT start and lock. Locked means the output's period is one third of the
    VCO's within 10 ppm over the window judged. The command benches run the macro for 30 ns from EN_VCO
    and judge the window 10 to 30 ns; out, which prints its figures only when locked, printed them at all
@@ -109,10 +109,11 @@ The slowest start is 19.03 us (VDD ramp 10 us, EN_LDO high, ss_cold). From the C
 ### The control logic's counts and the model's delays
 
 rtl/lo_ctrl.sv's defaults: a 50 MHz reference clock (the radar PLL's crystal reference; every wait is
-counted in its cycles, rounded up), a rail wait of 25 us (1,250 cycles: 1.3 times the LDO's slowest start
-in the table above, the 10 us VDD ramp at ss_cold), a lock wait of 200 ns (10 cycles) and a relock wait of
-200 ns (10 cycles), against the model's longest lock and relock delays below. For another reference,
-set CLK_MHZ: the counts and their width follow from it.
+counted in its cycles, rounded up) and a rail wait of 25 us (1,250 cycles: 1.3 times the LDO's slowest
+start in the table above, the 10 us VDD ramp at ss_cold). It covers VREG's start only: VVAR is still
+settling when it ends (Sequencing, step 1). A lock wait of 200 ns (10 cycles) and a relock wait of 200 ns
+(10 cycles) stand against the model's longest lock and relock delays below. For another reference, set
+CLK_MHZ: the counts and their width follow from it.
 
 The tables below are the sign-off run's benches logic (the control logic against the real-number model at
 each corner's parameters: power-up, band change, disable, re-enable, reset in mid-sequence, writes while

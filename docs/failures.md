@@ -708,6 +708,22 @@ are `signoff sim signoff/lo24.toml BENCH --corner C --samples 0` in that work tr
      figures equal those of the CI run of b7fb2d1 to the last digit at all five corners (`signoff sim`,
      2026-12-22, worktree h_ds).
 
+## Sequencing documents (issue 21)
+
+116. The datasheet's Sequencing, step 1, said that VREF up for at least 0.4 ms before EN_VCO settles VVAR,
+     and that the control logic's rail wait, counted from EN_LDO, could take VREF as settled; lo_ctrl.sv
+     called READY "locked output may be used". Issue 21's runs (not benches of the project) stepped EN_LDO
+     with VREF long settled and found VVAR off its 0.90 V at EN_VCO, 25 us later, and the locked output
+     off its settled frequency at READY until VVAR settled. Cause: the VVAR follower's
+     input device (xmv1, 720 um / 0.5 um, spice/bias.sp) hangs on the divider's tap (3.75 Mohm, 8 pF);
+     as the rail starts, its gate charge moves the tap, which recovers only with the divider's 30 to 45 us
+     time constant, so VVAR depends on the rail's start as well as on VREF's arrival. The 0.4 ms had been
+     worked out from that time constant alone, from VREF's arrival; benches/macro.sp starts every macro
+     run from a 1 ms transient operating point, which settles VVAR, and no bench steps EN_LDO and watches
+     VVAR. Fix, as the issue asks: the documents only. The datasheet's Sequencing and the control logic's
+     counts, and lo_ctrl.sv's comments on READY and T_RAIL_NS, now say that the rail wait covers VREG's
+     start only and that VVAR is still settling at EN_VCO and READY. No circuit, logic or bench changed.
+
 ## Attempts at missed limits
 
 Figures of issue 7 are from the clean-clone run of commit cbab1b4 (2026-12-21, `.ci/run`, its sign-off

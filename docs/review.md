@@ -55,3 +55,8 @@ signoff/pending), **not built** (the part does not exist yet; on signoff/pending
 | R5.4 | The benches of the binding rows fail on the extracted netlist | Saves from the run's own netlist (lo24lib.saves_text); pn breaks the loop by nets and scales the tail and its switches by a multiplier (pn.open_loop_cell); merged devices named as in the schematic, so the decks' probes read the drawn cores (layout/merge.py); tests/test_extracted.py | pn, out, band, push, macro, swing, relock, ilft_lock, tails, bias on the extracted cores | the CI run: every bench at every corner it runs; outside CI (`signoff sim`, 2026-12-21): vco at all five corners, swing and relock at tt, ss_hot, ss_cold and ff_hot, all complete | fixed |
 | R5.5 | With the extracted cores the sign-off costs about twice the budget | Varactors merged too (9 and 14 MOS, as the schematics; docs/failures.md 73), couplings under 0.1 fF lumped to ground, the trim from one .ac run with fewer and shorter fast runs (77, 78) | docs/cost.md (the CI run) | 159 core-minutes, 26.4 minutes of wall time (CI run of 6cbde52) | fixed: 113 core-minutes and 19.6 minutes of wall time with issue 14's benches and faults (pushing and its fault, ldo_noise and its fault) |
 
+## Later findings
+
+| ID | Finding, briefly | What was done | Evidence | State |
+|---|---|---|---|---|
+| I21 | The documents had VVAR settled by VREF's lead; the rail's start disturbs it, so it is unsettled at EN_VCO and READY | The datasheet's Sequencing and counts, lo_ctrl's comments | docs/failures.md 116; no bench | fixed in the documents |
