@@ -847,3 +847,9 @@ table complete) and the CI run that README.md names, which has the same circuits
   28 with its five mismatch samples, ilft_lock 22, band 20, pn 16); a second clean-clone run, of commit
   5ebff28 (comments and docs after it), 164 core-minutes and 27.5 minutes, and a third, of commit 9da8d35,
   133 core-minutes and 21.7 minutes. Met; ci_time is off the list.
+- Issue 21 (documents only; no circuit, bench or logic changed): the clean-clone `.ci/run` of commit f4e2dfd, empty HOME, alone on the machine, 2026-12-22 from 16:33 UTC, on a host whose
+  cores run slower: 326 core-minutes and 75.8 minutes of wall time against 200 and 60, its rows' figures
+  the same as the run of 3828531's to the digit. Each bench's span is about 2.2 times that run's (push
+  61.3 against 27.8 core-minutes, model 46.0 against 20.9), and the flow, which runs no ngspice, took
+  127 s of CPU against 68.7. On signoff/pending again as ci_time; not mended in issue 21, which asks for
+  documents only.

@@ -30,7 +30,7 @@ signoff/pending), **not built** (the part does not exist yet; on signoff/pending
 | R3.2 | The rail is not at its operating point during macro runs | As R1.4 | macro: vreg_0ns_v to vreg_60ns_v | macro tt: vreg_dev_mv 0.42 over 40-60 ns | fixed with R1.4 |
 | R3.3 | F of 6 dB cannot be met; the tail overdrives the swing | Unity-gain F; tail by the swing; 8 emitter units a side | pn: f_db; each noise source's share at f0 (share_*_pct, from the .noise run's per-device totals) | tt: F 3.08 dB; shares: the VCO coil 30.2 %, the pair 41.8 %, band switch xms1 8.7 %, replica copy 4.9 %, ILFT 4.3 % | fixed (F and the shares printed at every corner) |
 | R3.4 | The injection pair exceeds BVCEO; the lock range is overstated | As R1.2, R2.1 and R4.4 | ilft_lock; push, swing, relock: vce_on_max_v | as R1.2, R2.1 | as R1.2, R2.1 |
-| R3.5 | The simulation budget contradicts CI | Macro runs at 1 ps and 30 ns, kicked 6 ns trim runs, codes predicted from two, band without interpolation points, macro rows from push (failure 31); tank noise held 10 and 20 ps, not 1 and 10 ps, ldo_start at a 10 ns step, the open-VREF case as its own bench, ilft_lock's search to the budget (failure 55) | docs/cost.md (the CI run) | 225 core-minutes, 34.9 minutes of wall time (docs/cost.md; 245 and 37.9 in a second clean-clone run with the same table; 510 before issue 7) | fixed: 113 core-minutes and 19.6 minutes of wall time with the extracted cores (R5.5) |
+| R3.5 | The simulation budget contradicts CI | Macro runs at 1 ps and 30 ns, kicked 6 ns trim runs, codes predicted from two, band without interpolation points, macro rows from push (failure 31); tank noise held 10 and 20 ps, not 1 and 10 ps, ldo_start at a 10 ns step, the open-VREF case as its own bench, ilft_lock's search to the budget (failure 55) | docs/cost.md (the CI run) | 225 core-minutes, 34.9 minutes of wall time (docs/cost.md; 245 and 37.9 in a second clean-clone run with the same table; 510 before issue 7) | open on a slower host (ci_time on signoff/pending): the clean-clone `.ci/run` of f4e2dfd (issue 21) took 326 core-minutes and 75.8 minutes with the same figures; before it, fixed: 113 core-minutes and 19.6 minutes of wall time with the extracted cores (R5.5) |
 | R4.1 | The tuning network's resistor noise frequency-modulates the VCO | Gate resistors 21 to 2 kohm, VVAR's capacitor 5 to 20 and then 60 pF, VT's resistor 2.1 to 0.3 kohm (failures 43, 69); pn prints the FM term (benches/fm_noise.py) and Leeson plus FM | pn: fm_1m_dbc, pn_total_1m_dbc (rows phase_noise_total at most -93 at every corner, phase_noise_total_typ at most -96 at tt) | tt: FM -104.2, Leeson -103.0, total -100.5 dBc/Hz | fixed (total at most -93.20 dBc/Hz, ss_hot, with the VVAR driver's and the rail's FM terms of issue 14: FM -93.8 there, the gate resistors -96.5) |
 | R4.2 | The macro deck runs tt's band code and VTUNE at every corner | Every command bench trims at its corner; the macro's rail and SOA rows come from push's two in-band runs; bench swing (code 0, VTUNE 1.2 V) at ff_cold | push (rows soa_vce, soa_vbc, load_step, rail_window); swing (rows soa_vce_swing, soa_vbc_swing) | swing at ff_cold: vce 1.289 V, vbc 0.359 V | fixed (soa_vbc at most 0.248 V in band, 0.320 V at the largest swing) |
 | R4.3 | The tails and steering switches lack headroom | 60 um tail units, wider switches, temperature-tracking VCAS; the buffer's tail unsteered (failure 38) and cascoded (failure 66), its cascode's margin in the figure | tails: tail_margin_min_mv (row tail_margin, at least 50 mV); fault tail_narrow | tt: 55.7 mV | fixed (at least 51.6 mV, ss_hot, the injection pair's switch while driven) |
@@ -53,7 +53,7 @@ signoff/pending), **not built** (the part does not exist yet; on signoff/pending
 | R5.2 | The LDO's output noise frequency-modulates the carrier | A full-size balance replica mirrored one to one (not 1/10.5 mirrored up), degenerated, with the current buffer's gate held by 9.6 pF (filtering the balance mirror's gate alone doubled the noise: failure 82); pn's FM term adds VREG's noise times the pushing at 1 MHz (benches/fm_noise.py) | ldo_noise (row vreg_noise, at most 35 nV/rtHz; fault ldo_noise_replica_shrunk); pn: fm_vreg_1m_dbc, pn_total_1m_dbc | 21.9 nV/rtHz at tt (105 before) | fixed: at most 27.35 nV/rtHz (ss_hot); VREG's FM share at 1 MHz at most -111.6 dBc/Hz (pn) |
 | R5.3 | On the drawn cores the macro misses pout and spur_8g | The buffer's collectors on a 0.6 nH centre-tapped coil tuned to 24 GHz (a third lumped coil beside the drawn core, spice/outbuf.sp), 12 mA tail, bases at 0.88 VREG (failures 97 to 99) | out (rows pout, pout_extracted, spur_8g, spur_16g, spur16_mismatch) | pout -5.70 dBm, spur8 -28.16 dBc at tt (out in worktree h_buf) | fixed: pout at least -8.51 dBm (ss_hot), spur8 at most -26.75 dBc (ff_hot), spur16 at most -45.17 dBc, -41.81 over the mismatch samples; input power 85.8 mW at tt |
 | R5.4 | The benches of the binding rows fail on the extracted netlist | Saves from the run's own netlist (lo24lib.saves_text); pn breaks the loop by nets and scales the tail and its switches by a multiplier (pn.open_loop_cell); merged devices named as in the schematic, so the decks' probes read the drawn cores (layout/merge.py); tests/test_extracted.py | pn, out, band, push, macro, swing, relock, ilft_lock, tails, bias on the extracted cores | the CI run: every bench at every corner it runs; outside CI (`signoff sim`, 2026-12-21): vco at all five corners, swing and relock at tt, ss_hot, ss_cold and ff_hot, all complete | fixed |
-| R5.5 | With the extracted cores the sign-off costs about twice the budget | Varactors merged too (9 and 14 MOS, as the schematics; docs/failures.md 73), couplings under 0.1 fF lumped to ground, the trim from one .ac run with fewer and shorter fast runs (77, 78) | docs/cost.md (the CI run) | 159 core-minutes, 26.4 minutes of wall time (CI run of 6cbde52) | fixed: 113 core-minutes and 19.6 minutes of wall time with issue 14's benches and faults (pushing and its fault, ldo_noise and its fault) |
+| R5.5 | With the extracted cores the sign-off costs about twice the budget | Varactors merged too (9 and 14 MOS, as the schematics; docs/failures.md 73), couplings under 0.1 fF lumped to ground, the trim from one .ac run with fewer and shorter fast runs (77, 78) | docs/cost.md (the CI run) | 159 core-minutes, 26.4 minutes of wall time (CI run of 6cbde52) | open on a slower host (ci_time on signoff/pending): the clean-clone `.ci/run` of f4e2dfd (issue 21) took 326 core-minutes and 75.8 minutes with the same figures; before it, fixed: 113 core-minutes and 19.6 minutes of wall time with issue 14's benches and faults (pushing and its fault, ldo_noise and its fault) |
 
 ## Later findings
 
