@@ -710,19 +710,19 @@ are `signoff sim signoff/lo24.toml BENCH --corner C --samples 0` in that work tr
 
 ## Sequencing documents (issue 21)
 
-116. The datasheet's Sequencing, step 1, said that VREF up for at least 0.4 ms before EN_VCO settles VVAR,
-     and that the control logic's rail wait, counted from EN_LDO, could take VREF as settled; lo_ctrl.sv
-     called READY "locked output may be used". Issue 21's runs (not benches of the project) stepped EN_LDO
-     with VREF long settled and found VVAR off its 0.90 V at EN_VCO, 25 us later, and the locked output
-     off its settled frequency at READY until VVAR settled. Cause: the VVAR follower's
-     input device (xmv1, 720 um / 0.5 um, spice/bias.sp) hangs on the divider's tap (3.75 Mohm, 8 pF);
-     as the rail starts, its gate charge moves the tap, which recovers only with the divider's 30 to 45 us
-     time constant, so VVAR depends on the rail's start as well as on VREF's arrival. The 0.4 ms had been
-     worked out from that time constant alone, from VREF's arrival; benches/macro.sp starts every macro
-     run from a 1 ms transient operating point, which settles VVAR, and no bench steps EN_LDO and watches
-     VVAR. Fix, as the issue asks: the documents only. The datasheet's Sequencing and the control logic's
-     counts, and lo_ctrl.sv's comments on READY and T_RAIL_NS, now say that the rail wait covers VREG's
-     start only and that VVAR is still settling at EN_VCO and READY. No circuit, logic or bench changed.
+116. The datasheet's Sequencing, step 1, said that VREF up for at least 0.4 ms before EN_VCO settles VVAR, and
+     that the control logic's rail wait, counted from EN_LDO, could take VREF as settled; lo_ctrl.sv called
+     READY "locked output may be used". Issue 21's runs (not benches of the project) stepped EN_LDO with VREF
+     long settled and found VVAR off its 0.90 V at EN_VCO, 25 us later, and the locked output off its settled
+     frequency at READY until VVAR settled. Cause: the VVAR follower's input device (xmv1, 720 um / 0.5 um,
+     spice/bias.sp) hangs on the divider's tap (3.75 Mohm, 8 pF); as the rail starts, its gate charge moves
+     the tap, which recovers only with the divider's 30 to 45 us time constant, so VVAR depends on the rail's
+     start as well as on VREF's arrival. The 0.4 ms had been worked out from that time constant alone, from
+     VREF's arrival; benches/macro.sp starts every macro run from a 1 ms transient operating point, which
+     settles VVAR, and no bench steps EN_LDO and watches VVAR. Fix, as the issue asks: the documents only. The
+     datasheet's Sequencing and the control logic's counts, and lo_ctrl.sv's comments on READY and T_RAIL_NS,
+     now say that the rail wait covers VREG's start only and that VVAR is still settling at EN_VCO and READY.
+     No circuit, logic or bench changed.
 
 ## Attempts at missed limits
 
@@ -847,9 +847,9 @@ table complete) and the CI run that README.md names, which has the same circuits
   28 with its five mismatch samples, ilft_lock 22, band 20, pn 16); a second clean-clone run, of commit
   5ebff28 (comments and docs after it), 164 core-minutes and 27.5 minutes, and a third, of commit 9da8d35,
   133 core-minutes and 21.7 minutes. Met; ci_time is off the list.
-- Issue 21 (documents only; no circuit, bench or logic changed): the clean-clone `.ci/run` of commit f4e2dfd, empty HOME, alone on the machine, 2026-12-22 from 16:33 UTC, on a host whose
-  cores run slower: 326 core-minutes and 75.8 minutes of wall time against 200 and 60, its rows' figures
-  the same as the run of 3828531's to the digit. Each bench's span is about 2.2 times that run's (push
-  61.3 against 27.8 core-minutes, model 46.0 against 20.9), and the flow, which runs no ngspice, took
-  127 s of CPU against 68.7. On signoff/pending again as ci_time; not mended in issue 21, which asks for
-  documents only.
+- Issue 21 (documents only; no circuit, bench or logic changed): the clean-clone `.ci/run` of commit f4e2dfd,
+  empty HOME, alone on the machine, 2026-12-22 from 16:33 UTC, on a host whose cores run slower: 326
+  core-minutes and 75.8 minutes of wall time against 200 and 60, its rows' figures the same as the run of
+  3828531's to the digit. Each bench's span is about 2.2 times that run's (push 61.3 against 27.8
+  core-minutes, model 46.0 against 20.9), and the flow, which runs no ngspice, took 127 s of CPU against 68.7.
+  On signoff/pending again as ci_time; not mended in issue 21, which asks for documents only.
