@@ -45,10 +45,11 @@ same, in 36.2 minutes and 148 core-minutes; so did a third, of commit e4d243b (t
 bounded in simulated time), in 36.6 minutes and 148 core-minutes. `make typ` on a clean clone of each of
 the two locked at tt. The clean-clone `.ci/run` of commit f4e2dfd (issue 21, documents only; 2026-12-22
 from 16:33 UTC, alone on a host with slower cores) ended the same way with every row's figure the same,
-but took 75.8 minutes and 326 core-minutes: ci_time is on signoff/pending. The table below is copied unchanged
-from the file that the run of 3828531 wrote
-(build/signoff/lo24/spec/table.md; not committed); docs/datasheet.md gives every row at every corner with
-its margin. Each row holds at all five corners unless it names fewer; "Where" is the worst corner. vco_core
+but took 75.8 minutes and 326 core-minutes: ci_time is on signoff/pending; `make typ` on a clean clone of
+ff62af4 locked at tt (24.127 GHz, code 1, VTUNE 0.422 V). The table below is copied
+unchanged from the file that the run of 3828531 wrote (build/signoff/lo24/spec/table.md; not committed);
+docs/datasheet.md gives every row at every corner with its margin. Each row holds at all five corners
+unless it names fewer; "Where" is the worst corner. vco_core
 and ilft_core run as their merged extracted netlists, with each tank lead in series with its coil; the LDO,
 the bias block, the buffer and the coils are simulated from their schematics (not drawn), which is why
 signoff's status reads "on the schematic". ilft_lock's lock-range search stops at the budget: 2.5 reads "at
